@@ -1,0 +1,44 @@
+rudbias noise: output current noise of each 50 uA sink at 1 MHz, estimated from .noise
+* Whole circuit in transistors on its package, outputs into their bias-diode loads, test mode off.
+* ngspice has no periodic noise analysis and the aggressor's clock is not running here: this is the
+* small-signal noise about the operating point, an estimate. A 60 us transient from a 1 us supply ramp
+* first shows the start state; the operating point of .noise must carry the same output currents
+* (within 1 %), or benches/post/figures.py noise refuses the run. Each sink's pin current is turned into
+* a voltage by a bench CCVS of 1 ohm (noiseless), so its output noise in V/rtHz is the current noise in
+* A/rtHz. Written to meas.txt: tran.<out>, dc.<out>, noise.<sink> in A/rtHz.
+.include benches/lib/harness.sp
+.include ip/rudbias.sp
+.include benches/lib/testbed.inc
+.include benches/lib/loads_sinks.inc
+.include benches/lib/loads_sources.inc
+.include benches/lib/idle_inputs.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+Vdd vdd_pkg 0 DC {vdd} PWL(0 0 1u {vdd}) AC 1
+Hn0 hn_isnk50_0 0 visnk50_0 1
+Hn1 hn_isnk50_1 0 visnk50_1 1
+Hn2 hn_isnk50_2 0 visnk50_2 1
+Hn3 hn_isnk50_3 0 visnk50_3 1
+.control
+set num_threads=1
+save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1)
+tran 20n 60u 0 200n
+echo "f 1e6" > meas.txt
+foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
+  unlet mt
+  meas tran mt avg i(v$o) from=55u to=60u > /dev/null
+  echo "tran.$o $&mt" >> meas.txt
+end
+* the save list above would leave .noise nothing to write
+delete all
+op
+foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
+  let md = i(v$o)
+  echo "dc.$o $&md" >> meas.txt
+end
+foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3
+  noise v(hn_$o) vdd lin 1 1meg 1meg
+  let mn = onoise_spectrum
+  echo "noise.$o $&mn" >> meas.txt
+end
+.endc
+.end

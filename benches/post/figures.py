@@ -1,0 +1,250 @@
+"""Figures of the rudbias benches, from the measurements that each deck writes.
+
+Each whole-circuit deck measures plain quantities with ngspice (means of pin currents over a window,
+ac magnitudes, noise densities) and writes them to meas.txt in its run folder, one "key value" pair a
+line. This module turns them into the figures that the sign-off rows judge and prints them as
+"name = number". It is run after each deck as `python3 benches/post/figures.py BENCH`, reading
+$SIGNOFF_DIR/meas.txt (or the file given as a second argument).
+
+Any missing, repeated or garbled entry, or a start state that the checks below refuse, is an error:
+the script then prints no figure and exits non-zero.
+"""
+
+import math
+import os
+import sys
+
+# The eight outputs in SEL order, with their nominal currents in A and whether each is a sink.
+OUTPUTS = [
+    ("isnk50_0", 50e-6, True),
+    ("isnk50_1", 50e-6, True),
+    ("isnk50_2", 50e-6, True),
+    ("isnk50_3", 50e-6, True),
+    ("isnk100", 100e-6, True),
+    ("isrc50", 50e-6, False),
+    ("isrc20_0", 20e-6, False),
+    ("isrc20_1", 20e-6, False),
+]
+NAMES = [o[0] for o in OUTPUTS]
+NOMINAL = {o[0]: o[1] for o in OUTPUTS}
+SINKS = [o[0] for o in OUTPUTS if o[2]]
+SINKS50 = ["isnk50_0", "isnk50_1", "isnk50_2", "isnk50_3"]
+COMPLIANCE_VOLTS = ["1.5", "1.75", "2.0", "2.5", "3.0"]
+REPLICA_RATIO = 10.0
+# The transient that shows the start state and the operating point taken for .ac or .noise must agree.
+STATE_TOLERANCE = 0.01
+
+
+class MeasError(Exception):
+    """A measurement file that can't be read, or a run whose result can't be trusted."""
+
+
+def parse(text):
+    """Reads "key value" lines into a dict of floats; refuses anything else."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasError(f"line {number}: expected 'key value', got {line!r}")
+        key, raw = fields
+        try:
+            value = float(raw)
+        except ValueError:
+            raise MeasError(f"line {number}: {key} has no number: {raw!r}") from None
+        if not math.isfinite(value):
+            raise MeasError(f"line {number}: {key} is not finite: {raw!r}")
+        if key in values:
+            raise MeasError(f"line {number}: {key} given twice")
+        values[key] = value
+    if not values:
+        raise MeasError("no measurement at all")
+    return values
+
+
+def need(m, key):
+    if key not in m:
+        raise MeasError(f"missing measurement {key}")
+    return m[key]
+
+
+def positive(m, key):
+    value = need(m, key)
+    if value <= 0:
+        raise MeasError(f"{key} = {value}: an output current must flow in its own direction")
+    return value
+
+
+def worst_abs(figures):
+    """The entry of largest magnitude, keeping its sign."""
+    return max(figures.values(), key=abs)
+
+
+def linereg(m):
+    span = need(m, "vhi") - need(m, "vlo")
+    if span <= 0:
+        raise MeasError("vhi must lie above vlo")
+    out = {}
+    for name in NAMES:
+        mid = positive(m, f"mid.{name}")
+        out[f"pct_per_v_{name}"] = (need(m, f"hi.{name}") - need(m, f"lo.{name}")) / mid / span * 100
+    out["worst_pct_per_v"] = max(abs(v) for v in out.values())
+    return out
+
+
+def check_state(m, prefix):
+    """The operating point used for .ac or .noise must be the state that the transient settled in."""
+    for name in NAMES:
+        tran = positive(m, f"tran.{name}")
+        dc = need(m, f"{prefix}.{name}")
+        if abs(dc - tran) > STATE_TOLERANCE * tran:
+            raise MeasError(f"operating point {prefix}.{name} = {dc} is not the transient's state {tran}")
+
+
+def psrr(m):
+    check_state(m, "dc")
+    vdd = need(m, "vdd")
+    out = {}
+    for name in NAMES:
+        ratio = need(m, f"ac.{name}") / need(m, f"dc.{name}") * vdd
+        if ratio <= 0:
+            raise MeasError(f"ac.{name} must be a positive magnitude")
+        out[f"db_{name}"] = 20 * math.log10(ratio)
+    out["worst_db"] = max(out.values())
+    return out
+
+
+def compliance(m):
+    out = {}
+    for name in SINKS:
+        ref = positive(m, f"i.{name}.2.0")
+        changes = [abs(need(m, f"i.{name}.{v}") - ref) / ref * 100 for v in COMPLIANCE_VOLTS]
+        out[f"pct_{name}"] = max(changes)
+    out["worst_pct"] = max(out.values())
+    return out
+
+
+def pair(m):
+    sink = positive(m, "isnk100")
+    source = positive(m, "isrc50")
+    return {"ratio_error_pct": (sink / (2 * source) - 1) * 100}
+
+
+def atest(m):
+    """ATEST x10 against the selected branch, and every output in test mode against its value before.
+
+    ATEST reads current into the pad for a sink's replica and out of it for a source's, so the sign of
+    the reading is part of the check: a reading of the wrong sign is an error of about -200 %.
+    """
+    pre = {name: positive(m, f"pre.{name}") for name in NAMES}
+    out = {}
+    disturb = {}
+    for code, (name, _, is_sink) in enumerate(OUTPUTS):
+        reading = need(m, f"atest.{code}")
+        branch = positive(m, f"out.{code}.{name}")
+        sign = 1.0 if is_sink else -1.0
+        out[f"error_pct_sel{code}"] = (REPLICA_RATIO * sign * reading - branch) / branch * 100
+        for other in NAMES:
+            disturb[(code, other)] = abs(need(m, f"out.{code}.{other}") - pre[other]) / pre[other] * 100
+    out["worst_error_pct"] = max(abs(v) for v in out.values())
+    out["worst_disturb_pct"] = max(disturb.values())
+    return out
+
+
+def startup(m):
+    out = {}
+    for name in NAMES:
+        final = positive(m, f"final.{name}")
+        out[f"error_pct_{name}"] = abs(need(m, f"at20.{name}") - final) / final * 100
+    out["worst_error_pct"] = max(out.values())
+    return out
+
+
+def iq(m):
+    """Supply current less the sourced output currents, which leave through the pins.
+
+    The sinks' currents come from their loads, which are fed beside the IP's own supply pin.
+    """
+    sourced = sum(positive(m, f"out.{name}") for name, _, is_sink in OUTPUTS if not is_sink)
+    total = need(m, "idd") + need(m, "iddd")
+    value = total - sourced
+    if value <= 0:
+        raise MeasError(f"quiescent current {value} A is not positive: the supply reading is wrong")
+    return {"iq_ua": value * 1e6}
+
+
+def noise(m):
+    check_state(m, "dc")
+    out = {}
+    for name in SINKS50:
+        density = need(m, f"noise.{name}")
+        if density <= 0:
+            raise MeasError(f"noise.{name} must be a positive density")
+        out[f"pa_rthz_{name}"] = density * 1e12
+    out["worst_pa_rthz"] = max(out.values())
+    return out
+
+
+def ripple(m):
+    """Means over the last 1 us of the 2 us with the aggressor, against nominal and against the
+    designed multiple of the four 50 uA sinks' mean; and each output's peak-to-peak ripple."""
+    means = {name: positive(m, f"mean.{name}") for name in NAMES}
+    ref50 = sum(means[name] for name in SINKS50) / len(SINKS50)
+    out = {}
+    errors = {}
+    shares = {}
+    ripples = {}
+    for name in NAMES:
+        errors[name] = (means[name] - NOMINAL[name]) / NOMINAL[name] * 100
+        shares[name] = (means[name] / (ref50 * NOMINAL[name] / 50e-6) - 1) * 100
+        span = need(m, f"pp.{name}")
+        if span < 0:
+            raise MeasError(f"pp.{name} must not be negative")
+        ripples[name] = span / means[name] * 100
+        out[f"error_pct_{name}"] = errors[name]
+        out[f"ripple_pp_pct_{name}"] = ripples[name]
+    out["worst_error_pct"] = max(abs(v) for v in errors.values())
+    out["worst_share_error_pct"] = max(abs(v) for v in shares.values())
+    out["worst_ripple_pp_pct"] = max(ripples.values())
+    return out
+
+
+BENCHES = {
+    "linereg": linereg,
+    "psrr": psrr,
+    "compliance": compliance,
+    "pair": pair,
+    "atest": atest,
+    "startup": startup,
+    "iq": iq,
+    "noise": noise,
+    "ripple": ripple,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: figures.py {{{'|'.join(BENCHES)}}} [meas.txt]", file=sys.stderr)
+        return 2
+    if len(argv) == 3:
+        path = argv[2]
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("figures.py: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
+            return 2
+        path = os.path.join(folder, "meas.txt")
+    try:
+        with open(path) as handle:
+            figures = BENCHES[argv[1]](parse(handle.read()))
+    except (OSError, MeasError) as error:
+        print(f"figures.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,34 @@
+rudbias ripple: the whole circuit doing its job while the modem's logic switches
+* Whole circuit in transistors on its package, outputs into their bias-diode loads, test mode off. The
+* aggressor (eight sg13g2 inverters switching 8 pF at 100 MHz from their own bonded 1.2 V rail, sharing
+* the VSS bond) is held still through the 1 us supply ramp and 60 us of settling, then switches for 2 us,
+* from 60 to 62 us. Each output's pin current over the last 1 us of those 2 us: its mean and its
+* peak-to-peak, written to meas.txt as mean.<out>, pp.<out> in A. benches/post/figures.py ripple prints
+* error_pct_<out> against nominal, worst_error_pct, worst_share_error_pct (against its designed multiple
+* of the mean of the four 50 uA sinks) and the reported ripple, ripple_pp_pct_<out>, worst_ripple_pp_pct.
+.include benches/lib/harness.sp
+.include ip/rudbias.sp
+.include benches/lib/testbed.inc
+.include benches/lib/loads_sinks.inc
+.include benches/lib/loads_sources.inc
+.include benches/lib/idle_inputs.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+Vdd vdd_pkg 0 PWL(0 0 1u {vdd})
+Vmod vddm_pkg 0 {vddd}
+Vagg agg_in 0 PULSE(0 {vddd} 60u 100p 100p 4.9n 10n)
+Xagg vddm_pkg vss_d agg_in rb_aggressor
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1)
+tran 50p 62u 0 1u
+echo "tagg 60e-6" > meas.txt
+foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
+  unlet m1 m2
+  meas tran m1 avg i(v$o) from=61u to=62u > /dev/null
+  meas tran m2 pp i(v$o) from=61u to=62u > /dev/null
+  echo "mean.$o $&m1" >> meas.txt
+  echo "pp.$o $&m2" >> meas.txt
+end
+.endc
+.end

@@ -1,0 +1,359 @@
+"""Tests of benches/post/figures.py: known answers, worst-picking in both orders, bad input."""
+
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+
+import figures  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return figures.parse(handle.read())
+
+
+def nominal(prefix):
+    return {f"{prefix}.{name}": value for name, value, _ in figures.OUTPUTS}
+
+
+# ---- parsing ----
+
+def test_parse_reads_pairs():
+    assert figures.parse("a 1.5\n\nb -2e-6\n") == {"a": 1.5, "b": -2e-6}
+
+
+@pytest.mark.parametrize("name", ["linereg_garbled.meas", "linereg_nan.meas", "empty.meas"])
+def test_parse_refuses_bad_files(name):
+    with pytest.raises(figures.MeasError):
+        case(name)
+
+
+def test_parse_refuses_repeated_key():
+    with pytest.raises(figures.MeasError):
+        figures.parse("a 1\na 2\n")
+
+
+def test_parse_refuses_word_value():
+    with pytest.raises(figures.MeasError):
+        figures.parse("a no_such_variable\n")
+
+
+# ---- line regulation ----
+
+def test_linereg_known_answer():
+    out = figures.linereg(case("linereg_known.meas"))
+    assert out["pct_per_v_isnk50_0"] == pytest.approx(2.0, rel=1e-9)
+    assert out["pct_per_v_isrc20_0"] == pytest.approx(-0.5, rel=1e-9)
+    assert out["pct_per_v_isnk100"] == 0
+    assert out["worst_pct_per_v"] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_linereg_worst_in_both_orders():
+    m = case("linereg_known.meas")
+    m["hi.isnk50_0"] = 50e-6
+    m["lo.isnk50_0"] = 50e-6
+    assert figures.linereg(m)["worst_pct_per_v"] == pytest.approx(0.5, rel=1e-9)
+    m["hi.isrc20_0"] = 20e-6
+    m["lo.isrc20_0"] = 20e-6
+    m["hi.isnk50_3"] = 50.15e-6
+    assert figures.linereg(m)["worst_pct_per_v"] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_linereg_missing_fails():
+    with pytest.raises(figures.MeasError):
+        figures.linereg(case("linereg_missing.meas"))
+
+
+def test_linereg_cli_prints_and_fails():
+    script = os.path.join(ROOT, "benches", "post", "figures.py")
+    good = subprocess.run([sys.executable, script, "linereg", os.path.join(CASES, "linereg_known.meas")],
+                          capture_output=True, text=True)
+    assert good.returncode == 0
+    assert "worst_pct_per_v = 2\n" in good.stdout
+    for bad in ["linereg_missing.meas", "linereg_garbled.meas", "no_such_file.meas"]:
+        run = subprocess.run([sys.executable, script, "linereg", os.path.join(CASES, bad)],
+                             capture_output=True, text=True)
+        assert run.returncode != 0
+        assert "worst" not in run.stdout
+    unknown = subprocess.run([sys.executable, script, "nobench", os.path.join(CASES, "linereg_known.meas")],
+                             capture_output=True, text=True)
+    assert unknown.returncode != 0
+
+
+def test_cli_needs_a_folder():
+    script = os.path.join(ROOT, "benches", "post", "figures.py")
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    run = subprocess.run([sys.executable, script, "pair"], capture_output=True, text=True, env=env)
+    assert run.returncode != 0
+
+
+# ---- supply rejection ----
+
+def psrr_meas():
+    m = {"vdd": 3.3}
+    m.update(nominal("tran"))
+    m.update(nominal("dc"))
+    m.update({f"ac.{name}": value * 1e-3 for name, value, _ in figures.OUTPUTS})
+    return m
+
+
+def test_psrr_known_answer():
+    m = psrr_meas()
+    m["ac.isnk50_2"] = 0.5e-6  # 0.5 uA per V on 50 uA at 3.3 V: 0.033, -29.63 dB
+    out = figures.psrr(m)
+    assert out["db_isnk50_2"] == pytest.approx(20 * math.log10(0.033), abs=1e-9)
+    assert out["db_isnk50_2"] == pytest.approx(-29.630, abs=1e-3)
+    assert out["db_isnk100"] == pytest.approx(20 * math.log10(3.3e-3), abs=1e-9)
+    assert out["worst_db"] == out["db_isnk50_2"]
+
+
+def test_psrr_worst_in_both_orders():
+    m = psrr_meas()
+    m["ac.isnk50_0"] = 0.2e-6
+    m["ac.isrc20_1"] = 0.1e-6  # 0.1/20 x 3.3 = 0.0165, above 0.2/50 x 3.3 = 0.0132
+    assert figures.psrr(m)["worst_db"] == pytest.approx(20 * math.log10(0.0165), abs=1e-9)
+    m["ac.isnk50_0"] = 0.3e-6  # now 0.0198 leads
+    assert figures.psrr(m)["worst_db"] == pytest.approx(20 * math.log10(0.0198), abs=1e-9)
+
+
+def test_psrr_refuses_wrong_state():
+    m = psrr_meas()
+    m["dc.isrc50"] = 0.97 * m["tran.isrc50"]
+    with pytest.raises(figures.MeasError):
+        figures.psrr(m)
+
+
+def test_psrr_refuses_missing_ac():
+    m = psrr_meas()
+    del m["ac.isrc20_0"]
+    with pytest.raises(figures.MeasError):
+        figures.psrr(m)
+
+
+# ---- compliance ----
+
+def compliance_meas():
+    m = {}
+    for name in figures.SINKS:
+        for volts in figures.COMPLIANCE_VOLTS:
+            m[f"i.{name}.{volts}"] = figures.NOMINAL[name]
+    return m
+
+
+def test_compliance_known_answer_and_order():
+    m = compliance_meas()
+    m["i.isnk50_1.1.5"] = 49.6e-6  # 0.8 % low at 1.5 V
+    m["i.isnk100.3.0"] = 100.5e-6  # 0.5 % high at 3.0 V
+    out = figures.compliance(m)
+    assert out["pct_isnk50_1"] == pytest.approx(0.8, rel=1e-9)
+    assert out["worst_pct"] == pytest.approx(0.8, rel=1e-9)
+    m["i.isnk50_1.1.5"] = 50e-6
+    m["i.isnk50_3.2.5"] = 50.2e-6
+    assert figures.compliance(m)["worst_pct"] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_compliance_reference_is_2v():
+    m = compliance_meas()
+    m["i.isnk50_0.2.0"] = 50.5e-6  # every other point then differs by 0.99 %
+    assert figures.compliance(m)["pct_isnk50_0"] == pytest.approx(0.5 / 50.5 * 100, rel=1e-9)
+
+
+def test_compliance_missing_point_fails():
+    m = compliance_meas()
+    del m["i.isnk50_2.1.75"]
+    with pytest.raises(figures.MeasError):
+        figures.compliance(m)
+
+
+# ---- pair ----
+
+def test_pair_signed_known_answer():
+    assert figures.pair({"isnk100": 101e-6, "isrc50": 50e-6})["ratio_error_pct"] == pytest.approx(1.0, rel=1e-9)
+    assert figures.pair({"isnk100": 99e-6, "isrc50": 50e-6})["ratio_error_pct"] == pytest.approx(-1.0, rel=1e-9)
+    # the source twice, not the sink twice
+    assert figures.pair({"isnk100": 100e-6, "isrc50": 50e-6})["ratio_error_pct"] == pytest.approx(0, abs=1e-12)
+
+
+def test_pair_refuses_missing_or_reversed():
+    with pytest.raises(figures.MeasError):
+        figures.pair({"isnk100": 100e-6})
+    with pytest.raises(figures.MeasError):
+        figures.pair({"isnk100": 100e-6, "isrc50": -50e-6})
+
+
+# ---- ATEST ----
+
+def atest_meas():
+    m = nominal("pre")
+    for code, (name, value, is_sink) in enumerate(figures.OUTPUTS):
+        m[f"atest.{code}"] = (value if is_sink else -value) / 10
+        for other, other_value, _ in figures.OUTPUTS:
+            m[f"out.{code}.{other}"] = other_value
+    return m
+
+
+def test_atest_exact_is_zero():
+    out = figures.atest(atest_meas())
+    assert out["worst_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert out["worst_disturb_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_atest_known_answer_and_order():
+    m = atest_meas()
+    m["atest.1"] = 5.05e-6  # a sink's replica reads 1 % high
+    m["atest.6"] = -1.99e-6  # a source's replica reads 0.5 % low
+    out = figures.atest(m)
+    assert out["error_pct_sel1"] == pytest.approx(1.0, rel=1e-9)
+    assert out["error_pct_sel6"] == pytest.approx(-0.5, rel=1e-9)
+    assert out["worst_error_pct"] == pytest.approx(1.0, rel=1e-9)
+    m["atest.1"] = 5e-6
+    m["atest.7"] = -2.016e-6  # 0.8 % high, now the worst
+    assert figures.atest(m)["worst_error_pct"] == pytest.approx(0.8, rel=1e-9)
+
+
+def test_atest_wrong_sign_fails_the_row():
+    m = atest_meas()
+    m["atest.5"] = 5e-6  # a source's replica read as if it sank current
+    assert figures.atest(m)["worst_error_pct"] == pytest.approx(200, rel=1e-9)
+
+
+def test_atest_disturbance_known_answer():
+    m = atest_meas()
+    m["out.3.isrc20_1"] = 20.03e-6  # 0.15 % with ISNK50_3 selected
+    m["out.6.isnk100"] = 99.9e-6  # 0.1 %
+    assert figures.atest(m)["worst_disturb_pct"] == pytest.approx(0.15, rel=1e-9)
+    m["out.3.isrc20_1"] = 20e-6
+    assert figures.atest(m)["worst_disturb_pct"] == pytest.approx(0.1, rel=1e-9)
+
+
+def test_atest_missing_code_fails():
+    m = atest_meas()
+    del m["out.7.isnk50_0"]
+    with pytest.raises(figures.MeasError):
+        figures.atest(m)
+
+
+# ---- start-up ----
+
+def test_startup_known_answer_and_order():
+    m = nominal("final")
+    m.update(nominal("at20"))
+    m["at20.isrc50"] = 49.6e-6  # 0.8 % short
+    m["at20.isnk50_0"] = 50.25e-6  # 0.5 % over
+    out = figures.startup(m)
+    assert out["error_pct_isrc50"] == pytest.approx(0.8, rel=1e-9)
+    assert out["worst_error_pct"] == pytest.approx(0.8, rel=1e-9)
+    m["at20.isrc50"] = 50e-6
+    assert figures.startup(m)["worst_error_pct"] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_startup_dead_output_is_100_pct():
+    m = nominal("final")
+    m.update(nominal("at20"))
+    m["at20.isrc20_1"] = 0.0
+    assert figures.startup(m)["worst_error_pct"] == pytest.approx(100, rel=1e-9)
+    del m["final.isrc20_1"]
+    with pytest.raises(figures.MeasError):
+        figures.startup(m)
+
+
+# ---- quiescent current ----
+
+def test_iq_takes_off_sourced_currents_only():
+    m = {"idd": 210e-6, "iddd": 1e-9, "out.isrc50": 50e-6, "out.isrc20_0": 20e-6, "out.isrc20_1": 20e-6}
+    assert figures.iq(m)["iq_ua"] == pytest.approx(120.001, rel=1e-9)
+
+
+def test_iq_refuses_missing_and_negative():
+    with pytest.raises(figures.MeasError):
+        figures.iq({"idd": 210e-6, "iddd": 0, "out.isrc50": 50e-6, "out.isrc20_0": 20e-6})
+    with pytest.raises(figures.MeasError):
+        figures.iq({"idd": -210e-6, "iddd": 0, "out.isrc50": 50e-6, "out.isrc20_0": 20e-6,
+                    "out.isrc20_1": 20e-6})
+
+
+# ---- noise ----
+
+def noise_meas():
+    m = nominal("tran")
+    m.update(nominal("dc"))
+    for name in figures.SINKS50:
+        m[f"noise.{name}"] = 3e-12
+    return m
+
+
+def test_noise_known_answer_and_order():
+    m = noise_meas()
+    m["noise.isnk50_2"] = 4.5e-12
+    out = figures.noise(m)
+    assert out["pa_rthz_isnk50_2"] == pytest.approx(4.5, rel=1e-9)
+    assert out["worst_pa_rthz"] == pytest.approx(4.5, rel=1e-9)
+    m["noise.isnk50_2"] = 3e-12
+    m["noise.isnk50_0"] = 3.5e-12
+    assert figures.noise(m)["worst_pa_rthz"] == pytest.approx(3.5, rel=1e-9)
+
+
+def test_noise_refuses_wrong_state_and_missing():
+    m = noise_meas()
+    m["dc.isnk50_1"] = 0
+    with pytest.raises(figures.MeasError):
+        figures.noise(m)
+    m = noise_meas()
+    del m["noise.isnk50_3"]
+    with pytest.raises(figures.MeasError):
+        figures.noise(m)
+
+
+# ---- ripple: the function rows ----
+
+def ripple_meas(scale=1.0):
+    m = {f"mean.{name}": value * scale for name, value, _ in figures.OUTPUTS}
+    m.update({f"pp.{name}": value * 0.001 for name, value, _ in figures.OUTPUTS})
+    return m
+
+
+def test_ripple_known_answer():
+    m = ripple_meas()
+    m["mean.isnk100"] = 102e-6
+    out = figures.ripple(m)
+    assert out["error_pct_isnk100"] == pytest.approx(2.0, rel=1e-9)
+    assert out["worst_error_pct"] == pytest.approx(2.0, rel=1e-9)
+    assert out["worst_share_error_pct"] == pytest.approx(2.0, rel=1e-9)
+    assert out["ripple_pp_pct_isnk100"] == pytest.approx(0.1 / 1.02, rel=1e-9)
+    assert out["worst_ripple_pp_pct"] == pytest.approx(0.1, rel=1e-9)
+
+
+def test_ripple_share_follows_the_sinks():
+    # every output 20 % high: the absolute error is 20 %, the share error none
+    out = figures.ripple(ripple_meas(1.2))
+    assert out["worst_error_pct"] == pytest.approx(20, rel=1e-9)
+    assert out["worst_share_error_pct"] == pytest.approx(0, abs=1e-9)
+    # ISRC20_0 at half its share
+    m = ripple_meas(1.2)
+    m["mean.isrc20_0"] = 12e-6
+    assert figures.ripple(m)["worst_share_error_pct"] == pytest.approx(50, rel=1e-9)
+
+
+def test_ripple_worst_in_both_orders():
+    m = ripple_meas()
+    m["mean.isrc50"] = 49e-6
+    m["mean.isrc20_1"] = 20.3e-6
+    assert figures.ripple(m)["worst_error_pct"] == pytest.approx(2.0, rel=1e-9)
+    m["mean.isrc50"] = 50e-6
+    assert figures.ripple(m)["worst_error_pct"] == pytest.approx(1.5, rel=1e-9)
+
+
+def test_ripple_missing_fails():
+    m = ripple_meas()
+    del m["pp.isnk50_1"]
+    with pytest.raises(figures.MeasError):
+        figures.ripple(m)

@@ -1,0 +1,10 @@
+# Test inputs written for the project
+
+Measurement files in the form that the benches write (meas.txt: one "key value" pair a line), made by
+hand for the tests of benches/post/figures.py:
+- linereg_known.meas: ISNK50_0 rises 0.6 uA of 50 uA over 0.6 V (+2.0 %/V), ISRC20_0 falls 0.06 uA of
+  20 uA over 0.6 V (-0.5 %/V), every other output flat.
+- linereg_missing.meas: the same without hi.isnk100.
+- linereg_garbled.meas: the same with a unit after one value.
+- linereg_nan.meas: the same with one value not a number.
+- empty.meas: nothing at all.
