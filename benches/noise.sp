@@ -1,9 +1,10 @@
 rudbias noise: output current noise of each 50 uA sink at 1 MHz, estimated from .noise
 * Whole circuit in transistors on its package, outputs into their bias-diode loads, test mode off.
 * ngspice has no periodic noise analysis and the aggressor's clock is not running here: this is the
-* small-signal noise about the operating point, an estimate. A 60 us transient from a 1 us supply ramp
-* first shows the start state; the operating point of .noise must carry the same output currents
-* (within 1 %), or benches/post/figures.py noise refuses the run. Each sink's pin current is turned into
+* small-signal noise about the operating point, an estimate. Run by benches/twopass.py in two passes: a
+* 60 us transient from a 1 us supply ramp, in which the IP starts itself, then the operating point of
+* .noise solved from the transient's end state; it must carry the transient's output currents (within
+* 1 %), or benches/post/figures.py noise refuses the run. Each sink's pin current is turned into
 * a voltage by a bench CCVS of 1 ohm (noiseless), so its output noise in V/rtHz is the current noise in
 * A/rtHz. Written to meas.txt: tran.<out>, dc.<out>, noise.<sink> in A/rtHz.
 .include benches/lib/harness.sp
@@ -28,8 +29,7 @@ foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
   meas tran mt avg i(v$o) from=55u to=60u > /dev/null
   echo "tran.$o $&mt" >> meas.txt
 end
-* the save list above would leave .noise nothing to write
-delete all
+* ==== pass 2: from the transient's end state ====
 op
 foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
   let md = i(v$o)

@@ -1,8 +1,9 @@
 rudbias psrr: supply rejection of each output current at 1 MHz, from .ac
 * Whole circuit in transistors on its package, outputs into their bias-diode loads, test mode off.
 * Rejection = 20 log10(|i_ac| / I_dc x VDD / |v_ac|), with the ac source on the package side of the VDD
-* bond, for each output separately. A 60 us transient from a 1 us supply ramp first shows the state that
-* the IP starts in; the operating point taken for .ac must carry the same output currents (within 1 %),
+* bond, for each output separately. Run by benches/twopass.py in two passes: a 60 us transient from a
+* 1 us supply ramp, in which the IP starts itself, then the operating point for .ac solved from the
+* transient's end state (as .nodeset guesses); it must carry the transient's output currents (within 1 %),
 * or benches/post/figures.py psrr refuses the run.
 * Written to meas.txt: tran.<out>, dc.<out> in A, ac.<out> in A per V of supply, vdd in V.
 .include benches/lib/harness.sp
@@ -26,6 +27,7 @@ foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
   meas tran mt avg i(v$o) from=55u to=60u > /dev/null
   echo "tran.$o $&mt" >> meas.txt
 end
+* ==== pass 2: from the transient's end state ====
 op
 foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
   let md = i(v$o)

@@ -210,6 +210,106 @@ def ripple(m):
     return out
 
 
+# The IP's own cells whose M2 saturation is checked (rudbias_mirrors' instances), and the bench copies
+# opened at X / XS in benches/stability.sp.
+M2_CELLS = ["xmn", "xfd", "xmp", "xs0", "xs1", "xs2", "xs3", "xs4", "xp5", "xp6", "xp7",
+            "xr0", "xr1", "xr2", "xr3", "xr4", "xr5", "xr6", "xr7"]
+LOOPS = ["mn", "fd", "mp", "s50", "s100", "p50", "p20", "r50a", "r50d", "r100a", "q5a", "q5d", "q2a", "q2d"]
+
+
+def read_columns(path, columns):
+    """Rows of numbers from an ngspice wrdata file, each with the given number of columns."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise MeasError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise MeasError(f"{path}: fewer than two frequencies")
+    return rows
+
+
+def loop_gain(v_rows, i_rows):
+    """Middlebrook's double injection at a break X / XS (XS = X + Vp, Ip into XS, 1 each).
+
+    v_rows: f, v(X) re, im, f, v(XS) re, im from the voltage injection; i_rows: f, i(Vp) re, im from
+    the current injection. Returns (f, T) pairs with T = (Tv Ti - 1) / (Tv + Ti + 2).
+    """
+    if len(v_rows) != len(i_rows):
+        raise MeasError("the two injections have different frequency lists")
+    out = []
+    for v, i in zip(v_rows, i_rows):
+        if not (v[0] == v[3] == i[0]):
+            raise MeasError(f"frequencies differ: {v[0]}, {v[3]}, {i[0]}")
+        vx, vxs, ip = complex(v[1], v[2]), complex(v[4], v[5]), complex(i[1], i[2])
+        tv = -vx / vxs
+        ti = ip / (1 - ip)
+        out.append((v[0], (tv * ti - 1) / (tv + ti + 2)))
+    return out
+
+
+def phase_margin(points):
+    """Phase margin in degrees at the first fall of |T| through 1, and that frequency.
+
+    T of a negative-feedback loop is positive and real at low frequency; its phase is unwrapped from
+    there. A loop whose gain is below 1 at the lowest frequency (open or railed), that never falls
+    through 1, or whose low-frequency phase is not near 0 (positive feedback) is an error.
+    """
+    freqs = [f for f, _ in points]
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise MeasError("frequencies are not rising")
+    mags = [abs(t) for _, t in points]
+    if mags[0] <= 1:
+        raise MeasError(f"loop gain {mags[0]:.3g} at {freqs[0]:.3g} Hz: the loop is open or railed")
+    phases = []
+    previous = None
+    for _, t in points:
+        angle = math.degrees(math.atan2(t.imag, t.real))
+        if previous is not None:
+            while angle - previous > 180:
+                angle -= 360
+            while angle - previous < -180:
+                angle += 360
+        phases.append(angle)
+        previous = angle
+    if abs(phases[0]) > 45:
+        raise MeasError(f"low-frequency phase {phases[0]:.1f} deg: not a negative-feedback loop")
+    for k in range(1, len(points)):
+        if mags[k] < 1 <= mags[k - 1]:
+            a = math.log(mags[k - 1])
+            b = math.log(mags[k])
+            share = a / (a - b)
+            lf = math.log(freqs[k - 1]) + share * (math.log(freqs[k]) - math.log(freqs[k - 1]))
+            phase = phases[k - 1] + share * (phases[k] - phases[k - 1])
+            return 180 + phase, math.exp(lf)
+    raise MeasError("the loop gain never falls through 1")
+
+
+def stability(m, folder):
+    check_state(m, "dc")
+    margins = {cell: need(m, f"m2.{cell}") for cell in M2_CELLS}
+    out = {}
+    for cell, value in margins.items():
+        out[f"m2_margin_mv_{cell}"] = value * 1e3
+    for loop in LOOPS:
+        need(m, f"loop.{loop}")
+        v_rows = read_columns(os.path.join(folder, f"loop_{loop}_v.txt"), 6)
+        i_rows = read_columns(os.path.join(folder, f"loop_{loop}_i.txt"), 3)
+        pm, fc = phase_margin(loop_gain(v_rows, i_rows))
+        out[f"pm_deg_{loop}"] = pm
+        out[f"fc_mhz_{loop}"] = fc / 1e6
+    out["min_m2_margin_mv"] = min(margins.values()) * 1e3
+    out["worst_pm_deg"] = min(out[f"pm_deg_{loop}"] for loop in LOOPS)
+    return out
+
+
 BENCHES = {
     "linereg": linereg,
     "psrr": psrr,
@@ -220,7 +320,10 @@ BENCHES = {
     "iq": iq,
     "noise": noise,
     "ripple": ripple,
+    "stability": stability,
 }
+# Benches whose figures also read files that the deck wrote beside meas.txt.
+NEEDS_FOLDER = {"stability"}
 
 
 def main(argv):
@@ -237,7 +340,11 @@ def main(argv):
         path = os.path.join(folder, "meas.txt")
     try:
         with open(path) as handle:
-            figures = BENCHES[argv[1]](parse(handle.read()))
+            values = parse(handle.read())
+        if argv[1] in NEEDS_FOLDER:
+            figures = BENCHES[argv[1]](values, os.path.dirname(os.path.abspath(path)))
+        else:
+            figures = BENCHES[argv[1]](values)
     except (OSError, MeasError) as error:
         print(f"figures.py {argv[1]}: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,132 @@
+rudbias stability: phase margin of every regulated-cascode loop, and each M2's saturation margin
+* Whole circuit in transistors on its package, outputs into their bias-diode loads, test mode off. Run by
+* benches/twopass.py: a 60 us transient from a 1 us supply ramp, then .op and .ac from its end state.
+* Saturation first (review R3): from the operating point of the IP's own cells, each M2's vds - vdsat
+* (PSP's vdss), written as m2.<cell>; for the masters this is VGS(M1) - VGS(M3) - VDSAT(M2), since their
+* M2 spans nb (or pb) to X. benches/post/figures.py stability prints min_m2_margin_mv, so that no phase
+* margin is read off a loop stuck at its rail.
+* Loops: the IP's cells tie X to XS inside rudbias_mirrors, so each kind of loop is opened on a bench copy
+* of the cell (same subcircuit, same unit count) hung on the live circuit's gate lines and M4 bias (nbf,
+* pbf, nb, pb of xdut), with its own load: the masters fed as in the IP (master_n by a copy of the core's
+* output pair on the core's live gate lines, master_p by a copy of the feeder), the outputs into the same
+* wire and bias diode as the test bed's, and the replicas into the ATEST path (3.3 kohm on-switch, 50 ohm,
+* 20 pF, 1.5 V) and into their dump rail (3.3 kohm). Each copy is opened at X / XS by a 0 V source Vp<k>
+* (XS = X + Vp) and a current injector Ip<k> into XS; two .ac runs (voltage, then current injection) are
+* written to loop_<k>_v.txt (v(X), v(XS)) and loop_<k>_i.txt (i(Vp<k>)); figures.py stability forms
+* Middlebrook's T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(X)/v(XS), Ti = i(Vp)/(1 - i(Vp)), and each phase
+* margin at |T| = 1 (pm_<k>, worst_pm_deg).
+.include benches/lib/harness.sp
+.include ip/rudbias.sp
+.include benches/lib/testbed.inc
+.include benches/lib/loads_sinks.inc
+.include benches/lib/loads_sources.inc
+.include benches/lib/idle_inputs.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+Vdd vdd_pkg 0 DC {vdd} PWL(0 0 1u {vdd})
+* ---- bench copies, opened at X / XS ----
+* master_n: fed by a copy of the core's cascoded output pair (XPO, XPCO of rudbias_core)
+XPt1 t1 xdut.kick vdd_ip vdd_ip sg13_hv_pmos w=20u l=10u ng=2
+XPt2 c_mn xdut.xcore.pcb t1 vdd_ip sg13_hv_pmos w=20u l=3u ng=2
+Xc_mn c_mn c_mn x_mn xs_mn xdut.pb vdd_ip vss_d rudbias_rgcn n=2
+* master_p fed by a feeder copy on nb (both opened)
+Xc_fd c_mp xdut.nb x_fd xs_fd xdut.pb vdd_ip vss_d rudbias_rgcn n=2
+Xc_mp c_mp c_mp x_mp xs_mp xdut.nb vdd_ip vss_d rudbias_rgcp n=10
+* sinks on nbf into the front end's PMOS diode through the output wire
+Xc_s50 d_s50 xdut.nbf x_s50 xs_s50 xdut.pb vdd_ip vss_d rudbias_rgcn n=10
+Xw_s50 d_s50 l_s50 rb_wire
+XMl_s50 l_s50 l_s50 vdd_d vdd_d sg13_hv_pmos w=20u l=1u
+Xc_s100 d_s100 xdut.nbf x_s100 xs_s100 xdut.pb vdd_ip vss_d rudbias_rgcn n=20
+Xw_s100 d_s100 l_s100 rb_wire
+XMl_s100 l_s100 l_s100 vdd_d vdd_d sg13_hv_pmos w=40u l=1u
+* sources on pbf into the front end's NMOS diode through the output wire
+Xc_p50 d_p50 xdut.pbf x_p50 xs_p50 xdut.nb vdd_ip vss_d rudbias_rgcp n=50
+Xw_p50 d_p50 l_p50 rb_wire
+XMl_p50 l_p50 l_p50 vss_d vss_d sg13_hv_nmos w=10u l=1u
+Xc_p20 d_p20 xdut.pbf x_p20 xs_p20 xdut.nb vdd_ip vss_d rudbias_rgcp n=20
+Xw_p20 d_p20 l_p20 rb_wire
+XMl_p20 l_p20 l_p20 vss_d vss_d sg13_hv_nmos w=4u l=1u
+* replicas: into the ATEST path (a) and into their dump rail (d)
+Vtc tc 0 1.5
+Rtc tc tcab 50
+Ctc tcab 0 20p
+Xc_r50a d_r50a xdut.nbf x_r50a xs_r50a xdut.pb vdd_ip vss_d rudbias_rgcn n=1
+Rs_r50a d_r50a tcab 3.3k
+Xc_r50d d_r50d xdut.nbf x_r50d xs_r50d xdut.pb vdd_ip vss_d rudbias_rgcn n=1
+Rs_r50d d_r50d vdd_ip 3.3k
+Xc_r100a d_r100a xdut.nbf x_r100a xs_r100a xdut.pb vdd_ip vss_d rudbias_rgcn n=2
+Rs_r100a d_r100a tcab 3.3k
+Xc_q5a d_q5a xdut.pbf x_q5a xs_q5a xdut.nb vdd_ip vss_d rudbias_rgcp n=5
+Rs_q5a d_q5a tcab 3.3k
+Xc_q5d d_q5d xdut.pbf x_q5d xs_q5d xdut.nb vdd_ip vss_d rudbias_rgcp n=5
+Rs_q5d d_q5d vss_d 3.3k
+Xc_q2a d_q2a xdut.pbf x_q2a xs_q2a xdut.nb vdd_ip vss_d rudbias_rgcp n=2
+Rs_q2a d_q2a tcab 3.3k
+Xc_q2d d_q2d xdut.pbf x_q2d xs_q2d xdut.nb vdd_ip vss_d rudbias_rgcp n=2
+Rs_q2d d_q2d vss_d 3.3k
+* probes: Vp<k> from XS (+) to X (-), Ip<k> injects into XS
+Vpmn xs_mn x_mn dc 0 ac 0
+Ipmn 0 xs_mn dc 0 ac 0
+Vpfd xs_fd x_fd dc 0 ac 0
+Ipfd 0 xs_fd dc 0 ac 0
+Vpmp xs_mp x_mp dc 0 ac 0
+Ipmp 0 xs_mp dc 0 ac 0
+Vps50 xs_s50 x_s50 dc 0 ac 0
+Ips50 0 xs_s50 dc 0 ac 0
+Vps100 xs_s100 x_s100 dc 0 ac 0
+Ips100 0 xs_s100 dc 0 ac 0
+Vpp50 xs_p50 x_p50 dc 0 ac 0
+Ipp50 0 xs_p50 dc 0 ac 0
+Vpp20 xs_p20 x_p20 dc 0 ac 0
+Ipp20 0 xs_p20 dc 0 ac 0
+Vpr50a xs_r50a x_r50a dc 0 ac 0
+Ipr50a 0 xs_r50a dc 0 ac 0
+Vpr50d xs_r50d x_r50d dc 0 ac 0
+Ipr50d 0 xs_r50d dc 0 ac 0
+Vpr100a xs_r100a x_r100a dc 0 ac 0
+Ipr100a 0 xs_r100a dc 0 ac 0
+Vpq5a xs_q5a x_q5a dc 0 ac 0
+Ipq5a 0 xs_q5a dc 0 ac 0
+Vpq5d xs_q5d x_q5d dc 0 ac 0
+Ipq5d 0 xs_q5d dc 0 ac 0
+Vpq2a xs_q2a x_q2a dc 0 ac 0
+Ipq2a 0 xs_q2a dc 0 ac 0
+Vpq2d xs_q2d x_q2d dc 0 ac 0
+Ipq2d 0 xs_q2d dc 0 ac 0
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1)
+tran 20n 60u 0 200n
+echo "loops 14" > meas.txt
+foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
+  unlet mt
+  meas tran mt avg i(v$o) from=55u to=60u > /dev/null
+  echo "tran.$o $&mt" >> meas.txt
+end
+* ==== pass 2: from the transient's end state ====
+op
+foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
+  let md = i(v$o)
+  echo "dc.$o $&md" >> meas.txt
+end
+foreach c xmn xfd xs0 xs1 xs2 xs3 xs4 xr0 xr1 xr2 xr3 xr4
+  let mm = @n.xdut.xmir.{$c}.xm2.nsg13_hv_nmos[vds] - @n.xdut.xmir.{$c}.xm2.nsg13_hv_nmos[vdss]
+  echo "m2.$c $&mm" >> meas.txt
+end
+foreach c xmp xp5 xp6 xp7 xr5 xr6 xr7
+  let mm = abs(@n.xdut.xmir.{$c}.xm2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmir.{$c}.xm2.nsg13_hv_pmos[vdss])
+  echo "m2.$c $&mm" >> meas.txt
+end
+foreach k mn fd mp s50 s100 p50 p20 r50a r50d r100a q5a q5d q2a q2d
+  alter vp$k acmag = 1
+  ac dec 20 1 1g
+  wrdata loop_{$k}_v.txt v(x_$k) v(xs_$k)
+  alter vp$k acmag = 0
+  alter ip$k acmag = 1
+  ac dec 20 1 1g
+  wrdata loop_{$k}_i.txt i(vp$k)
+  alter ip$k acmag = 0
+  echo "loop.$k 1" >> meas.txt
+end
+.endc
+.end

@@ -1,0 +1,154 @@
+"""Two-pass run of a whole-circuit bench: a transient that starts the IP, then .op/.ac/.noise from its end.
+
+The whole rudbias circuit has a zero state (core, masters) and a hundred latching nodes in the test mux,
+so ngspice's .op from nothing fails or lands in the zero state. The benches that need a small-signal
+analysis (psrr, noise, stability) therefore run in two passes on one netlist and one corner:
+
+  pass 1: the deck's netlist and the part of its .control above the line PASS2_MARKER: a transient from
+          a supply ramp, in which the IP starts itself as it does on silicon; at its end ngspice's
+          wrnodev writes every node's voltage to state.ic;
+  pass 2: the same netlist with those voltages as .nodeset lines (initial guesses only: the operating
+          point is still solved, then released from them) and the part of .control below the marker.
+
+The deck checks that the operating point of pass 2 carries the transient's output currents (tran.* and
+dc.* in meas.txt, compared by benches/post/figures.py), so a wrong state is refused, not measured.
+
+Run by signoff as a command bench, from the project's root, once per corner:
+    python3 benches/twopass.py BENCH
+with $SIGNOFF_HEADER (the corner's model lines), $SIGNOFF_NETLIST (the cells) and $SIGNOFF_DIR (the run
+folder) set. It prints the figures of benches/post/figures.py BENCH and exits non-zero when either pass
+fails (an ngspice error, an aborted analysis, a missing state) or the figures can't be made.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "post"))
+
+import figures  # noqa: E402
+
+PASS2_MARKER = "* ==== pass 2: from the transient's end state ===="
+STATE_FILE = "state.ic"
+TIMEOUT_S = 1800
+# Lines of an ngspice log that void a run.
+FAILURE = re.compile(r"^\s*(Error\b|.*simulation\(s\) aborted|.*[Tt]imestep too small|.*DC solution failed)")
+
+
+class TwoPassError(Exception):
+    """A deck that can't be split, or a pass that failed."""
+
+
+def split_deck(text):
+    """Returns (title, netlist lines, pass-1 control lines, pass-2 control lines)."""
+    lines = text.splitlines()
+    if not lines:
+        raise TwoPassError("empty deck")
+    title, body = lines[0], lines[1:]
+    starts = [i for i, line in enumerate(body) if line.strip().lower() == ".control"]
+    ends = [i for i, line in enumerate(body) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise TwoPassError("the deck needs exactly one .control ... .endc block")
+    control = body[starts[0] + 1:ends[0]]
+    marks = [i for i, line in enumerate(control) if line.strip() == PASS2_MARKER]
+    if len(marks) != 1:
+        raise TwoPassError(f"the .control block needs exactly one line '{PASS2_MARKER}'")
+    netlist = body[:starts[0]] + [line for line in body[ends[0] + 1:] if line.strip().lower() != ".end"]
+    return title, netlist, control[:marks[0]], control[marks[0] + 1:]
+
+
+def rewrite_includes(lines, root):
+    """Makes each .include absolute: project paths from root, $VARIABLES from the environment."""
+    out = []
+    for line in lines:
+        fields = line.split(None, 1)
+        if fields and fields[0].lower() == ".include":
+            if len(fields) != 2:
+                raise TwoPassError(f"an .include without a file: {line!r}")
+            path = os.path.expandvars(fields[1].strip().strip('"'))
+            if "$" in path:
+                raise TwoPassError(f"an unset variable in {line!r}")
+            if not os.path.isabs(path):
+                path = os.path.join(root, path)
+            if not os.path.isfile(path):
+                raise TwoPassError(f"no such file: {path}")
+            line = f".include {path}"
+        out.append(line)
+    return out
+
+
+def nodesets(state_text):
+    """Turns wrnodev's '.ic v(node) = value' lines into '.nodeset v(node)=value' lines."""
+    out = []
+    pattern = re.compile(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", re.I)
+    for line in state_text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = pattern.match(line)
+        if not match:
+            raise TwoPassError(f"unreadable state line {line!r}")
+        value = float(match.group(2))
+        out.append(f".nodeset v({match.group(1)})={value:.9g}")
+    if not out:
+        raise TwoPassError("the transient left no state")
+    return out
+
+
+def failures(log_text):
+    return [line.strip() for line in log_text.splitlines() if FAILURE.match(line)]
+
+
+def run_pass(folder, name, lines):
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    log = os.path.join(folder, f"{name}.log")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                              timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise TwoPassError(f"{name}: ngspice ran over {TIMEOUT_S} s") from None
+    with open(log, "w") as handle:
+        handle.write(done.stdout + done.stderr)
+    bad = failures(done.stdout + done.stderr)
+    if done.returncode != 0 or bad:
+        raise TwoPassError(f"{name}: ngspice exit {done.returncode}; {'; '.join(bad[:3])}; see {log}")
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: twopass.py BENCH", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    try:
+        env = {key: os.environ.get(key, "") for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+        missing = [key for key, value in env.items() if not value]
+        if missing:
+            raise TwoPassError(f"not set: {', '.join(missing)}")
+        root = os.getcwd()
+        with open(os.path.join(root, "benches", f"{bench}.sp")) as handle:
+            title, netlist, control1, control2 = split_deck(handle.read())
+        head = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+        netlist = rewrite_includes(netlist, root)
+        folder = env["SIGNOFF_DIR"]
+        state = os.path.join(folder, STATE_FILE)
+        for stale in (state, os.path.join(folder, "meas.txt")):
+            if os.path.exists(stale):
+                os.remove(stale)
+        run_pass(folder, "pass1", head + netlist + [".control"] + control1 +
+                 [f"wrnodev {STATE_FILE}", ".endc", ".end"])
+        if not os.path.isfile(state):
+            raise TwoPassError("pass 1 wrote no state")
+        with open(state) as handle:
+            guesses = nodesets(handle.read())
+        run_pass(folder, "pass2", head + netlist + guesses + [".control"] + control2 + [".endc", ".end"])
+    except (OSError, ValueError, TwoPassError) as error:
+        print(f"twopass.py {bench}: {error}", file=sys.stderr)
+        return 1
+    return figures.main(["figures.py", bench, os.path.join(folder, "meas.txt")])
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,48 @@
+* rudbias_startup: start-up and fast-settle control of rudbias, IHP SG13G2 sg13_hv MOS, VDD-level logic.
+* Ports:
+*   VDD, VSS  supply
+*   sense     input: the core's cascoded 1/10 copy (about 1 uA) is sourced into it
+*   kick      output: the core's PMOS gate line; pulled down (current sunk) while sense reads no current
+*   msn       input: master_n's small NMOS copy sinks about 1 uA out of it once master_n flows
+*   msp       input: master_p's small PMOS copy sources about 1 uA into it once master_p flows
+*   pb        master_p's gate/drain node; about 1.3 uA is drawn from it while msp reads no current
+*   settle    output, high from power-up until sense, msn and msp all read current, plus a hold
+*   settle_b  its complement
+* Each input current is compared with a fixed weak load of about 0.4 uA (a long hv device gated from a
+* rail), so "no current" is read with the core, a cascode or a master off, independent of node voltages.
+* The hold is a current of about 0.4 uA into a cap_cmim of about 0.9 pF (a few us at tt).
+* Static current after start-up: only the copies' own currents flow through the weak loads (they are
+* limited to the load current); every other node sits at a rail, so no other current flows.
+.subckt rudbias_startup VDD VSS sense kick msn msp pb settle settle_b
+* --- current comparator on sense: a 3-stack of W/L = 0.45/100 NMOS gated by VDD sinks ~0.43 uA
+XLS1  sense VDD  ls1  VSS sg13_hv_nmos w=0.45u l=100u ; sense load, top of the stack (about half of 1 uA)
+XLS2  ls1   VDD  ls2  VSS sg13_hv_nmos w=0.45u l=100u ; sense load, middle
+XLS3  ls2   VDD  VSS  VSS sg13_hv_nmos w=0.45u l=100u ; sense load, bottom
+XIS1P nok   sense VDD VDD sg13_hv_pmos w=0.45u l=2u   ; nok = NOT(sense reads current); L=2u limits crowbar
+XIS1N nok   sense VSS VSS sg13_hv_nmos w=0.45u l=2u   ; on a slow sense edge
+* --- kick: sinks ~6 uA out of the PMOS gate line while nok is high; L=20u limits the kick current
+XKICK kick  nok  VSS  VSS sg13_hv_nmos w=0.45u l=20u  ; pulls pg down: all core PMOS devices conduct
+* --- master_n detector: weak pull-up ~0.4 uA on msn against the 1 uA sunk copy: msn high = no current
+XLMN  msn   VSS  VDD  VDD sg13_hv_pmos w=0.45u l=100u ; msn pull-up, W/L 0.45/100 gated by VSS
+* --- master_p detector: weak pull-down ~0.43 uA on msp against the 1 uA sourced copy
+XLP1  msp   VDD  lp1  VSS sg13_hv_nmos w=0.45u l=100u ; msp load, top of the stack
+XLP2  lp1   VDD  lp2  VSS sg13_hv_nmos w=0.45u l=100u ; msp load, middle
+XLP3  lp2   VDD  VSS  VSS sg13_hv_nmos w=0.45u l=100u ; msp load, bottom
+XIP1P mspn  msp  VDD  VDD sg13_hv_pmos w=0.45u l=2u   ; mspn = NOT(msp reads current)
+XIP1N mspn  msp  VSS  VSS sg13_hv_nmos w=0.45u l=2u
+* --- pb pull: breaks the feeder deadlock (M4 gated by pb): ~1.3 uA from pb while msp reads no current
+XPBP  pb    mspn VSS  VSS sg13_hv_nmos w=0.45u l=100u ; switch and current limit in one long device
+* --- hold: h is held at VSS while any of the three reads no current, then charged by ~0.4 uA
+XHC   h     VSS  VDD  VDD sg13_hv_pmos w=0.45u l=100u ; hold current source, W/L 0.45/100 gated by VSS
+XCH   h     VSS  cap_cmim w=24u l=24u                 ; ~0.86 pF: hold ~ C VM / I ~ 3 us at tt
+XHD1  h     nok  VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while the core's copy reads no current
+XHD2  h     msn  VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while master_n's copy reads no current
+XHD3  h     mspn VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while master_p's copy reads no current
+* --- settle outputs: a weak long first stage on the slow ramp of h, then two driving stages
+XI1P  s1    h    VDD  VDD sg13_hv_pmos w=0.45u l=10u  ; L=10u: low crowbar current while h ramps
+XI1N  s1    h    VSS  VSS sg13_hv_nmos w=0.45u l=10u
+XI2P  settle_b s1 VDD VDD sg13_hv_pmos w=2u l=0.5u    ; settle_b driver for the filters' switch gates
+XI2N  settle_b s1 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XI3P  settle settle_b VDD VDD sg13_hv_pmos w=2u l=0.5u ; settle driver
+XI3N  settle settle_b VSS VSS sg13_hv_nmos w=1u l=0.5u
+.ends rudbias_startup

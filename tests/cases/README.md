@@ -8,3 +8,9 @@ hand for the tests of benches/post/figures.py:
 - linereg_garbled.meas: the same with a unit after one value.
 - linereg_nan.meas: the same with one value not a number.
 - empty.meas: nothing at all.
+- twopass_deck.sp: a deck split by benches/twopass.py's pass-2 marker; twopass_nomarker.sp the same
+  without it.
+- twopass_state.ic: three node voltages in the form that ngspice's wrnodev writes;
+  twopass_state_garbled.ic has one line with a unit and no equals sign.
+- ngspice_failed.log, ngspice_clean.log: ngspice output of a failed and of a clean run (typed from the
+  form of the messages that ngspice 45 prints).
