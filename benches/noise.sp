@@ -19,6 +19,8 @@ Hn0 hn_isnk50_0 0 visnk50_0 1
 Hn1 hn_isnk50_1 0 visnk50_1 1
 Hn2 hn_isnk50_2 0 visnk50_2 1
 Hn3 hn_isnk50_3 0 visnk50_3 1
+* gear and reltol 1e-4 as in every whole-circuit bench; the default sparse solver (KLU breaks .noise)
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1)

@@ -17,7 +17,11 @@ Vdd vdd_pkg 0 PWL(0 0 1u {vdd})
 Vmod vddm_pkg 0 {vddd}
 Vagg agg_in 0 PULSE(0 {vddd} 60u 100p 100p 4.9n 10n)
 Xagg vddm_pkg vss_d agg_in rb_aggressor
-.options method=gear reltol=1e-4
+* Step control: gear with reltol 1e-4 as in the other whole-circuit benches; chgtol 1e-12 C (the floor of
+* the truncation-error tolerance, on capacitor charge and on inductor flux) in place of 1e-14, so that the
+* bonds' 1 nH do not hold the step near 10 ps at every edge; the KLU solver. Against chgtol 1e-14 over
+* 60.1 to 60.2 us at tt: means equal to 5 digits, peak-to-peak within 6 %.
+.options method=gear reltol=1e-4 chgtol=1e-12 klu
 .control
 set num_threads=1
 save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1)

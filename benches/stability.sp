@@ -33,17 +33,17 @@ Xc_fd c_mp xdut.nb x_fd xs_fd xdut.pb vdd_ip vss_d rudbias_rgcn n=2
 Xc_mp c_mp c_mp x_mp xs_mp xdut.nb vdd_ip vss_d rudbias_rgcp n=10
 * sinks on nbf into the front end's PMOS diode through the output wire
 Xc_s50 d_s50 xdut.nbf x_s50 xs_s50 xdut.pb vdd_ip vss_d rudbias_rgcn n=10
-Xw_s50 d_s50 l_s50 rb_wire
+Xw_s50 d_s50 l_s50 vss_d rb_wire
 XMl_s50 l_s50 l_s50 vdd_d vdd_d sg13_hv_pmos w=20u l=1u
 Xc_s100 d_s100 xdut.nbf x_s100 xs_s100 xdut.pb vdd_ip vss_d rudbias_rgcn n=20
-Xw_s100 d_s100 l_s100 rb_wire
+Xw_s100 d_s100 l_s100 vss_d rb_wire
 XMl_s100 l_s100 l_s100 vdd_d vdd_d sg13_hv_pmos w=40u l=1u
 * sources on pbf into the front end's NMOS diode through the output wire
 Xc_p50 d_p50 xdut.pbf x_p50 xs_p50 xdut.nb vdd_ip vss_d rudbias_rgcp n=50
-Xw_p50 d_p50 l_p50 rb_wire
+Xw_p50 d_p50 l_p50 vss_d rb_wire
 XMl_p50 l_p50 l_p50 vss_d vss_d sg13_hv_nmos w=10u l=1u
 Xc_p20 d_p20 xdut.pbf x_p20 xs_p20 xdut.nb vdd_ip vss_d rudbias_rgcp n=20
-Xw_p20 d_p20 l_p20 rb_wire
+Xw_p20 d_p20 l_p20 vss_d rb_wire
 XMl_p20 l_p20 l_p20 vss_d vss_d sg13_hv_nmos w=4u l=1u
 * replicas: into the ATEST path (a) and into their dump rail (d)
 Vtc tc 0 1.5

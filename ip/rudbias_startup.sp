@@ -5,7 +5,7 @@
 *   kick      output: the core's PMOS gate line; pulled down (current sunk) while sense reads no current
 *   msn       input: master_n's small NMOS copy sinks about 1 uA out of it once master_n flows
 *   msp       input: master_p's small PMOS copy sources about 1 uA into it once master_p flows
-*   pb        master_p's gate/drain node; about 1.3 uA is drawn from it while msp reads no current
+*   pb        master_p's gate/drain node; about 16 uA is drawn from it while msp reads no current
 *   settle    output, high from power-up until sense, msn and msp all read current, plus a hold
 *   settle_b  its complement
 * Each input current is compared with a fixed weak load of about 0.4 uA (a long hv device gated from a
@@ -30,8 +30,12 @@ XLP2  lp1   VDD  lp2  VSS sg13_hv_nmos w=0.45u l=100u ; msp load, middle
 XLP3  lp2   VDD  VSS  VSS sg13_hv_nmos w=0.45u l=100u ; msp load, bottom
 XIP1P mspn  msp  VDD  VDD sg13_hv_pmos w=0.45u l=2u   ; mspn = NOT(msp reads current)
 XIP1N mspn  msp  VSS  VSS sg13_hv_nmos w=0.45u l=2u
-* --- pb pull: breaks the feeder deadlock (M4 gated by pb): ~1.3 uA from pb while msp reads no current
-XPBP  pb    mspn VSS  VSS sg13_hv_nmos w=0.45u l=100u ; switch and current limit in one long device
+* --- pb pull: breaks the feeder deadlock (every sink cell's M4, master_n's and the feeder's too, is gated
+* by pb): it must bring pb (with pbf through the closed bypass, about 25 pF) down to where those M4 conduct
+* before Iref has charged nb to its final VGS (about 4 us after the kick), and must exceed master_p's
+* current at the msp threshold (10 x 0.43 uA): the 1.3 uA of an l=100u device did neither, so master_n ran
+* open-loop and nb rose to 2.35 V (final 1.10 V; startup bench, tt, 1 us ramp: 12 % and 18 % at 20 us).
+XPBP  pb    mspn VSS  VSS sg13_hv_nmos w=0.45u l=8u   ; switch and limit in one: 15 to 17 uA over corners, off after
 * --- hold: h is held at VSS while any of the three reads no current, then charged by ~0.4 uA
 XHC   h     VSS  VDD  VDD sg13_hv_pmos w=0.45u l=100u ; hold current source, W/L 0.45/100 gated by VSS
 XCH   h     VSS  cap_cmim w=24u l=24u                 ; ~0.86 pF: hold ~ C VM / I ~ 3 us at tt

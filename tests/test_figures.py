@@ -357,3 +357,16 @@ def test_ripple_missing_fails():
     del m["pp.isnk50_1"]
     with pytest.raises(figures.MeasError):
         figures.ripple(m)
+
+
+def test_atest_ratio_alone_needs_no_pre_values():
+    m = atest_meas()
+    for name in figures.NAMES:
+        del m[f"pre.{name}"]
+    m["atest.4"] = 10.07e-6  # ISNK100's replica 0.7 % high
+    out = figures.atest_ratio(m)
+    assert out["worst_error_pct"] == pytest.approx(0.7, rel=1e-9)
+    assert "worst_disturb_pct" not in out
+    del m["atest.2"]
+    with pytest.raises(figures.MeasError):
+        figures.atest_ratio(m)

@@ -39,11 +39,11 @@ Visnk100 w_isnk100 pin_isnk100 0
 Visrc50 pin_isrc50 w_isrc50 0
 Visrc20_0 pin_isrc20_0 w_isrc20_0 0
 Visrc20_1 pin_isrc20_1 w_isrc20_1 0
-Xw0 w_isnk50_0 ld_isnk50_0 rb_wire
-Xw1 w_isnk50_1 ld_isnk50_1 rb_wire
-Xw2 w_isnk50_2 ld_isnk50_2 rb_wire
-Xw3 w_isnk50_3 ld_isnk50_3 rb_wire
-Xw4 w_isnk100 ld_isnk100 rb_wire
-Xw5 w_isrc50 ld_isrc50 rb_wire
-Xw6 w_isrc20_0 ld_isrc20_0 rb_wire
-Xw7 w_isrc20_1 ld_isrc20_1 rb_wire
+Xw0 w_isnk50_0 ld_isnk50_0 vss_d rb_wire
+Xw1 w_isnk50_1 ld_isnk50_1 vss_d rb_wire
+Xw2 w_isnk50_2 ld_isnk50_2 vss_d rb_wire
+Xw3 w_isnk50_3 ld_isnk50_3 vss_d rb_wire
+Xw4 w_isnk100 ld_isnk100 vss_d rb_wire
+Xw5 w_isrc50 ld_isrc50 vss_d rb_wire
+Xw6 w_isrc20_0 ld_isrc20_0 vss_d rb_wire
+Xw7 w_isrc20_1 ld_isrc20_1 vss_d rb_wire

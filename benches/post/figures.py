@@ -131,24 +131,31 @@ def pair(m):
     return {"ratio_error_pct": (sink / (2 * source) - 1) * 100}
 
 
-def atest(m):
-    """ATEST x10 against the selected branch, and every output in test mode against its value before.
+def atest_ratio(m):
+    """Ten times the ATEST current against the selected branch, for every SEL code.
 
     ATEST reads current into the pad for a sink's replica and out of it for a source's, so the sign of
     the reading is part of the check: a reading of the wrong sign is an error of about -200 %.
     """
-    pre = {name: positive(m, f"pre.{name}") for name in NAMES}
     out = {}
-    disturb = {}
     for code, (name, _, is_sink) in enumerate(OUTPUTS):
         reading = need(m, f"atest.{code}")
         branch = positive(m, f"out.{code}.{name}")
         sign = 1.0 if is_sink else -1.0
         out[f"error_pct_sel{code}"] = (REPLICA_RATIO * sign * reading - branch) / branch * 100
-        for other in NAMES:
-            disturb[(code, other)] = abs(need(m, f"out.{code}.{other}") - pre[other]) / pre[other] * 100
     out["worst_error_pct"] = max(abs(v) for v in out.values())
-    out["worst_disturb_pct"] = max(disturb.values())
+    return out
+
+
+def atest(m):
+    """The ATEST ratio, and every output in test mode against its value before test mode."""
+    out = atest_ratio(m)
+    pre = {name: positive(m, f"pre.{name}") for name in NAMES}
+    disturb = []
+    for code in range(len(OUTPUTS)):
+        for other in NAMES:
+            disturb.append(abs(need(m, f"out.{code}.{other}") - pre[other]) / pre[other] * 100)
+    out["worst_disturb_pct"] = max(disturb)
     return out
 
 
@@ -316,6 +323,7 @@ BENCHES = {
     "compliance": compliance,
     "pair": pair,
     "atest": atest,
+    "atestmc": atest_ratio,
     "startup": startup,
     "iq": iq,
     "noise": noise,

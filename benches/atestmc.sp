@@ -1,0 +1,51 @@
+rudbias atestmc: ATEST x 10 against the selected branch for every SEL code, over mismatch samples
+* The review's case on the ATEST budget: the one-tenth replicas are 1 to 5 unit devices against 10 to 50,
+* so mismatch, not geometry, sets their error. Run for each fixed-seed mismatch sample at typical. Whole
+* circuit in transistors on its package, outputs into their bias-diode loads; the tester forces ATEST to
+* 1.5 V through 50 ohm and 20 pF of cable. TEST_EN is high from the start (TEST_EN and SEL from 1.2 V
+* sources with 1 ns edges through 1 kohm); SEL = 0 until 45 us, then SEL counts up every 5 us to 7. For
+* each code, the ATEST current and the selected output's pin current over the last 1 us of the code are
+* written to meas.txt as atest.<code> and out.<code>.<out> in A. benches/post/figures.py atestmc prints
+* error_pct_sel<code> and worst_error_pct (test-entry disturbance is the atest bench's).
+.include benches/lib/harness.sp
+.include ip/rudbias.sp
+.include benches/lib/testbed.inc
+.include benches/lib/loads_sinks.inc
+.include benches/lib/loads_sources.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+Vdd vdd_pkg 0 PWL(0 0 1u {vdd})
+Vddd vddd_pkg 0 {vddd}
+Vtst atest_src 0 1.5
+Vten ten_src 0 {vddd}
+Vs0 sel0_src 0 PULSE(0 {vddd} 45u 1n 1n 5u 10u 4)
+Vs1 sel1_src 0 PULSE(0 {vddd} 50u 1n 1n 10u 20u 2)
+Vs2 sel2_src 0 PULSE(0 {vddd} 60u 1n 1n 20u 40u 1)
+* gear and reltol 1e-4 as in every whole-circuit bench; chgtol 1e-12 C (in place of 1e-14) so that the
+* bonds' 1 nH do not hold the step near 10 ps at every switching edge (see the ripple bench). Against
+* 1e-14 at tt, every figure agreed to the six digits printed, in a seventh of the time. (KLU stopped
+* this deck's supply ramp at ss_cold with 'timestep too small'.)
+.options method=gear reltol=1e-4 chgtol=1e-12
+.control
+set num_threads=1
+save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1) i(vatest)
+tran 20n 80u 0 200n
+echo "ratio 10" > meas.txt
+foreach c 0 1 2 3 4 5 6 7
+  let t1 = 44u + $c * 5u
+  let t2 = 45u + $c * 5u
+  unlet ma
+  meas tran ma avg i(vatest) from=$&t1 to=$&t2 > /dev/null
+  echo "atest.$c $&ma" >> meas.txt
+end
+set outs = ( isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1 )
+let c = 0
+foreach o $outs
+  let t1 = 44u + c * 5u
+  let t2 = 45u + c * 5u
+  unlet mo
+  meas tran mo avg i(v$o) from=$&t1 to=$&t2 > /dev/null
+  echo "out.{$&c}.$o $&mo" >> meas.txt
+  let c = c + 1
+end
+.endc
+.end

@@ -1,0 +1,63 @@
+# Design failures met, with cause and fix
+
+Each entry: what failed, its cause, its fix, and the run that showed it.
+
+## Small-signal benches could not find the operating point (psrr, noise, stability)
+- Failed: at tt, `.op` before `.ac` and `.noise` of the whole circuit failed (gmin stepping, source
+  stepping and ngspice's transient operating point all gave up); with the test mux left out it converged
+  to the zero state (all outputs near 1e-15 A). Run: `signoff sim signoff/rudbias.toml psrr --corner tt`.
+- Cause: the core and the two masters each have a zero-current state, and the test mux holds about a
+  hundred latching nodes (level shifters, break-before-make loops); Newton from nothing does not reach the
+  working state. With every node's transient end value given as a `.nodeset`, `.op` converges at once
+  and `.ac` reads -43 dB on ISNK50_0 (the transient's output currents again within 1e-6).
+- Fix: benches/twopass.py runs each small-signal bench in two passes on one netlist: the transient in
+  which the IP starts itself from a supply ramp, then `.op` (seeded by the transient's end state through
+  ngspice's wrnodev) and the `.ac` or `.noise`. The deck checks that the operating point carries the
+  transient's output currents within 1 %, so a wrong state is refused, not measured.
+
+## The stability bench's operating point came out in the zero state
+- Failed: first two-pass run of `stability` at tt: the state check refused the run (dc.isnk50_0 =
+  4e-16 A against the transient's 50.1 uA).
+- Cause: the deck's supply source had only a PWL ramp, whose value at t = 0 (0 V) is the DC value that
+  `.op` uses: the operating point was solved with VDD at 0 V.
+- Fix: `DC {vdd}` on the supply source (as the psrr and noise decks had). The state check is what caught it.
+
+## Loop gains read as 'not a negative-feedback loop'
+- Failed: `stability` at tt refused every loop: phase -51 deg (NMOS cells) and -84 deg (PMOS cells) at
+  the first frequency, 1 kHz.
+- Cause: the regulated cascodes' dominant pole (MC on G2 against M3's output resistance) lies below
+  1 kHz: the loop gain is 59 dB and 49 dB at DC, so its phase has already turned by 1 kHz.
+- Fix: the .ac sweeps start at 1 Hz. Margins then read 77.6 deg (sinks) to 86.8 deg (PMOS cells).
+
+## The ripple bench did not finish (function rows)
+- Failed: `ripple` at tt ran over 15 minutes; 100 ns of the aggressor's switching took 248 s (about
+  1,900 time points per 10 ns period, median step about 10 ps).
+- Cause: the bench drove the aggressor's inputs from a source referenced to board ground, so each 100 ps
+  edge pushed gate charge from the board into the die and out through every bond: the whole die rang
+  against the board at about 7.3 GHz (the bonds' 1 nH in parallel against the pads' 0.3 pF), and ngspice's
+  charge tolerance floor (chgtol 1e-14) held the step at the bond inductors' ringing. Through the output
+  wires' caps to board ground the same ringing added about 20 uA peak-to-peak to every pin current: a
+  fault of the bench, not ripple from the shared ground.
+- Fix: the aggressor's clock is driven from the die's own VSS node (as the modem's clock driver on the die
+  is), the output wires' caps go to the die VSS node, and the ripple deck sets chgtol 1e-12 with KLU.
+  Means agree with the tight setting to 5 digits over 60.1 to 60.2 us, peak-to-peak within 6 %; the bench
+  takes about 3 minutes per corner.
+
+## Start-up on the 1 us ramp missed by 12 to 88 % (the master_p pull was too weak)
+- Failed: `startup`, 1 us ramp, 20 us after the supply reached 3.0 V: 12 % on the sinks and 18 % on the
+  sources at tt, 46 % and 88 % at ss_cold (the 100 us ramp passed).
+- Cause: the start-up block's pull on pb (XPBP, 0.45/100 um, about 1.3 uA) was below master_p's current
+  at the msp threshold (10 x 0.43 uA) and far too slow for the 25 pF on pb and pbf through the closed
+  bypass. The pb-gated M4s (master_n's, the feeder's, every sink cell's) stayed off for about 13 us, so
+  master_n ran with its cascode off, nb integrated Iref up to 2.36 V (final 1.10 V), the feeder then
+  turned on all at once (sinks peaked at 451 uA), and settle opened only at 18.7 us.
+- Fix: XPBP 0.45/8 um, 15 to 17 uA, still gated off once msp reads current (no static current). nb no
+  longer overshoots, settle opens by 10.9 us at ss_cold, and the worst start-up error is 0.064 %
+  (ss_cold, 1 us ramp); 10 ms ramp at tt 0.0032 % (runs `signoff sim ... startup --at ramp=...`).
+
+## The noise bench's transient stopped at ss_cold
+- Failed: `noise` at ss_cold: pass 1 stopped at 1.94 us with 'timestep too small' at the VDD bond.
+- Cause: the deck lacked the `.options method=gear reltol=1e-4` that every other whole-circuit deck
+  carries (the kit's MOS stops trapezoidal integration on the supply ramp).
+- Fix: the same options in the noise deck (keeping the default sparse solver: KLU breaks .noise). The
+  two-pass driver refused the run, as it should: the failed transient left no state to measure.
