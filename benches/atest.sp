@@ -20,11 +20,11 @@ Vten ten_src 0 PWL(0 0 60u 0 60.001u {vddd} 140u {vddd} 140.001u 0)
 Vs0 sel0_src 0 PULSE(0 {vddd} 70u 1n 1n 10u 20u 4)
 Vs1 sel1_src 0 PULSE(0 {vddd} 80u 1n 1n 20u 40u 2)
 Vs2 sel2_src 0 PULSE(0 {vddd} 100u 1n 1n 40u 80u 1)
-* gear and reltol 1e-4 as in every whole-circuit bench; chgtol 1e-12 C (in place of 1e-14) so that the
-* bonds' 1 nH do not hold the step near 10 ps at every switching edge (see the ripple bench). Against
-* 1e-14 at tt, the ATEST figures agreed to the six digits printed, in a seventh of the time. (KLU
-* stopped this deck's supply ramp at ss_cold with 'timestep too small'.)
-.options method=gear reltol=1e-4 chgtol=1e-12
+* gear and reltol 1e-4 as in every whole-circuit bench; chgtol 1e-13 C (in place of 1e-14) so that the
+* bonds' 1 nH do not hold the step near 10 ps at every switching edge (see the ripple bench): a mismatch
+* sample ran in 41 s against 155 s. chgtol 1e-12 was faster still but stopped 7 of 30 mismatch samples
+* at a SEL edge with 'timestep too small', and KLU stopped the supply ramp at ss_cold.
+.options method=gear reltol=1e-4 chgtol=1e-13
 .control
 set num_threads=1
 save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1) i(vatest)

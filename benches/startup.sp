@@ -15,7 +15,9 @@ rudbias startup: each output 20 us after the supply reaches 3.0 V, against its f
 Vdd vdd_pkg 0 PWL(0 0 {ramp} {vdd})
 Vramp ramp_val 0 {ramp}
 Vvdd vdd_val 0 {vdd}
-.options method=gear reltol=1e-4
+* gear and reltol 1e-4 as in every whole-circuit bench; chgtol 1e-13 C (in place of 1e-14): with the
+* default the 100 us ramp stopped at tt at 15.8 us (VDD near 0.5 V) with 'timestep too small'.
+.options method=gear reltol=1e-4 chgtol=1e-13
 .control
 set num_threads=1
 save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1) v(ramp_val) v(vdd_val)
@@ -27,12 +29,18 @@ let t20 = tcross + 20u
 let tend = tramp + 150u
 let tfin = tend - 10u
 let tstep = tend / 20000
+* largest step: 1 us, or a 2000th of a slow ramp (the supply moves 1.7 mV a step on the 10 ms ramp)
+let tmaxv = tramp / 2000
+if tmaxv < 1u
+  let tmaxv = 1u
+end
 * keep the times as strings: the op plot's vectors are out of reach once tran makes its own plot
 set t20s = "$&t20"
 set tends = "$&tend"
 set tfins = "$&tfin"
 set tcrosss = "$&tcross"
-tran $&tstep $&tend 0 1u
+set tmaxs = "$&tmaxv"
+tran $&tstep $&tend 0 $tmaxs
 echo "tcross $tcrosss" > meas.txt
 foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
   unlet m1 m2
