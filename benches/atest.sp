@@ -21,9 +21,10 @@ Vs0 sel0_src 0 PULSE(0 {vddd} 70u 1n 1n 10u 20u 4)
 Vs1 sel1_src 0 PULSE(0 {vddd} 80u 1n 1n 20u 40u 2)
 Vs2 sel2_src 0 PULSE(0 {vddd} 100u 1n 1n 40u 80u 1)
 * gear and reltol 1e-4 as in every whole-circuit bench; chgtol 1e-13 C (in place of 1e-14) so that the
-* bonds' 1 nH do not hold the step near 10 ps at every switching edge (see the ripple bench): a mismatch
-* sample ran in 41 s against 155 s. chgtol 1e-12 was faster still but stopped 7 of 30 mismatch samples
-* at a SEL edge with 'timestep too small', and KLU stopped the supply ramp at ss_cold.
+* bonds' 1 nH do not hold the step near 10 ps at every switching edge (see the ripple bench). At tt the
+* figures equal those with the default to the digits printed; at ss_cold the default took over 11 minutes.
+* chgtol 1e-12 was faster still but stopped 7 of 30 mismatch samples of the atestmc deck at a SEL edge
+* with 'timestep too small'; with KLU as well it stopped the supply ramp at ss_cold.
 .options method=gear reltol=1e-4 chgtol=1e-13
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ Vs2 sel2_src 0 PULSE(0 {vddd} 60u 1n 1n 20u 40u 1)
 * gear and reltol 1e-4 as in every whole-circuit bench; chgtol 1e-13 C (in place of 1e-14) so that the
 * bonds' 1 nH do not hold the step near 10 ps at every switching edge (see the ripple bench): a mismatch
 * sample ran in 41 s against 155 s. chgtol 1e-12 was faster still but stopped 7 of 30 mismatch samples
-* at a SEL edge with 'timestep too small', and KLU stopped the supply ramp at ss_cold.
+* at a SEL edge with 'timestep too small'; with KLU as well it stopped the supply ramp at ss_cold.
 .options method=gear reltol=1e-4 chgtol=1e-13
 .control
 set num_threads=1

@@ -41,7 +41,35 @@ ISNK50_2 ISNK50_3 ISNK100 ISRC50 ISRC20_0 ISRC20_1`. SEL codes 0..3 select ISNK5
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (transistors with estimated wire loads; nothing is drawn yet), from
+one run: `signoff run signoff/rudbias.toml` on commit 842a871 (10 min 49 s on 8 cores), which ended in
+SIGNOFF OPEN. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and caps wcs), ff_hot (3.6 V,
+105 C, bcs). "Worst" is the worst output at that corner.
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| DC line regulation, 3.0 to 3.6 V | at most 1 %/V | 0.018 | 0.028 | 0.013 | linereg |
+| supply rejection at 1 MHz | at most -26 dB | -42.0 | -40.0 | -41.7 | psrr (two-pass, .ac) |
+| sink compliance, 1.5 to 3.0 V against 2.0 V | at most 1 % | 0.038 | 0.030 | 0.046 | compliance |
+| 2:1 pair ratio error, mean and 3 sigma, 30 samples | within 2 % | -0.78 to +0.80 | | | pair (tt only) |
+| ATEST x 10 against the branch, every SEL code | within 1 % | 0.0002 | 0.0000 | 0.0038 | atest |
+| ATEST x 10, every code, 30 mismatch samples | within 1 % | 0.73 (worst sample) | | | atestmc (project's row) |
+| test entry, other outputs against pre-test | within 0.2 % | 0.000 | 0.000 | 0.000 | atest |
+| start-up, 20 us after 3.0 V, 1 us / 100 us ramps | within 1 % | 0.022 / 0.000 | 0.063 / 0.000 | 0.001 / 0.004 | startup |
+| start-up on a 10 ms ramp | within 1 % | 0.003 | 0.000 | 0.007 | startup (project's row) |
+| quiescent current, test mode off | at most 160 uA | 98.6 | | | iq (tt only) |
+| output noise of a 50 uA sink at 1 MHz (stretch) | at most 10 pA/rtHz | 1.86 | 1.50 | 2.31 | noise (estimate from .noise) |
+| function, mean against nominal, aggressor on | within 5 % (tt) | 0.29 | (-23.6) | (+42.2) | ripple |
+| function, share of the 50 uA sinks' mean | within 3 % | 0.0002 | 0.0005 | 0.0026 | ripple |
+| output ripple, peak-to-peak, aggressor on (reported) | none | 0.84 % | 0.69 % | 0.96 % | ripple |
+| loop phase margin, every regulated cascode | at least 60 deg | 77.6 | 77.2 | 77.7 | stability (two-pass, .ac) |
+| least M2 saturation margin (review R3, goal) | at least 50 mV | 218 | 185 | 290 | stability |
+| model agreement, logic bench and reset, flow slack and violations | | not built | | | pending |
+
+The absolute current is held at typical only (the untrimmed reference moves about -24 % at ss_cold and
++42 % at ff_hot, in brackets above); at every corner each output holds its designed share of the 50 uA
+sinks. A figure of 0.000 means that the two currents compared agree to the six digits that the decks
+write (about 0.002 %).
 
 ## Set-up
 

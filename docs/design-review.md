@@ -8,13 +8,13 @@ runs named `signoff sim` are single benches run while designing.
 
 | # | finding | how the design answers it | bench (row or goal) | figure, run |
 |---|---|---|---|---|
-R1_ROW
-R2_ROW
-R3_ROW
-R4_ROW
-R5_ROW
-C1_ROW
-C2_ROW
+| R1 | start-up settling counted in gate volts; 1 % at 20 us missed at ss_cold | hv transmission-gate bypass across each rhigh (rudbias_filter), closed by `settle` from power-up until the core's copy and both masters' copies read current, plus a hold (0.4 uA into about 0.9 pF); the start-up block pulls pb so that the masters' loops run within the kick | startup (row startup, 1 us and 100 us ramps at every corner; outside CI `make startup-ramps`) | worst output error 20 us after 3.0 V: 0.063 % at ss_cold on the 1 us ramp, 0.022 % at tt, 0.001 % at ff_hot; 0.000 % on 100 us at tt and ss_cold; `signoff run`, 842a871. settle opens at 10.85 us at ss_cold, 9.13 us at tt (scratch runs of the startup deck while designing) |
+| R2 | the 2:1 pair crossed five matched pairs | master_p fed by an NMOS feeder (2 units on nb) inside the array: ISNK100 / ISRC50 crosses sink-against-feeder and master_p-against-source only; unit M1s sized for sigma 0.234 % (NMOS 5 uA unit, 7.5/19 um) and 0.28 % (PMOS 1 uA unit, 2.5/12 um) | pair (row pair_ratio, 30 fixed-seed samples at tt; each sample's signed error printed) | mean and 3 sigma: -0.78 % to +0.80 %; `signoff run`, 842a871. The model's ratio yield is not built (pending: model) |
+| R3 | a master stalls unless VGS(M1) - VGS(M3) >= VDSAT(M2) | M3 as long as M1 (19 um NMOS, 12 um PMOS) near weak inversion, M1 at the higher overdrive | stability (m2_margin_mv_<cell> for all 19 cells; the masters' figure is VGS(M1) - VGS(M3) - VDSAT(M2); row m2_saturation_margin with a goal of at least 50 mV) | least margin 185 mV at ss_cold (master_n), 218 mV at tt, 290 mV at ff_hot; phase margins then 77.2 to 77.7 deg worst; `signoff run`, 842a871 |
+| R4 | aux loads on the filtered lines leak VDD ripple and hold the loops off at power-up | every M4 on the other family's unfiltered master node (sink cells on pb, source cells on nb); pbf's wire cap to the n-well at VDD | psrr (each output separately, every corner; on the extracted array once drawn) | worst -40.0 dB at ss_cold (ISNK50), -42.0 dB at tt, -41.7 dB at ff_hot; `signoff run`, 842a871. Extracted array: not drawn yet (pending: layout-mirrors) |
+| R5 | budget omissions: the cascode bias branch in the quiescent current; C_out allowance scaling with 1/I; m on subcircuits | the core's two 5 uA cascode-bias branches are in the core and counted; m only on device lines (a cell's unit count sets m on its devices, never on an instance) | iq (tt, from a transient); psrr at ss_cold | quiescent 98.6 uA at tt (limit 160); ISRC20's rejection at ss_cold -40.0 dB or better; `signoff run`, 842a871 |
+| C1 | the feeder and pb each need the other to start, and the start-up block saw only the core (a slow ramp could leave all outputs dead) | the start-up block senses the core's copy (sense) and both masters' copies (msn, msp), pulls 15 to 17 uA from pb while master_p's copy reads no current, and ends `settle` only after all three read current | startup with a 10 ms ramp (the project's row startup_slow_ramp, every corner); the block bench benches/blocks/startup.sp holds msn and msp at 'no current' and shows settle staying high and the pb pull on | 10 ms ramp: 0.003 % at tt, 0.000 % at ss_cold, 0.007 % at ff_hot; `signoff run`, 842a871. Without the pb pull (a scratch copy of the block) the feeder stayed at 0.0002 uA |
+| C2 | the ATEST budget omitted mismatch: 1 to 5 unit replicas against 10 to 50 units | unit devices sized for the replica ratio at 3 sigma (per-unit current sigma 0.234 % NMOS, 0.28 % PMOS, from the kit's mismatch parameters) | atestmc (the project's row atest_ratio_mismatch: every SEL code, 30 fixed-seed samples at tt, each sample held to 1 %) | worst sample 0.73 % (per-code sigma 0.18 to 0.29 %); `signoff run`, 842a871 |
 
 ## Notes on the figures
 
@@ -27,3 +27,10 @@ C2_ROW
   positive noise.
 - Figures printed as 0 mean that the two currents compared agree to the six digits that the decks write
   (a resolution of about 0.002 %, a hundredth of the tightest limit, 0.2 %).
+- C1, what is still weak: msp is a plain PMOS copy on pb, so it reads current once pb is low, which the
+  start-up block's own pull brings about; the hold therefore starts in effect from msn, and master_p's
+  loop (its G2 pulled down only by M4 on nb, about 0.03 uA a unit into 115 fF) starts 8 to 10 us in, so
+  the sources overshoot about 2.4 times around the time settle opens at ss_cold (scratch runs of the
+  startup deck). The row still passes 16 times inside its limit; a copy that reads master_p's regulated
+  current, not pb's level, is the better sense and is left for the corner work.
+- The second review's cases were entered here, in the project's review table, beside R1 to R5.

@@ -61,3 +61,15 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   carries (the kit's MOS stops trapezoidal integration on the supply ramp).
 - Fix: the same options in the noise deck (keeping the default sparse solver: KLU breaks .noise). The
   two-pass driver refused the run, as it should: the failed transient left no state to measure.
+
+## Transients stopped with 'timestep too small' (startup at tt, ATEST mismatch samples)
+- Failed: in the first whole sign-off run, `startup` at tt on the 100 us ramp stopped at 15.8 us (VDD
+  near 0.5 V), and 7 of the 30 mismatch samples of `atestmc` stopped at a SEL edge, each with 'timestep
+  too small' at the VDD bond's inner node.
+- Cause: ngspice's Newton iteration failed at one time point after a step that the step control had let
+  grow too long: in atestmc with chgtol 1e-12 (set for speed); in startup with the default 1e-14 once the
+  output wires' caps went to the die VSS node. More iterations (itl4 = 100) and a damping resistor
+  across the bonds did not help.
+- Fix: chgtol 1e-13 in the startup, atest and atestmc decks: every run of the next whole sign-off run
+  finished, with the same figures at tt to the digits printed; a mismatch sample takes 41 s (155 s with
+  the default).
