@@ -13,7 +13,8 @@
 * a sink (channel 0) and a source (channel 5) channel; meas_failures counts measures that did not run.
 * Run from build/h_mux (the kit's .spiceinit there): ngspice -b ../../benches/blocks/mux.sp
 .include ../lib/corner_tt.inc
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* the kit's standard cells, found on the sourcepath that the kit's .spiceinit sets
+.include sg13g2_stdcell.spice
 .include ../../ip/rudbias_dec.sp
 .include ../../ip/rudbias_mux.sp
 .options method=gear reltol=1e-4
