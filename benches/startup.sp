@@ -1,9 +1,10 @@
 rudbias startup: each output 20 us after the supply reaches 3.0 V, against its final value
 * Whole circuit in transistors on its package, outputs into their bias-diode loads, test mode off, no
-* aggressor. The package supply ramps linearly from 0 V to {vdd} in {ramp} (the row's 1 us and 100 us;
-* 10 us, 1 ms and 10 ms outside CI); it crosses 3.0 V at ramp x 3.0 / vdd. Each output's pin current at
-* that time plus 20 us, and its final value averaged over the last 10 us of a run that ends 150 us after
-* the ramp, are written to meas.txt: at20.<out>, final.<out> in A.
+* aggressor. The package supply ramps linearly from 0 V to {vdd} in {ramp}: the row startup's 1 us
+* and 100 us, the project's row startup_slow_ramp's 10 ms; 10 us and 1 ms outside CI. It crosses 3.0 V
+* at ramp x 3.0 / vdd. Each output's pin current at that time plus 20 us, and its final value averaged
+* over the last 10 us of a run that ends 150 us after the ramp, are written to meas.txt: at20.<out>,
+* final.<out> in A.
 * benches/post/figures.py startup prints error_pct_<out> and worst_error_pct.
 .include benches/lib/harness.sp
 .include ip/rudbias.sp

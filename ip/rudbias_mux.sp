@@ -80,6 +80,7 @@ XMDU rep DP VDD VDD sg13_hv_pmos w=1u l=0.5u
 * Source channel (replica sources current into rep): dump to VSS through an NMOS.
 .subckt rudbias_mux_src VDD VSS VDDD en rep ATEST
 Xc VDD VSS VDDD en AN AP DP DPB rudbias_mux_ctl
+* ATEST gate: 1 um / 0.5 um each, as in the sink channel (a few kohm on at 1.5 V, small charge and leakage)
 XMSN rep AN ATEST VSS sg13_hv_nmos w=1u l=0.5u
 XMSP rep AP ATEST VDD sg13_hv_pmos w=1u l=0.5u
 * dump: full Vgs from VSS, holds rep within tens of mV of VSS at 5 uA

@@ -88,7 +88,7 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 
 Other targets: `make block B=core|startup|mirrors|mirrors_stb|filter|mux` runs one block bench with plain
 ngspice at tt; `make startup-ramps` runs the start-up bench on 10 us, 1 ms and 10 ms ramps at every corner
-(outside CI).
+(outside CI; the 10 ms ramp is also the project's row startup_slow_ramp in CI).
 
 ## Layout of the repository
 
