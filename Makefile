@@ -7,16 +7,20 @@ CORES     ?= $(shell nproc)
 PYTHON    ?= python3
 SPICEINIT := build/blocks/.spiceinit
 
-.PHONY: typical test unit signoff pending blocks block startup-ramps clean
+.PHONY: typical test unit signoff pending blocks block startup-ramps crossings layout rules plots clean
 
 # The main job: the whole circuit in transistors at the typical corner, every bench, and its table.
 typical:
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(CORES) --out build/typical
 	@cat build/typical/spec/table.md
 
-# The tests: the project's own unit tests, then the sign-off run, whole, and the pending list.
-test: unit
-	@rc=0; signoff run $(CONFIG) || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
+# The tests: the project's own unit tests, the drawn blocks built from their scripts and measured by the
+# project's own rule script, then the sign-off runs, whole (the drawn blocks' own configurations, then the
+# whole circuit on their extracted netlists), and the pending list.
+DRAWN     := rudbias_core rudbias_mirrors
+test: unit layout rules
+	@rc=0; for c in $(DRAWN); do signoff run signoff/$$c.toml || rc=$$?; done; \
+	signoff run $(CONFIG) || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -27,6 +31,31 @@ signoff:
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
+
+# The drawn blocks: each is a short Magic Tcl script over the kit's device generators (layout/NAME.tcl),
+# which writes build/layout/NAME.gds; the core's rppd then gets its EXTBlock layer (layout/extblock.py).
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/rudbias_core.gds: layout/rudbias_core.tcl
+	mkdir -p build/layout && rm -f $@
+	$(MAGIC) layout/rudbias_core.tcl > build/layout/rudbias_core.log 2>&1 || (tail -20 build/layout/rudbias_core.log; false)
+	test -s $@
+	$(PYTHON) layout/extblock.py $@
+
+build/layout/rudbias_mirrors.gds: layout/rudbias_mirrors.tcl
+	mkdir -p build/layout && rm -f $@
+	$(MAGIC) layout/rudbias_mirrors.tcl > build/layout/rudbias_mirrors.log 2>&1 || (tail -20 build/layout/rudbias_mirrors.log; false)
+	test -s $@
+
+# The specification's LU.b and wide-line spacing, measured by the project's own script on both GDS; it
+# fails on a miss (signoff holds no command bench that reads no netlist: see signoff/pending).
+rules: layout
+	$(PYTHON) layout/rules.py --check $(DRAWN:%=build/layout/%.gds)
+
+# The layout plots in docs/ (KLayout's Python module), redrawn by hand after a layout change.
+plots: layout
+	for c in $(DRAWN); do $(PYTHON) layout/plot.py build/layout/$$c.gds docs/layout_$$c.png || exit 1; done
 
 # Block benches with plain ngspice at tt (benches/blocks/*.sp), each in its own folder under build/.
 $(SPICEINIT):
@@ -44,6 +73,14 @@ blocks:
 # Start-up on the review's longer and shorter ramps, outside CI (10 us, 1 ms, 10 ms) at every corner.
 startup-ramps:
 	for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) startup --corner $$c --at ramp=1e-5,1e-3,1e-2 --out build/ramps_$$c || exit 1; cat build/ramps_$$c/spec/table.md; done
+
+# The crossings of the specification's ranges (crossings/crossings.toml adds their corners to the whole
+# configuration), outside CI: the shortest benches, start-up on the 1 us ramp; figures in
+# build/crossings/spec/table.md and values.csv, recorded by hand in docs/crossings.md.
+CROSSINGS := ss_m40_3v0,ss_m40_3v6,ff_105_3v0,ff_m40_3v6_bcs,ff_m40_3v6_wcs,tt_m40_3v6,tt_105_3v0,ss_m40_3v0_bcs,ff_105_3v6_wcs,sf_m40_3v0,fs_105_3v6
+crossings:
+	signoff sim crossings/crossings.toml linereg psrr startup stability atest --corner $(CROSSINGS) --at ramp=1e-6 -j $(CORES) --out build/crossings
+	@cat build/crossings/spec/table.md
 
 clean:
 	rm -rf build

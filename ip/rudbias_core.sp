@@ -23,7 +23,15 @@ XPB   b1   kick VDD  VDD sg13_hv_pmos w=20u l=10u ng=2 ; diode side of the PMOS 
 XPCB  kick pcb  b1   VDD sg13_hv_pmos w=20u l=3u  ng=2 ; its cascode; the drain carries pg (wide-swing diode)
 XNCB  kick ncb  b2   VSS sg13_hv_nmos w=12u l=3u       ; cascode of M2: holds VDS(M2) so Iref ignores VDD
 XM2   b2   ng   b3   VSS sg13_hv_nmos w=12u l=10u m=4  ; K = 4: one draw of 4 x M1, (1 - 1/sqrt K)^2 = 1/4
-XR    b3   VSS  VSS  rppd w=1u l=66u                    ; 66 sq, ~17 kohm: Iref 10 uA at tt, IR = VGS1 - VGS2 ~0.17 V
+* R: 64.8 squares of rppd, ~17 kohm: Iref 10 uA at tt, IR = VGS1 - VGS2 ~0.17 V. Drawn as six 10.8 um
+* strips in series between dummy strips (layout/rudbias_core.tcl), so the schematic carries the same
+* twelve contact heads as the layout (one 66 um strip and two heads read 3.3 % more current).
+XR1   b3   r1   VSS  rppd w=1u l=10.8u
+XR2   r1   r2   VSS  rppd w=1u l=10.8u
+XR3   r2   r3   VSS  rppd w=1u l=10.8u
+XR4   r3   r4   VSS  rppd w=1u l=10.8u
+XR5   r4   r5   VSS  rppd w=1u l=10.8u
+XR6   r5   VSS  VSS  rppd w=1u l=10.8u
 * --- cascode bias: both branches 5 uA, both fed from pg so the kick starts them
 XPN   ncb  kick VDD  VDD sg13_hv_pmos w=10u l=10u      ; half of a mirror unit: 5 uA into the NMOS bias diode
 XNB   ncb  ncb  VSS  VSS sg13_hv_nmos w=1.5u l=10u     ; W/L 1/8 of M1 at half current: ncb leaves VDS(M1) ~0.5 V
