@@ -73,3 +73,42 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 - Fix: chgtol 1e-13 in the startup, atest and atestmc decks: every run of the next whole sign-off run
   finished, with the same figures at tt to the digits printed; a mismatch sample takes 41 s (155 s with
   the default).
+
+## The drawn core read 3.3 % low against its schematic (rppd drawn as strips)
+- Failed: `signoff run signoff/rudbias_core.toml`, first pass: the core's nb copy on the extracted layout
+  was 9.694 uA at tt against 10.029 uA on the schematic, about 3.3 % low at every corner.
+- Cause: the schematic had one rppd of 66 um with two contact heads; the layout draws six 11 um strips in
+  series (for matching, between dummy strips) with twelve heads. The kit's rppd model puts rzspec/w,
+  35 ohm at w = 1 um, on each end, so R rose about 2 % and Iref, which goes as 1/R^2, fell twice that.
+- Fix: the schematic now names the six strips (XR1..XR6, w=1u l=10.8u, 64.8 squares, the heads'
+  resistance in place of 1.2 squares) and the layout draws 10.8 um strips: the extracted nb copy reads
+  9.988 uA at tt (`signoff run signoff/rudbias_core.toml`).
+
+## The drawn core's DRC and LVS (layout/rudbias_core.tcl)
+- M3.d (Metal3 area under 0.144 um^2): single-via pads on sense and at the rppd's b3 terminal were
+  0.3 x 0.3 um; they are 0.3 x 0.9 and 0.3 x 0.6 um now.
+- TGO.f (ThickGateOx narrower than 0.86 um): the rppd's hv tap ring (hv_guard 1) left a sliver of
+  ThickGateOx; the ring is a thin-oxide one (hv_guard 0).
+- LVS, "reaches the rest of its net only through the well or substrate": the ring-to-rail strap was
+  placed from the generated cell's outline, 0.18 um outside the ring's Metal1, so strip 6's VSS end met
+  the rail only through the substrate; the straps now end on the ring's Metal1.
+- Runs: `signoff run signoff/rudbias_core.toml --only drc`, then the whole configuration (PASS).
+
+## The drawn mirror array's DRC (layout/rudbias_mirrors.tcl)
+- M3.d (18 errors): nets with a single track got a 0.3 x 0.3 um Metal3 spine; every spine is at least
+  0.6 um long now.
+- LU.d / LU.d1 (214 + 140 errors): tie diffusion lay more than 6 um from a contact, because the tap
+  contacts sat only in the gaps between devices, up to 100 um apart under the M4 rows. Fix: a contact
+  every 5 um along each tap strip, each moved right in 0.01 um steps (at most 400) until it clears the
+  stubs from the row above.
+- Run: `signoff run signoff/rudbias_mirrors.toml --only drc`; the whole configuration then passed.
+
+## signoff refuses the layout-rule figures as a bench
+- Failed: the rows latchup_tie_distance and wide_line_space_margin in the drawn blocks' configurations
+  gave no value: "the command of bench rules never read $SIGNOFF_NETLIST, so its figures are not this
+  circuit's" (`signoff run signoff/rudbias_core.toml -v`).
+- Cause: the figures are measured on the GDS (layout/rules.py), not simulated on a netlist, and a
+  command bench must read the netlist.
+- Fix: none in signoff (never edited or worked round). The rows stay in signoff/pending with 'tool:'
+  reasons, and `make rules` (run by `make test`, so by CI) runs the same script with --check, which fails
+  on a miss.
