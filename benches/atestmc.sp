@@ -13,10 +13,12 @@ rudbias atestmc: ATEST x 10 against the selected branch for every SEL code, over
 .include benches/lib/loads_sinks.inc
 .include benches/lib/loads_sources.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* Power-up order of a test program (design review D4): VDD first (up at 1 us), then VDDD (1 to 2 us),
+* then the ATEST force at 1.5 V (2 to 3 us).
 Vdd vdd_pkg 0 PWL(0 0 1u {vdd})
-Vddd vddd_pkg 0 {vddd}
-Vtst atest_src 0 1.5
-Vten ten_src 0 {vddd}
+Vddd vddd_pkg 0 PWL(0 0 1u 0 2u {vddd})
+Vtst atest_src 0 PWL(0 0 2u 0 3u 1.5)
+Vten ten_src 0 PWL(0 0 1u 0 2u {vddd})
 Vs0 sel0_src 0 PULSE(0 {vddd} 45u 1n 1n 5u 10u 4)
 Vs1 sel1_src 0 PULSE(0 {vddd} 50u 1n 1n 10u 20u 2)
 Vs2 sel2_src 0 PULSE(0 {vddd} 60u 1n 1n 20u 40u 1)

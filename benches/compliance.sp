@@ -1,6 +1,6 @@
 rudbias compliance: each sink's change from its 2.0 V value over outputs from 1.5 to 3.0 V
 * Whole circuit in transistors on its package, test mode off; the sources feed their bias-diode loads.
-* The far end of each sink's output wire is forced by a bench source: 2.0 V through start-up and for
+* The far end of each sink's output wire is forced by a bench source: it ramps with VDD to 2.0 V, holds it for
 * 60 us, then 1.5, 1.75, 2.5 and 3.0 V for 10 us each. Each sink's pin current is averaged over the last
 * 2 us of each plateau.
 * Written to meas.txt: i.<sink>.<volts> in A. benches/post/figures.py compliance prints pct_<sink>, the
@@ -11,8 +11,10 @@ rudbias compliance: each sink's change from its 2.0 V value over outputs from 1.
 .include benches/lib/loads_sources.inc
 .include benches/lib/idle_inputs.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* tvdd: the end of the VDD ramp, after which benches/lib/idle_inputs.inc ramps VDDD, then the ATEST force
+.param tvdd=1u
 Vdd vdd_pkg 0 PWL(0 0 1u {vdd})
-Vout vforce 0 PWL(0 2.0 60u 2.0 60.2u 1.5 70u 1.5 70.2u 1.75 80u 1.75 80.2u 2.5 90u 2.5 90.2u 3.0 100u 3.0)
+Vout vforce 0 PWL(0 0 1u 2.0 60u 2.0 60.2u 1.5 70u 1.5 70.2u 1.75 80u 1.75 80.2u 2.5 90u 2.5 90.2u 3.0 100u 3.0)
 Vf0 ld_isnk50_0 vforce 0
 Vf1 ld_isnk50_1 vforce 0
 Vf2 ld_isnk50_2 vforce 0

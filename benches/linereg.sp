@@ -13,6 +13,8 @@ rudbias linereg: DC line regulation of each output current, package supply 3.0 t
 .include benches/lib/loads_sources.inc
 .include benches/lib/idle_inputs.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* tvdd: the end of the VDD ramp, after which benches/lib/idle_inputs.inc ramps VDDD, then the ATEST force
+.param tvdd=1u
 Vdd vdd_pkg 0 PWL(0 0 1u 3.0 60u 3.0 60.5u 3.3 90u 3.3 90.5u 3.6 120u 3.6)
 .options method=gear reltol=1e-4
 .control

@@ -14,6 +14,8 @@ rudbias noise: output current noise of each 50 uA sink at 1 MHz, estimated from 
 .include benches/lib/loads_sources.inc
 .include benches/lib/idle_inputs.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* tvdd: the end of the VDD ramp, after which benches/lib/idle_inputs.inc ramps VDDD, then the ATEST force
+.param tvdd=1u
 Vdd vdd_pkg 0 DC {vdd} PWL(0 0 1u {vdd}) AC 1
 Hn0 hn_isnk50_0 0 visnk50_0 1
 Hn1 hn_isnk50_1 0 visnk50_1 1

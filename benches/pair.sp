@@ -10,6 +10,8 @@ rudbias pair: error of the 100 uA sink against twice the 50 uA source (the Gilbe
 .include benches/lib/loads_sources.inc
 .include benches/lib/idle_inputs.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* tvdd: the end of the VDD ramp, after which benches/lib/idle_inputs.inc ramps VDDD, then the ATEST force
+.param tvdd=1u
 Vdd vdd_pkg 0 PWL(0 0 1u {vdd})
 .options method=gear reltol=1e-4
 .control

@@ -13,6 +13,8 @@ rudbias psrr: supply rejection of each output current at 1 MHz, from .ac
 .include benches/lib/loads_sources.inc
 .include benches/lib/idle_inputs.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* tvdd: the end of the VDD ramp, after which benches/lib/idle_inputs.inc ramps VDDD, then the ATEST force
+.param tvdd=1u
 Vdd vdd_pkg 0 DC {vdd} PWL(0 0 1u {vdd}) AC 1
 Vvdd vdd_val 0 {vdd}
 .options method=gear reltol=1e-4

@@ -13,6 +13,8 @@ rudbias ripple: the whole circuit doing its job while the modem's logic switches
 .include benches/lib/loads_sources.inc
 .include benches/lib/idle_inputs.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* tvdd: the end of the VDD ramp, after which benches/lib/idle_inputs.inc ramps VDDD, then the ATEST force
+.param tvdd=1u
 Vdd vdd_pkg 0 PWL(0 0 1u {vdd})
 Vmod vddm_pkg 0 {vddd}
 Vagg agg_in 0 PULSE(0 {vddd} 60u 100p 100p 4.9n 10n)

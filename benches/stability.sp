@@ -22,6 +22,8 @@ rudbias stability: phase margin of every regulated-cascode loop, and each M2's s
 .include benches/lib/loads_sources.inc
 .include benches/lib/idle_inputs.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* tvdd: the end of the VDD ramp, after which benches/lib/idle_inputs.inc ramps VDDD, then the ATEST force
+.param tvdd=1u
 Vdd vdd_pkg 0 DC {vdd} PWL(0 0 1u {vdd})
 * ---- bench copies, opened at X / XS ----
 * master_n: fed by a copy of the core's cascoded output pair (XPO, XPCO of rudbias_core)

@@ -68,15 +68,15 @@ Xfd pb nb xfd xfd pb VDD VSS rudbias_rgcn n=2
 * master_p: 10 PMOS units, pb is M1's gate and M2's drain.
 Xmp pb pb xmp xmp nb VDD VSS rudbias_rgcp n=10
 * Sinks on nbf: 50 uA = 10 units, 100 uA = 20 units.
-Xs0 o_s0 nbf xs0 xs0 pb VDD VSS rudbias_rgcn n=10
-Xs1 o_s1 nbf xs1 xs1 pb VDD VSS rudbias_rgcn n=10
-Xs2 o_s2 nbf xs2 xs2 pb VDD VSS rudbias_rgcn n=10
-Xs3 o_s3 nbf xs3 xs3 pb VDD VSS rudbias_rgcn n=10
-Xs4 o_s4 nbf xs4 xs4 pb VDD VSS rudbias_rgcn n=20
+Xs0 ISNK50_0 nbf xs0 xs0 pb VDD VSS rudbias_rgcn n=10
+Xs1 ISNK50_1 nbf xs1 xs1 pb VDD VSS rudbias_rgcn n=10
+Xs2 ISNK50_2 nbf xs2 xs2 pb VDD VSS rudbias_rgcn n=10
+Xs3 ISNK50_3 nbf xs3 xs3 pb VDD VSS rudbias_rgcn n=10
+Xs4 ISNK100 nbf xs4 xs4 pb VDD VSS rudbias_rgcn n=20
 * Sources on pbf: 50 uA = 50 units, 20 uA = 20 units.
-Xp5 o_p5 pbf xp5 xp5 nb VDD VSS rudbias_rgcp n=50
-Xp6 o_p6 pbf xp6 xp6 nb VDD VSS rudbias_rgcp n=20
-Xp7 o_p7 pbf xp7 xp7 nb VDD VSS rudbias_rgcp n=20
+Xp5 ISRC50 pbf xp5 xp5 nb VDD VSS rudbias_rgcp n=50
+Xp6 ISRC20_0 pbf xp6 xp6 nb VDD VSS rudbias_rgcp n=20
+Xp7 ISRC20_1 pbf xp7 xp7 nb VDD VSS rudbias_rgcp n=20
 * Replicas, one tenth of each branch, same units, same filtered lines.
 Xr0 rep0 nbf xr0 xr0 pb VDD VSS rudbias_rgcn n=1
 Xr1 rep1 nbf xr1 xr1 pb VDD VSS rudbias_rgcn n=1
@@ -87,29 +87,10 @@ Xr5 rep5 pbf xr5 xr5 nb VDD VSS rudbias_rgcp n=5
 Xr6 rep6 pbf xr6 xr6 nb VDD VSS rudbias_rgcp n=2
 Xr7 rep7 pbf xr7 xr7 nb VDD VSS rudbias_rgcp n=2
 * Start-up sense copies (plain, about 1 uA): msn sinks from msn on nb (w/l 1/5 of the NMOS unit),
-* msp sources into msp on pb (one PMOS unit).
+* msp sources into msp on pb (one PMOS unit). They read nb's and pb's level, not the masters' loops
+* (design review D2, open: see signoff/pending).
 XMsn msn nb VSS VSS sg13_hv_nmos w=1.5u l=19u
 XMsp msp pb VDD VDD sg13_hv_pmos w=2.5u l=12u
-* Estimated wire loads (schematic only, removed once drawn): gate lines nbf and pbf about 600 um of
-* Metal2 across the array at 0.2 fF/um (120 fF each); nbf's to the substrate (VSS), pbf's to the n-well
-* under it, tied to VDD (review R4: a pbf wire cap to VSS of 120 fF alone costs about 0.04 of rejection).
-* Output wires from cell to IP pin about 50 um at 0.2 fF/um (10 fF) and 5 ohm each, to the substrate.
-Cwn nbf VSS 120f
-Cwp pbf VDD 120f
-Rw0 o_s0 ISNK50_0 5
-Rw1 o_s1 ISNK50_1 5
-Rw2 o_s2 ISNK50_2 5
-Rw3 o_s3 ISNK50_3 5
-Rw4 o_s4 ISNK100 5
-Rw5 o_p5 ISRC50 5
-Rw6 o_p6 ISRC20_0 5
-Rw7 o_p7 ISRC20_1 5
-Cw0 ISNK50_0 VSS 10f
-Cw1 ISNK50_1 VSS 10f
-Cw2 ISNK50_2 VSS 10f
-Cw3 ISNK50_3 VSS 10f
-Cw4 ISNK100 VSS 10f
-Cw5 ISRC50 VSS 10f
-Cw6 ISRC20_0 VSS 10f
-Cw7 ISRC20_1 VSS 10f
+* No estimated wire loads here: the block is drawn (layout/rudbias_mirrors.tcl), and its C-only
+* extraction carries the gate lines' and the outputs' wiring.
 .ends rudbias_mirrors

@@ -32,10 +32,11 @@ XMPA sel  selb VDD VDD sg13_hv_pmos w=0.3u l=2u
 XMPB selb sel  VDD VDD sg13_hv_pmos w=0.3u l=2u
 * MX holds sel low from selb (deselected latch), so the leaker alone can flip a selected latch
 XMX  sel  selb VSS VSS sg13_hv_nmos w=0.3u l=0.45u
-* leaker: two narrow 20 um PMOS in series, gate on VDDD: about 0.15 uA against MA when selected,
-* stronger (Vgs -VDD) once VDDD is off; the latch deselects 45 to 55 ns after VDDD falls (bench)
-XMLK1 lk  VDDD VDD VDD sg13_hv_pmos w=0.15u l=20u
-XMLK2 selb VDDD lk VDD sg13_hv_pmos w=0.15u l=20u
+* leaker: one narrow 40 um PMOS, gate on VDDD: about 0.15 uA against MA when selected, stronger
+* (Vgs -VDD) once VDDD is off; the latch deselects 45 to 55 ns after VDDD falls (bench). One device, not
+* two 20 um ones in series: their middle node, defined only by leakage while VDD ramps with VDDD still
+* off, ran to -2 V at tt and stopped the start-up transient (design review D3)
+XMLK selb VDDD VDD VDD sg13_hv_pmos w=0.15u l=40u
 * DP = NAND(selb, APD): dump switch closes only once the ATEST gate is open (APD high). Gates here and
 * below are near-minimum hv devices: each drives one or two small gates and needs no speed below a ns
 XMDP1 DP   selb VDD VDD sg13_hv_pmos w=0.6u l=0.4u

@@ -15,6 +15,12 @@
 # stubs up from the gate contacts), so no stub crosses another. Each net has one Metal3 spine at the
 # right; every track of the net runs to it. A cell's M1 drains (X) thus join on tracks of their own.
 # Lines are 0.3 um wide (no wide-line spacing applies), tracks and spines on a 0.7 um pitch.
+# Supply rejection sets the channels under the two M2 rows, where the outputs run (see "output
+# channels" below): a source's output sits at VSS (its load) and its M1 drain X follows VDD, a sink's
+# the other way round, so each track there lies beside tracks of its own kind or its own cell's X only,
+# and both M2 rows sit at the right, near the spines, with the measured outputs nearest. Under each M4
+# row, whose drains G2 belong to the other rail's family, a track of the other rail lies on each side
+# of the G2 tracks ("M4 channels" below).
 
 drc off
 snap internal
@@ -147,10 +153,34 @@ proc alt {a b n} { set o {}; for {set j 0} {$j <= $n} {incr j} { lappend o [expr
 proc rep {a n} { return [lrepeat [expr {$n+1}] $a] }
 set PC {mp p5 p6 p7 r5 r6 r7}
 set NC {s4 s0 s1 s2 s3 mn fd r0 r1 r2 r3 r4}
+# ---- output channels: the M2 rows and the tracks under them ---------------------------------------------
+# Every nonzero capacitance from a source's output to a node that follows VDD (other cells' X and G2, pb,
+# the n-well) injects j w C v_dd into the pin; so does one from a source's X to a node that stays at VSS
+# (other sources' outputs), which takes current from M1 before M2. A capacitance from an output to its
+# own cell's X only moves current inside the cell as far as the loop holds X (loosely at 1 MHz, near
+# its crossing), so it costs little. For the sinks the same holds with VDD and VSS exchanged. So in
+# each channel under an M2 row the tracks run in groups of one kind: source outputs (VSS side) beside
+# each other or their own X, X, pb and G2 (VDD side) beside each other; the first track lies under the
+# rail track and the last over the next row's gate tracks (X of the PMOS M3 row; VSS of the NMOS map's
+# dummy row), both of the second kind. The M2 rows are right-aligned (as every row), the measured
+# outputs nearest the spines (ISRC20, at 20 uA, the most sensitive to a femtofarad), so the output
+# tracks are short; each row's cells run right to left in the order of their tracks top down, so that
+# no M1 stub comes down across another cell's track.
+# PMOS (sources): VSS side ISRC*, rep5..rep7; VDD side X_*, pb (master_p's gate node).
+set PC2 {mp r7 r6 r5 p5 p6 p7}
+set TORD(p) {X_p7 ISRC20_1 ISRC20_0 X_p6 X_p5 ISRC50 rep5 X_r5 X_r6 rep6 rep7 X_r7 X_mp pb}
+# NMOS (sinks): VDD side ISNK*, rep0..rep4, pb (the feeder's output); VSS side X_*, nb. rep0 has no X
+# beside it: it lies between ISNK100 and rep1 (an odd group of three keeps the ends on the VSS side).
+# pb is also master_p's gate line, which every source copies: it gets a VDD and a VSS shield track
+# (sh:) between it and the feeder's X, whose own loop holds X only loosely at 1 MHz.
+set NC2 {mn fd r4 r3 r2 r1 r0 s4 s3 s2 s1 s0}
+set TORD(n) {X_s0 ISNK50_0 ISNK50_1 X_s1 X_s2 ISNK50_2 ISNK50_3 X_s3 X_s4 ISNK100 rep0 rep1 X_r1
+    X_r0 X_r2 rep2 rep3 X_r3 X_r4 rep4 pb sh:VDD sh:VSS X_fd nb X_mn}
 
 foreach line $pmap { lappend rows [unitrow p $line] }
 # PMOS M2: cascode, n fingers of 1 um, strips alternate X and the output
-set r {p}; foreach c $PC { lappend r [dev p 1.0 0.5 $N($c) 1 G2_$c [alt X_$c $OUT($c) $N($c)]] }; lappend rows $r
+set r {p}; foreach c $PC2 { lappend r [dev p 1.0 0.5 $N($c) 1 G2_$c [alt X_$c $OUT($c) $N($c)]] }; lappend rows $r
+set M2ROW(p) [expr {[llength $rows] - 1}]
 # PMOS M3: aux amplifier, n copies w=0.8 l=12 stacked (at most 13 high), drain G2, gate X
 set r {p}; foreach c $PC { foreach k [stacks $N($c) 13] { lappend r [dev p 0.8 12 1 $k X_$c [list G2_$c VDD]] } }
 lappend rows $r
@@ -161,13 +191,14 @@ lappend rows [list p [dev p 5 5 10 1 G2_mp [rep VDD 10]] [dev p 5 5 20 1 G2_p6 [
     [dev p 5 5 20 1 G2_p7 [rep VDD 20]]]
 # sink cells' M4: PMOS w=0.5 l=40 on pb, n copies stacked (at most 10 high), drain G2
 set r {p}; foreach c {s4 s0 s1 s2 s3} { foreach k [stacks $N($c) 10] { lappend r [dev p 0.5 40 1 $k pb [list G2_$c VDD]] } }
-lappend rows $r
+lappend rows $r; lappend M4ROWS [expr {[llength $rows] - 1}]
 set r {p}; foreach c {mn fd r0 r1 r2 r3 r4} { lappend r [dev p 0.5 40 1 $N($c) pb [list G2_$c VDD]] }
-lappend rows $r
+lappend rows $r; lappend M4ROWS [expr {[llength $rows] - 1}]
 # source cells' M4: NMOS w=0.3 l=100 on nb, stacked (at most 13 high, so every N+ point lies within
 # 20 um of the tap strip under its row), drain G2; three stacks a row
 set st {}; foreach c $PC { foreach k [stacks $N($c) 13] { lappend st [dev n 0.3 100 1 $k nb [list G2_$c VSS]] } }
-for {set i 0} {$i < [llength $st]} {incr i 3} { lappend rows [concat n [lrange $st $i [expr {$i+2}]]] }
+for {set i 0} {$i < [llength $st]} {incr i 3} { lappend rows [concat n [lrange $st $i [expr {$i+2}]]]
+    lappend M4ROWS [expr {[llength $rows] - 1}] }
 # NMOS MC: gate-oxide cap on G2, n fingers w=4.2 l=4.2, all strips on VSS
 set r {n}; foreach c {s4 s0 s1 s2} { lappend r [dev n 4.2 4.2 $N($c) 1 G2_$c [rep VSS $N($c)]] }; lappend rows $r
 set r {n}; foreach c {s3 mn fd r0 r1 r2 r3 r4} { lappend r [dev n 4.2 4.2 $N($c) 1 G2_$c [rep VSS $N($c)]] }
@@ -176,16 +207,17 @@ lappend rows $r
 set r {n}; foreach c $NC { foreach k [stacks $N($c) 10] { lappend r [dev n 1.2 19 1 $k X_$c [list G2_$c VSS]] } }
 lappend rows $r
 # NMOS M2: cascode, n fingers of 1.5 um, strips alternate X and the output
-set r {n}; foreach c $NC { lappend r [dev n 1.5 0.5 $N($c) 1 G2_$c [alt X_$c $OUT($c) $N($c)]] }; lappend rows $r
+set r {n}; foreach c $NC2 { lappend r [dev n 1.5 0.5 $N($c) 1 G2_$c [alt X_$c $OUT($c) $N($c)]] }; lappend rows $r
+set M2ROW(n) [expr {[llength $rows] - 1}]
 foreach line $nmap { lappend rows [unitrow n $line] }
 
-# ---- start-up sense copies (drawn last): copies of the masters' M3, gate on the masters' X -----------
-# XMsn msn xmn VSS: w=1.2 l=19 m=3, in the NMOS M3 row; XMsp msp xmp VDD: w=0.8 l=12 m=10, PMOS M3 row
+# ---- start-up sense copies (drawn last): plain copies on the masters' gate lines --------------------
+# XMsn msn nb VSS: w=1.5 l=19, in the NMOS M3 row; XMsp msp pb VDD: w=2.5 l=12, in the PMOS M3 row
 # the PMOS M3 row follows the PMOS map and M2 row; the NMOS M3 row precedes the NMOS M2 row and map
 set ip3 [expr {[llength $pmap] + 1}]
 set in3 [expr {[llength $rows] - [llength $nmap] - 2}]
-lset rows $ip3 [concat [lindex $rows $ip3] [list [dev p 0.8 12 1 10 X_mp {msp VDD}]]]
-lset rows $in3 [concat [lindex $rows $in3] [list [dev n 1.2 19 1 3 X_mn {msn VSS}]]]
+lset rows $ip3 [concat [lindex $rows $ip3] [list [dev p 2.5 12 1 1 pb {msp VDD}]]]
+lset rows $in3 [concat [lindex $rows $in3] [list [dev n 1.5 19 1 1 nb {msn VSS}]]]
 
 # ---- place the devices: x from the left, rows packed top down (y set later) ------------------------------
 set NR [llength $rows]
@@ -204,6 +236,13 @@ for {set i 0} {$i < $NR} {incr i} {
     set XEND($i) [expr {$x - $GAP}]
     if {$XEND($i) > $WMAX} { set WMAX $XEND($i) }
 }
+# every row right-aligned, beside the spines: each track is only as long as its row needs (the
+# extraction puts about a quarter of a Metal2 track's capacitance to the substrate, VSS, even inside the
+# n-well, which moves a PMOS cell's X and G2 and the line pbf; output channels, above); a map moves
+# as a whole, so its centroids stay
+for {set i 0} {$i < $NR} {incr i} { set dx [expr {$WMAX - $XEND($i)}]; set devs {}
+    foreach d $DEVS($i) { dict set d x0 [expr {[dict get $d x0] + $dx}]; lappend devs $d }
+    set DEVS($i) $devs; set XEND($i) $WMAX }
 set XL -1.5
 set XR [expr {$WMAX + 1.5}]
 set XS [expr {$XR + 2.0}]
@@ -220,9 +259,20 @@ set DOWNX(-1) {}
 # a tap contact's Metal1 at x in channel k clears the stubs from the row above by 0.19 um
 proc free {k x} { global DOWNX; foreach s $DOWNX([expr {$k-1}]) { if {abs([f $x] - [f $s]) < 0.4399} { return 0 } }; return 1 }
 
+# the rail whose ripple a net follows at 1 MHz: dd (VDD) or ss (VSS); the X and G2 of a PMOS cell, the
+# n-well rail and master_p's gate line pb follow VDD, those of an NMOS cell, VSS and nb follow VSS
+proc kind {net} { global FAM
+    if {$net in {VDD pb pbf}} { return dd }; if {$net in {VSS nb nbf}} { return ss }
+    if {[regexp {^(X|G2)_(.*)$} $net -> t c]} { return [expr {$FAM($c) eq "p" ? "dd" : "ss"}] }
+    error "net $net: no kind" }
 # nets of a row: source/drain nets (first appearance) and gate nets
-proc sdnets {i} { global DEVS; set o {}
-    foreach d $DEVS($i) { foreach n [dict get $d sd] { if {$n ni $o} { lappend o $n } } }; return $o }
+proc sdnets {i} { global DEVS M2ROW TORD; set o {}
+    foreach d $DEVS($i) { foreach n [dict get $d sd] { if {$n ni $o} { lappend o $n } } }
+    foreach fam {p n} { if {$i == $M2ROW($fam)} {
+        if {[lsort $o] ne [lsort [lsearch -all -inline -not -glob $TORD($fam) sh:*]]} {
+            error "track order of the $fam M2 row: $TORD($fam), nets $o" }
+        set o $TORD($fam) } }
+    return $o }
 proc gnets {i} { global DEVS; set o {}
     foreach d $DEVS($i) { set n [dict get $d g]; if {$n ni $o} { lappend o $n } }; return $o }
 
@@ -262,9 +312,20 @@ for {set k 0} {$k <= $NR} {incr k} {
     set CH($k,rail) $y
     track $rail $y
     set CH($k,up) {}
+    # M4 channels: a G2 of a source cell follows VDD (its MC holds it there), a sink cell's follows VSS;
+    # a capacitance from it to the other rail (the channel's own rail track, nb or pb beside it) moves
+    # G2, so the G2 tracks get a shield track of the other rail on each side (G2 to its own rail costs
+    # nothing), and a second one, of this channel's rail, where the next row's gate tracks are of that
+    # rail's family (the sink cells' G2 of the NMOS MC row under the last source M4 row)
+    set m4 [expr {$k > 0 && [lsearch -exact $M4ROWS [expr {$k-1}]] >= 0}]
+    set sh [expr {$rail eq "VSS" ? "VDD" : "VSS"}]
+    if {$m4} { set y [expr {$y - $P}]; track $sh $y }
     if {$k > 0} { foreach n [sdnets [expr {$k-1}]] {
+        if {[string match sh:* $n]} { set y [expr {$y - $P}]; track [string range $n 3 end] $y; continue }
         if {$n eq $rail} { dict set CH($k,up) $n $CH($k,rail); continue }
         set y [expr {$y - $P}]; track $n $y; dict set CH($k,up) $n $y } }
+    if {$m4} { set y [expr {$y - $P}]; track $sh $y
+        if {$k < $NR && [kind [lindex [gnets $k] 0]] ne [kind $sh]} { set y [expr {$y - $P}]; track $rail $y } }
     # the n-well ends inside the channel below the last PMOS row, 2.4 um above its gate tracks
     if {$k > 0 && $k < $NR && $REG([expr {$k-1}]) eq "p" && $REG($k) eq "n"} {
         set NWBOT [expr {$y - 0.8}]; set y [expr {$y - 2.4}] }
@@ -330,9 +391,11 @@ for {set i 0} {$i < $NR} {incr i} {
 }
 
 # ---- tracks to the spines --------------------------------------------------------------------------------
-set nets {VDD VSS nb pb nbf pbf msn msp ISNK50_0 ISNK50_1 ISNK50_2 ISNK50_3 ISNK100 ISRC50 ISRC20_0 ISRC20_1
-    rep0 rep1 rep2 rep3 rep4 rep5 rep6 rep7}
-set ports $nets
+set ports {VDD VSS nb pb nbf pbf msn msp ISNK50_0 ISNK50_1 ISNK50_2 ISNK50_3 ISNK100 ISRC50 ISRC20_0
+    ISRC20_1 rep0 rep1 rep2 rep3 rep4 rep5 rep6 rep7}
+# spines left to right: the long ones in two groups, each beside its own rail (nb beside VSS, pb beside
+# VDD: a master's gate line moves every copy, so nb has no VDD-side and pb no VSS-side spine beside it)
+set nets [concat {nbf nb VSS VDD pb pbf msp msn} [lrange $ports 8 end]]
 foreach {c L fam n out g} $cells { lappend nets X_$c G2_$c }
 # a track runs from its leftmost via to its net's spine; the rail from the left end of the taps
 proc spx {net} { global nets XS P; set k [lsearch -exact $nets $net]
@@ -374,6 +437,10 @@ foreach net $nets {
 
 # ---- n-well over the PMOS part (rows, channels, the spines beside them: pbf runs over VDD's well) ---------
 rect nwell [expr {$XL-1.0}] $NWBOT [expr {[spx G2_r7] + 1.5}] 1.0
+# and a finger of it down the spine field under the VDD and pb spines, to the end of pb's (the feeder's
+# output in the NMOS M2 channel): pb's spine then lies over VDD's well, not the substrate (VSS), whose
+# capacitance would move master_p's gate line and so every source (no diffusion lies in the spine field)
+rect nwell [expr {[spx VDD] - 0.35}] [expr {[tcl::mathfunc::min {*}$SPY(pb)] - 1.0}] [expr {[spx pbf] + 0.35}] $NWBOT
 
 puts [format "rudbias_mirrors: %d devices, %.1f x %.1f um" $ndev [expr {[spx G2_r7] + 1.5 - $XL + 1.0}] [expr {1.0 - $YBOT}]]
 

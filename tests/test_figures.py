@@ -244,9 +244,19 @@ def test_atest_missing_code_fails():
 
 # ---- start-up ----
 
-def test_startup_known_answer_and_order():
+def startup_meas():
+    """A start-up run with every output exact, settle open at 11 us after tcross, ratios 4, 5, 4."""
     m = nominal("final")
     m.update(nominal("at20"))
+    m.update(nominal("peak"))
+    m.update({"tcross": 1e-6, "tend": 151e-6, "settle_end": 0.002, "settle_fall": 12e-6,
+              "copy.s": 1e-6, "load.s": 0.25e-6, "copy.p": 0.3e-6, "load.p": 0.06e-6,
+              "copy.n": 0.2e-6, "load.n": 0.05e-6})
+    return m
+
+
+def test_startup_known_answer_and_order():
+    m = startup_meas()
     m["at20.isrc50"] = 49.6e-6  # 0.8 % short
     m["at20.isnk50_0"] = 50.25e-6  # 0.5 % over
     out = figures.startup(m)
@@ -257,13 +267,106 @@ def test_startup_known_answer_and_order():
 
 
 def test_startup_dead_output_is_100_pct():
-    m = nominal("final")
-    m.update(nominal("at20"))
+    m = startup_meas()
     m["at20.isrc20_1"] = 0.0
     assert figures.startup(m)["worst_error_pct"] == pytest.approx(100, rel=1e-9)
     del m["final.isrc20_1"]
     with pytest.raises(figures.MeasError):
         figures.startup(m)
+
+
+def test_startup_known_file():
+    out = figures.startup(case("startup_known.meas"))
+    assert out["worst_error_pct"] == pytest.approx(0.8, rel=1e-9)
+    assert out["overshoot_pct_isrc50"] == pytest.approx(20, rel=1e-9)
+    assert out["overshoot_pct_isnk100"] == pytest.approx(10, rel=1e-9)
+    assert out["worst_overshoot_pct"] == pytest.approx(20, rel=1e-9)
+    assert out["settle_opened"] == 1
+    assert out["settle_open_us"] == pytest.approx(11, rel=1e-9)
+    assert out["ratio_sense"] == pytest.approx(4, rel=1e-9)
+    assert out["ratio_msp"] == pytest.approx(5, rel=1e-9)
+    assert out["least_copy_ratio"] == pytest.approx(4, rel=1e-9)
+
+
+def test_startup_overshoot_worst_in_both_orders():
+    m = startup_meas()
+    m["peak.isnk50_0"] = 60e-6  # +20 %
+    m["peak.isrc20_1"] = 22e-6  # +10 %
+    assert figures.startup(m)["worst_overshoot_pct"] == pytest.approx(20, rel=1e-9)
+    m["peak.isnk50_0"] = 52e-6  # +4 %
+    assert figures.startup(m)["worst_overshoot_pct"] == pytest.approx(10, rel=1e-9)
+
+
+def test_startup_least_ratio_in_both_orders():
+    m = startup_meas()
+    m["load.p"] = 0.15e-6  # msp 2:1
+    assert figures.startup(m)["least_copy_ratio"] == pytest.approx(2, rel=1e-9)
+    m["load.p"] = 0.06e-6
+    m["load.s"] = 0.5e-6  # sense 2:1, msn 4:1
+    m["load.n"] = 0.04e-6  # msn 5:1
+    out = figures.startup(m)
+    assert out["least_copy_ratio"] == pytest.approx(2, rel=1e-9)
+    assert out["ratio_msn"] == pytest.approx(5, rel=1e-9)
+
+
+def test_startup_settle_never_opened():
+    m = startup_meas()
+    m["settle_fall"] = -1
+    m["settle_end"] = 0.999
+    out = figures.startup(m)
+    assert out["settle_opened"] == 0
+    assert out["settle_open_us"] == pytest.approx(150, rel=1e-9)
+    # a fall time that contradicts the end level is refused, both ways
+    m["settle_end"] = 0.001
+    with pytest.raises(figures.MeasError):
+        figures.startup(m)
+    m = startup_meas()
+    m["settle_end"] = 0.999
+    with pytest.raises(figures.MeasError):
+        figures.startup(m)
+
+
+def test_startup_settle_before_the_crossing_is_negative():
+    m = startup_meas()
+    m["tcross"] = 9.09e-3
+    m["settle_fall"] = 5e-3
+    assert figures.startup(m)["settle_open_us"] == pytest.approx(-4090, rel=1e-9)
+
+
+def test_startup_refuses_missing_garbled_and_reversed():
+    m = startup_meas()
+    del m["copy.n"]
+    with pytest.raises(figures.MeasError):
+        figures.startup(m)
+    with pytest.raises(figures.MeasError):
+        case("startup_garbled.meas")
+    m = startup_meas()
+    m["load.s"] = -0.25e-6  # a load read with the wrong sign
+    with pytest.raises(figures.MeasError):
+        figures.startup(m)
+    m = startup_meas()
+    del m["peak.isrc50"]
+    with pytest.raises(figures.MeasError):
+        figures.startup(m)
+
+
+# ---- ATEST forced during the supply ramp (review D4) ----
+
+def test_atest_powerup_known_answer_and_missing():
+    m = nominal("final")
+    m.update(nominal("at20"))
+    m.update({"tcross": 1e-6, "atest.peak": -35e-6, "atest.at20": 2e-9})
+    m["at20.isnk100"] = 99e-6  # 1 % short
+    out = figures.atest_powerup(m)
+    assert out["worst_error_pct"] == pytest.approx(1.0, rel=1e-9)
+    assert out["atest_peak_ua"] == pytest.approx(-35, rel=1e-9)
+    assert out["atest_at20_ua"] == pytest.approx(0.002, rel=1e-9)
+    m["at20.isnk100"] = 100e-6
+    m["at20.isrc20_0"] = 20.1e-6  # 0.5 % over
+    assert figures.atest_powerup(m)["worst_error_pct"] == pytest.approx(0.5, rel=1e-9)
+    del m["atest.at20"]
+    with pytest.raises(figures.MeasError):
+        figures.atest_powerup(m)
 
 
 # ---- quiescent current ----

@@ -159,12 +159,77 @@ def atest(m):
     return out
 
 
+# The start-up detectors of rudbias_startup, each a copy against its load (benches/startup.sp).
+DETECTORS = {"s": "sense", "n": "msn", "p": "msp"}
+
+
 def startup(m):
+    """Each output 20 us after the supply reaches 3.0 V against its final value; its peak during start-up
+    against its final value (overshoot, review D2); when settle opened; the detectors' margins (D1).
+
+    settle_fall is the time of settle's last fall, -1 when settle was still high at the end of the run
+    (then settle_opened is 0 and settle_open_us is the whole run after tcross), 0 when it never rose.
+    settle_end, settle's level at the end as a share of VDD, must agree with settle_fall.
+    copy.<d> and load.<d> are the currents of a bench copy of each detector's copy device and of all
+    that opposes it while it reads no current; ratio_<d> is their quotient.
+    """
     out = {}
+    errors = {}
+    overshoots = {}
     for name in NAMES:
         final = positive(m, f"final.{name}")
-        out[f"error_pct_{name}"] = abs(need(m, f"at20.{name}") - final) / final * 100
-    out["worst_error_pct"] = max(out.values())
+        errors[name] = abs(need(m, f"at20.{name}") - final) / final * 100
+        overshoots[name] = (need(m, f"peak.{name}") - final) / final * 100
+    for name in NAMES:
+        out[f"error_pct_{name}"] = errors[name]
+    out["worst_error_pct"] = max(errors.values())
+    for name in NAMES:
+        out[f"overshoot_pct_{name}"] = overshoots[name]
+    out["worst_overshoot_pct"] = max(overshoots.values())
+    tcross = need(m, "tcross")
+    if tcross <= 0:
+        raise MeasError(f"tcross = {tcross}: the supply must cross 3.0 V after t = 0")
+    fall = need(m, "settle_fall")
+    level = need(m, "settle_end")
+    if not 0 <= level <= 1.05:
+        raise MeasError(f"settle_end = {level}: a share of VDD is between 0 and 1")
+    if fall == -1:
+        if level < 0.5:
+            raise MeasError("settle_fall says settle stayed high, but settle_end is low")
+        out["settle_opened"] = 0
+        out["settle_open_us"] = (need(m, "tend") - tcross) * 1e6
+    elif fall >= 0:
+        if level >= 0.5:
+            raise MeasError(f"settle_fall = {fall} says settle fell, but settle_end is high")
+        out["settle_opened"] = 1
+        out["settle_open_us"] = (fall - tcross) * 1e6
+    else:
+        raise MeasError(f"settle_fall = {fall}: a time, or -1 for no fall")
+    ratios = {}
+    for key, det in DETECTORS.items():
+        copy = need(m, f"copy.{key}")
+        load = need(m, f"load.{key}")
+        if copy < 0 or load <= 0:
+            raise MeasError(f"detector {det}: copy {copy} A and load {load} A must flow in their own directions")
+        ratios[det] = copy / load
+        out[f"ratio_{det}"] = ratios[det]
+    out["least_copy_ratio"] = min(ratios.values())
+    return out
+
+
+def atest_powerup(m):
+    """Outputs 20 us after 3.0 V against their final values, with ATEST forced during the ramp (review D4),
+    and the current into the ATEST pin: its largest value of either sign, and its value at 20 us."""
+    out = {}
+    errors = {}
+    for name in NAMES:
+        final = positive(m, f"final.{name}")
+        errors[name] = abs(need(m, f"at20.{name}") - final) / final * 100
+        out[f"error_pct_{name}"] = errors[name]
+    out["worst_error_pct"] = max(errors.values())
+    need(m, "tcross")
+    out["atest_peak_ua"] = need(m, "atest.peak") * 1e6
+    out["atest_at20_ua"] = need(m, "atest.at20") * 1e6
     return out
 
 
@@ -325,6 +390,7 @@ BENCHES = {
     "atest": atest,
     "atestmc": atest_ratio,
     "startup": startup,
+    "atest_powerup": atest_powerup,
     "iq": iq,
     "noise": noise,
     "ripple": ripple,

@@ -14,3 +14,7 @@ hand for the tests of benches/post/figures.py:
   twopass_state_garbled.ic has one line with a unit and no equals sign.
 - ngspice_failed.log, ngspice_clean.log: ngspice output of a failed and of a clean run (typed from the
   form of the messages that ngspice 45 prints).
+- startup_known.meas: a start-up run with tcross 1 us: ISRC50 0.8 % short at 20 us and 20 % over its
+  final value at its peak (60 of 50 uA), ISNK100 10 % over at its peak, every other output exact; settle
+  falls at 12 us (11 us after tcross) and ends low; detector copies against loads 4:1 (sense), 5:1 (msp),
+  4:1 (msn). startup_garbled.meas: the same with a unit after copy.n's value.
