@@ -2,15 +2,15 @@
 # this project); these targets only call it, ngspice and pytest.
 
 CONFIG    := signoff/rudbias.toml
-BENCHES   := ripple linereg psrr compliance pair atest startup iq noise
+BENCHES   := ripple linereg psrr compliance pair atest startup iq noise atest_powerup
 CORES     ?= $(shell nproc)
 PYTHON    ?= python3
 SPICEINIT := build/blocks/.spiceinit
 
-.PHONY: typical test unit signoff pending blocks block startup-ramps crossings layout rules plots clean
+.PHONY: typical test unit signoff pending blocks block startup-ramps crossings extracted layout rules plots clean
 
 # The main job: the whole circuit in transistors at the typical corner, every bench, and its table.
-typical:
+typical: layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(CORES) --out build/typical
 	@cat build/typical/spec/table.md
 
@@ -76,11 +76,17 @@ startup-ramps:
 
 # The crossings of the specification's ranges (crossings/crossings.toml adds their corners to the whole
 # configuration), outside CI: the shortest benches, start-up on the 1 us ramp; figures in
-# build/crossings/spec/table.md and values.csv, recorded by hand in docs/crossings.md.
+# build/crossings/*/spec/table.md and values.csv, recorded in docs/crossings.md.
 CROSSINGS := ss_m40_3v0,ss_m40_3v6,ff_105_3v0,ff_m40_3v6_bcs,ff_m40_3v6_wcs,tt_m40_3v6,tt_105_3v0,ss_m40_3v0_bcs,ff_105_3v6_wcs,sf_m40_3v0,fs_105_3v6
-crossings:
-	signoff sim crossings/crossings.toml linereg psrr startup stability atest --corner $(CROSSINGS) --at ramp=1e-6 -j $(CORES) --out build/crossings
-	@cat build/crossings/spec/table.md
+crossings: layout
+	signoff sim crossings/crossings.toml linereg psrr stability atest --corner $(CROSSINGS) -j $(CORES) --out build/crossings/benches
+	signoff sim crossings/crossings.toml startup --corner $(CROSSINGS) --at ramp=1e-6 -j $(CORES) --out build/crossings/startup
+	@cat build/crossings/benches/spec/table.md build/crossings/startup/spec/table.md
+
+# The binding rows on the extracted core and array (extracted/extracted.toml), outside CI for now.
+extracted: layout
+	signoff sim extracted/extracted.toml linereg psrr compliance --corner tt,ss_cold,ff_hot -j $(CORES) --out build/extracted_rows
+	@cat build/extracted_rows/spec/table.md
 
 clean:
 	rm -rf build

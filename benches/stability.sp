@@ -17,6 +17,11 @@ rudbias stability: phase margin of every regulated-cascode loop, and each M2's s
 * margin at |T| = 1 (pm_<k>, worst_pm_deg).
 .include benches/lib/harness.sp
 .include ip/rudbias.sp
+* The bench copies below are schematic cells (rudbias_rgcn, rudbias_rgcp of ip/rudbias_mirrors.sp), also
+* where the IP itself is the drawn array's extraction: its flat netlist has no cells to open, and the
+* run's own netlist comes first, so this file's rudbias_mirrors is ignored there and only the two cells
+* are taken from it. The copies thus carry no wiring capacitance of their own.
+.include ip/rudbias_mirrors.sp
 .include benches/lib/testbed.inc
 .include benches/lib/loads_sinks.inc
 .include benches/lib/loads_sources.inc

@@ -55,25 +55,22 @@ Vvdd vdd_val 0 {vdd}
 * with 'timestep too small' at the VDD bond when a detector switched.)
 Rmid1 vdd_ip bmid 50k
 Rmid2 bmid vss_d 50k
-* sense: the core's cascoded copy (XPS, XPCS) against the rail-gated stack XLS1..XLS3
+* sense: the core's cascoded copy (XPS, XPCS) against the resistor load XLS (at VDD/2: about the
+* detector's threshold current)
 XBs1 bs1 xdut.kick vdd_ip vdd_ip sg13_hv_pmos w=2u l=10u
 XBs2 bsc xdut.xcore.pcb bs1 vdd_ip sg13_hv_pmos w=2u l=3u
 Vbcs bsc bmid 0
-XBs3 bsl vdd_ip bs4 vss_d sg13_hv_nmos w=0.45u l=100u
-XBs4 bs4 vdd_ip bs5 vss_d sg13_hv_nmos w=0.45u l=100u
-XBs5 bs5 vdd_ip vss_d vss_d sg13_hv_nmos w=0.45u l=100u
+XBs3 bsl vss_d vss_d rhigh w=0.5u l=2940u
 Vbls bmid bsl 0
-* msp: master_p's plain copy (XMsp, on pb) against the rail-gated stack XLP1..XLP3
+* msp: master_p's plain copy (XMsp, on pb) against the resistor load XLP
 XBp1 bpc xdut.pb vdd_ip vdd_ip sg13_hv_pmos w=2.5u l=12u
 Vbcp bpc bmid 0
-XBp2 bpl vdd_ip bp3 vss_d sg13_hv_nmos w=0.45u l=100u
-XBp3 bp3 vdd_ip bp4 vss_d sg13_hv_nmos w=0.45u l=100u
-XBp4 bp4 vdd_ip vss_d vss_d sg13_hv_nmos w=0.45u l=100u
+XBp2 bpl vss_d vss_d rhigh w=0.5u l=2940u
 Vblp bmid bpl 0
-* msn: master_n's plain copy (XMsn, on nb) against the rail-gated pull-up XLMN
+* msn: master_n's plain copy (XMsn, on nb) against the resistor pull-up XLMN
 XBn1 bnc xdut.nb vss_d vss_d sg13_hv_nmos w=1.5u l=19u
 Vbcn bmid bnc 0
-XBn2 bnl vss_d vdd_ip vdd_ip sg13_hv_pmos w=0.45u l=100u
+XBn2 vdd_ip bnl vdd_ip rhigh w=0.5u l=2940u
 Vbln bnl bmid 0
 * gear and reltol 1e-4 as in every whole-circuit bench; chgtol 1e-13 C (in place of 1e-14): with the
 * default the 100 us ramp stopped at tt at 15.8 us (VDD near 0.5 V) with 'timestep too small'.

@@ -8,26 +8,31 @@
 *   pb        master_p's gate/drain node; about 16 uA is drawn from it while msp reads no current
 *   settle    output, high from power-up until sense, msn and msp all read current, plus a hold
 *   settle_b  its complement
-* Each input current is compared with a fixed weak load of about 0.4 uA (a long hv device gated from a
-* rail), so "no current" is read with the core, a cascode or a master off, independent of node voltages.
+* Each input current is compared with an rhigh load of about 8 Mohm (a threshold of 0.14 to 0.32 uA over
+* the corners), so "no current" is read with the core, a cascode or a master off, independent of node
+* voltages, and each detector input has a path to its rail at every supply on the ramp (design review
+* D3: the MOS loads gated from a rail were off below their threshold and left the inputs to leakage).
 * The hold is a current of about 0.4 uA into a cap_cmim of about 0.9 pF (a few us at tt).
-* Static current after start-up: only the copies' own currents flow through the weak loads (they are
-* limited to the load current); every other node sits at a rail, so no other current flows.
+* Static current after start-up: the copies' own currents through the resistor loads (about 0.4 uA each
+* at 3.3 V); every other node sits at a rail, so no other current flows.
 .subckt rudbias_startup VDD VSS sense kick msn msp pb settle settle_b
-* --- current comparator on sense: a 3-stack of W/L = 0.45/100 NMOS gated by VDD sinks ~0.43 uA
-XLS1  sense VDD  ls1  VSS sg13_hv_nmos w=0.45u l=100u ; sense load, top of the stack (about half of 1 uA)
-XLS2  ls1   VDD  ls2  VSS sg13_hv_nmos w=0.45u l=100u ; sense load, middle
-XLS3  ls2   VDD  VSS  VSS sg13_hv_nmos w=0.45u l=100u ; sense load, bottom
+* --- current comparator on sense: an rhigh load of about 8 Mohm to VSS (w=0.5u, 5880 squares). sense
+* reads current once copy x R passes the inverter's threshold (about 0.45 VDD): 0.19 uA at tt, 0.14 uA
+* at ss_cold (rhigh wcs and -40 C: +25 % and +15 %), 0.32 uA at ff_hot (bcs, 105 C: -25 %, -18 %), so the
+* copy (0.76 to 1.4 uA over those corners) clears it at least 4:1. A resistor, not a MOS load: it holds
+* sense at VSS at every supply on the ramp, where a MOS load gated from VDD is off below its threshold and
+* leaves sense to leakage (it rode 0.6 V above VDD: design review D3). Its body capacitance to VSS
+* (about 50 fF) keeps sense low on a fast ramp.
+XLS   sense VSS  VSS  rhigh w=0.5u l=2940u            ; ~8 Mohm, body on VSS (over the substrate)
 XIS1P nok   sense VDD VDD sg13_hv_pmos w=0.45u l=2u   ; nok = NOT(sense reads current); L=2u limits crowbar
 XIS1N nok   sense VSS VSS sg13_hv_nmos w=0.45u l=2u   ; on a slow sense edge
 * --- kick: sinks ~6 uA out of the PMOS gate line while nok is high; L=20u limits the kick current
 XKICK kick  nok  VSS  VSS sg13_hv_nmos w=0.45u l=20u  ; pulls pg down: all core PMOS devices conduct
-* --- master_n detector: weak pull-up ~0.4 uA on msn against the 1 uA sunk copy: msn high = no current
-XLMN  msn   VSS  VDD  VDD sg13_hv_pmos w=0.45u l=100u ; msn pull-up, W/L 0.45/100 gated by VSS
-* --- master_p detector: weak pull-down ~0.43 uA on msp against the 1 uA sourced copy
-XLP1  msp   VDD  lp1  VSS sg13_hv_nmos w=0.45u l=100u ; msp load, top of the stack
-XLP2  lp1   VDD  lp2  VSS sg13_hv_nmos w=0.45u l=100u ; msp load, middle
-XLP3  lp2   VDD  VSS  VSS sg13_hv_nmos w=0.45u l=100u ; msp load, bottom
+* --- master_n detector: a resistor pull-up on msn against the 1 uA sunk copy: msn high = no current
+XLMN  VDD   msn  VDD  rhigh w=0.5u l=2940u            ; msn pull-up: ~8 Mohm as XLS, over an n-well on VDD
+*                                                       (body VDD), so a fast ramp carries msn up (no current)
+* --- master_p detector: a resistor pull-down on msp against the 1 uA sourced copy
+XLP   msp   VSS  VSS  rhigh w=0.5u l=2940u            ; msp load, ~8 Mohm as XLS
 XIP1P mspn  msp  VDD  VDD sg13_hv_pmos w=0.45u l=2u   ; mspn = NOT(msp reads current)
 XIP1N mspn  msp  VSS  VSS sg13_hv_nmos w=0.45u l=2u
 * --- pb pull: breaks the feeder deadlock (every sink cell's M4, master_n's and the feeder's too, is gated

@@ -47,3 +47,10 @@ Xw4 w_isnk100 ld_isnk100 vss_d rb_wire
 Xw5 w_isrc50 ld_isrc50 vss_d rb_wire
 Xw6 w_isrc20_0 ld_isrc20_0 vss_d rb_wire
 Xw7 w_isrc20_1 ld_isrc20_1 vss_d rb_wire
+* Step guide (a bench element connected to nothing of the IP): a 1 mV pulse train into 1 Mohm whose edges
+* are breakpoints every 20 ns for the first 1.2 us, so that the solver crosses the supply ramp in steps
+* of at most 20 ns and grows its steps freely afterwards. With the benches' own largest steps (200 ns to
+* 1 us) the ramp was crossed in a few steps, and at tt and ss_cold ripple, atest, pair and atestmc stopped
+* there with 'timestep too small' at the VDD bond though no node left the rails in 1 ns-step reruns.
+Vguide guide 0 PULSE(0 1m 0 2n 2n 8n 20n 60)
+Rguide guide 0 1meg

@@ -9,9 +9,11 @@ referred to its own mirror's rail, so that the outputs reject supply ripple (-26
 Every output has an always-on one-tenth replica that a test mux steers either to its dump rail or to the
 ATEST pad, where a production tester forces 1.5 V and reads the current.
 
-This is the first cut: the whole circuit in transistors, working at typical, with a bench for every row of
-the specification. Corners and mismatch are run by CI too; what misses or is not built yet stands in
-`signoff/pending`. Nothing is drawn yet.
+The whole circuit is in transistors and runs at the three corners of the sign-off; the beta-multiplier
+core and the output mirror array are drawn (short Magic Tcl scripts over the kit's device generators,
+common centroid with dummies), pass DRC and LVS, and every row of the whole circuit simulates their C-only
+extractions. What misses or is not built yet stands in `signoff/pending`: among them the start-up
+overshoot (design review D2), the Python model, the decoder's RTL and flow, and the datasheet.
 
 ## Block diagram
 
@@ -71,34 +73,68 @@ The absolute current is held at typical only (the untrimmed reference moves abou
 sinks. A figure of 0.000 means that the two currents compared agree to the six digits that the decks
 write (about 0.002 %).
 
+## Layout
+
+| block | script | size | checks | own row |
+|---|---|---|---|---|
+| rudbias_core | `layout/rudbias_core.tcl` | 110.8 x 69.3 um | DRC clean, LVS match, C-only extraction (371 fF of wiring) | core line regulation 0.014 / 0.027 / 0.0073 %/V (tt / ss_cold / ff_hot), extracted |
+| rudbias_mirrors | `layout/rudbias_mirrors.tcl` | 372.4 x 490.8 um | DRC clean, LVS match, C-only extraction | sink compliance with nb fed by 10 uA: 0.039 / 0.025 / 0.065 %, extracted |
+
+Figures from `signoff run signoff/rudbias_core.toml` and `signoff run signoff/rudbias_mirrors.toml` on the
+commit that this README describes. The project's own rule script (`make rules`, layout/rules.py) reads
+LU.b 8.23 um (core) and 14.47 um (array) against 20 um, and a least wide-line space margin of +1.28 um and
++1.02 um. The core: M1 and four M2 units as Dn M2 M2 M1 M2 M2 Dn, the PMOS mirror units interdigitated
+between dummies, the rppd as six 10.8 um strips between dummy strips. The array: 70 NMOS and 109 PMOS unit
+M1s in two arrays placed by typed maps with a dummy ring; the 2:1 pair (ISNK100 with the feeder, master_p
+with ISRC50), each replica with its branch and master_n with the four sinks together share centroids
+(the script checks them and stops otherwise); each cell's M1 drains join on a track of their own; the
+tracks are grouped by the rail their nets follow, which won back about 6 dB of the source outputs'
+supply rejection (docs/failures.md).
+
+![core](docs/layout_rudbias_core.png)
+![mirror array](docs/layout_rudbias_mirrors.png)
+
 ## Set-up
 
 The project needs the `signoff` command (installed on the machine, not part of this repository), ngspice 45
-with the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with pytest. Only a run whose last line
-reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`.
+with the IHP SG13G2 kit under `$PDK_ROOT`, Magic (for the layouts), GNU make and Python 3 with pytest,
+numpy, scipy and KLayout's Python module. Only a run whose last line reads SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-- The main job, the whole circuit in transistors at typical with its table:
+- The main job, the whole circuit in transistors (the core and the array extracted) at typical with its
+  table:
 
       make typical
 
-- The tests, as CI runs them (unit tests, `signoff run signoff/rudbias.toml` whole, the pending list):
+- The tests, as CI runs them (unit tests, both layouts built and measured by the project's rule script,
+  `signoff run` whole on signoff/rudbias_core.toml, signoff/rudbias_mirrors.toml and
+  signoff/rudbias.toml, the pending list):
 
       make test
 
-Other targets: `make block B=core|startup|mirrors|mirrors_stb|filter|mux` runs one block bench with plain
-ngspice at tt; `make startup-ramps` runs the start-up bench on 10 us, 1 ms and 10 ms ramps at every corner
-(outside CI; the 10 ms ramp is also the project's row startup_slow_ramp in CI).
+Other targets: `make layout` builds both GDS; `make plots` redraws the layout PNGs; `make rules` runs the
+rule script; `make block B=core|startup|mirrors|mirrors_stb|filter|mux` runs one block bench with plain
+ngspice at tt (schematics); `make startup-ramps` runs the start-up bench on 10 us, 1 ms and 10 ms ramps at
+every corner; `make crossings` runs the shortest benches at the crossings of the specification's ranges
+(crossings/crossings.toml; figures in docs/crossings.md); `make extracted` runs the binding rows through
+extracted/extracted.toml. None of these is part of CI.
 
 ## Layout of the repository
 
 - `ip/`: one hand-written SPICE subcircuit a block; `ip/rudbias.sp` only wires them.
+- `layout/`: the drawn blocks' Magic Tcl scripts (`rudbias_core.tcl`, `rudbias_mirrors.tcl`), the
+  EXTBlock step for the rppd (`extblock.py`), the project's rule script (`rules.py`: LU.b and the
+  wide-line spacing) and the PNG plotter (`plot.py`).
 - `benches/`: plain ngspice decks, one per bench of the sign-off (`linereg`, `psrr`, `compliance`, `pair`,
-  `atest`, `atestmc`, `startup`, `iq`, `noise`, `ripple`, `stability`); `benches/lib/` the harness
-  (package, loads, aggressor, tester); `benches/blocks/` the block benches; `benches/post/figures.py`
-  turns each deck's measurements into its figures; `benches/twopass.py` runs the small-signal benches
-  from the transient's end state.
-- `signoff/`: the configuration (`rudbias.toml`), the locked limits (`rudbias.limits.toml`) and the
-  pending list.
-- `docs/design-review.md`: the project's review table; `docs/failures.md`: design failures met.
-- `tests/`: unit tests of the project's measurement code; `tests/cases/` their inputs.
+  `atest`, `atestmc`, `atest_powerup`, `startup`, `iq`, `noise`, `ripple`, `stability`, and the drawn
+  blocks' `core_linereg`, `mirrors_compliance`); `benches/lib/` the harness (package, loads, aggressor,
+  tester, power-up order); `benches/blocks/` the block benches; `benches/post/figures.py` turns each deck's
+  measurements into its figures; `benches/twopass.py` runs the small-signal benches from the transient's
+  end state.
+- `signoff/`: the configurations (`rudbias.toml`, kind models, the whole circuit; `rudbias_core.toml` and
+  `rudbias_mirrors.toml`, kind analog, the drawn blocks), the locked limits (`rudbias.limits.toml`) and
+  the pending list. `crossings/` and `extracted/` hold configurations outside CI.
+- `docs/`: the project's review table (`design-review.md`), design failures met (`failures.md`), the
+  crossings (`crossings.md`) and the layout plots.
+- `tests/`: unit tests of the project's measurement code; `tests/cases/` their inputs; `tests/faults/` the
+  planted faults (patches applied to a copy by the sign-off).

@@ -112,3 +112,58 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 - Fix: none in signoff (never edited or worked round). The rows stay in signoff/pending with 'tool:'
   reasons, and `make rules` (run by `make test`, so by CI) runs the same script with --check, which fails
   on a miss.
+
+## The drawn array's wiring cost 10 dB of supply rejection on the source outputs
+- Failed: the whole circuit with the drawn array extracted (C only) read -28.6 dB on ISRC50 at tt
+  (-28.4 dB worst at ss_cold, -28.8 at ff_hot), against -40 to -42 dB on the schematic; the row's limit
+  is -26 dB (`signoff sim` of psrr with both layout keys, first array).
+- Cause: each source output ran beside other cells' M1-drain tracks and spines at 0.7 um pitch: 27 to
+  37 fF from each source output to a PMOS cell's X node, which sits at VDD - VSG(M3) and follows VDD,
+  so j w C v_dd went straight into the pin; the source cells' G2 tracks lay beside the VSS rail and nb
+  in the M4 channels (p6's G2: 67 fF); pb lay beside nb and the feeder's X.
+- Fix (layout/rudbias_mirrors.tcl): the tracks under each M2 row grouped by the rail their nets follow,
+  each output beside other outputs or its own X only; the M2 rows reordered so the outputs sit nearest
+  the spines; every row right-aligned against the spines (tracks up to 110 um shorter); shield tracks
+  of the other rail beside the G2 tracks in the M4 channels; the spines reordered and pb shielded; an
+  n-well strip under the VDD and pb spines. Source outputs then -34.4 dB at tt, -33.4 at ss_cold, -35.6
+  at ff_hot (pass-2 runs of benches/twopass.py psrr on the extraction); what is left (about 3 dB) is
+  pbf's 10.7 fF to VSS under the PMOS M1 gates, which routing can't reach.
+
+## Whole-circuit transients stopped in the ramp: a mux node and the start-up loads left to leakage
+- Failed: with the power-up order of the review's case D4 (VDDD after VDD), the startup bench at tt on
+  the 1 us ramp stopped at 0.31 us with 'timestep too small' at the VDD bond. With the extracted core and
+  array, ripple (tt, 0.17 us), atest (ss_cold, 0.47 us), pair and atestmc samples (0.43 to 0.45 us) and
+  the 10 ms start-up (tt, 2.2 ms) stopped the same way (`signoff run` with both layout keys).
+- Cause, read from 1 ns-step reruns that save every node: the test mux's leaker middle node (between two
+  series PMOS gated by VDDD, which is still off) ran to -2 V; the start-up block's stacked loads' middle
+  nodes ls2 and lp2 ran to 10.3 V at 0.7 V of VDD; sense, msp and the core's s1 rode 0.58 to 0.66 V above
+  VDD through the ramp (their copy and load both off). These are nodes that only leakage defines.
+- Fix, partial: the leaker and both load stacks are single long devices (0.15/40 um, 0.45/300 um), and
+  sense, msp and msn carry 37 fF of cmim towards the side that reads "no current". On the schematic the
+  whole configuration completes (see the README's run); on the extracted blocks ripple at tt still stops
+  at 0.40 us with sense 0.58 V above VDD, and the 10 ms start-up at ss_cold at 1.98 ms. Still open (review
+  D3): sense and msp need a path that holds at every supply, not a larger cap.
+
+## A new start-up block (review cases D1, D2): met its rows where it ran, stopped where it switched
+- Attempt 1 (a helper's redesign, scratch runs under build/): each detector's load a ratioed copy of
+  the same current from another branch (sense against 1/6 of a kick copy; copies of the masters' M3 on
+  their X nodes against copies of the cells' M4), hysteresis by a switched second load, 3 nA floors,
+  a 20 uA precharge and a 6-unit diode clamp on nb, a 10 uA pull and a 10-unit diode clamp on pb. Figures
+  where it ran (1 us ramp): least copy-to-load ratio 3.57 to 3.72, overshoot 15.6 % at ss_cold (old
+  block 145 %), settle opening 15.1 us after 3.0 V at ss_cold. Failed: 'timestep too small' at tt on
+  the 1 us ramp (0.31 us), at ff -40 C 3.6 V wcs (0.12 us) and in psrr's transient; a 1 ns-step rerun
+  found no node outside the rails. Cause: abrupt switching of the 10 to 30 uA clamps and precharge at
+  a detector's flip, which the solver could not cross with the benches' step sizes.
+- Attempt 2 (bench step control): the start-up ramp as 50 breakpoint segments and a 100 ns largest step
+  (kept: it serves the old block too); with the new block tt then stopped at 7.9 us, at the master_n
+  detector's flip; with a 20 ns largest step everywhere it passed but one ss_cold run took 8.5 minutes.
+- Attempt 3 (a second helper): the clamps, precharge and pb pull released in a fixed order on one slowly
+  rising line, the pb clamp fading over 0.3 us, the hold counted from the clamps' release. It completes
+  1 us (tt 0.094 %, ss_cold 0.649 %, overshoot 11 to 19 %, ratio 3.50 to 3.72, also at ff -40 C 3.6 V
+  wcs), 100 us at every corner, psrr, linereg, atest and stability at the three corners (psrr -36.9 dB
+  worst); it still stops on the 10 ms ramp at every corner (the master_n detector's regenerative flip
+  crossed with 5 us steps) and on the 10 us ramp at tt (the mux's level-shifter latches flipping at
+  0.88 V of VDD with VDDD off).
+- Outcome: the committed block is the first cut's, with the D3 mends above; the redesign stays out of
+  the product until every bench completes with it. Rows startup_overshoot and startup_detector_margin
+  stay in signoff/pending with the old block's figures and these three attempts.
