@@ -1,10 +1,11 @@
 rudbias stability: phase margin of every regulated-cascode loop, and each M2's saturation margin
 * Whole circuit in transistors on its package, outputs into their bias-diode loads, test mode off. Run by
 * benches/twopass.py: a 60 us transient from a 1 us supply ramp, then .op and .ac from its end state.
-* Saturation first (review R3): from the operating point of the IP's own cells, each M2's vds - vdsat
-* (PSP's vdss), written as m2.<cell>; for the masters this is VGS(M1) - VGS(M3) - VDSAT(M2), since their
-* M2 spans nb (or pb) to X. benches/post/figures.py stability prints min_m2_margin_mv, so that no phase
-* margin is read off a loop stuck at its rail.
+* Saturation first (review R3): from the operating point, each bench copy's M2 vds - vdsat (PSP's vdss),
+* written as m2.<copy>; for the masters this is VGS(M1) - VGS(M3) - VDSAT(M2), since their M2 spans nb
+* (or pb) to X. The copies stand for the IP's cells (same cell, unit count, gate lines, M4 bias and load),
+* since the IP's own devices are unnamed in the drawn array's flat extraction. benches/post/figures.py
+* stability prints min_m2_margin_mv, so that no phase margin is read off a loop stuck at its rail.
 * Loops: the IP's cells tie X to XS inside rudbias_mirrors, so each kind of loop is opened on a bench copy
 * of the cell (same subcircuit, same unit count) hung on the live circuit's gate lines and M4 bias (nbf,
 * pbf, nb, pb of xdut), with its own load: the masters fed as in the IP (master_n by a copy of the core's
@@ -116,12 +117,14 @@ foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
   let md = i(v$o)
   echo "dc.$o $&md" >> meas.txt
 end
-foreach c xmn xfd xs0 xs1 xs2 xs3 xs4 xr0 xr1 xr2 xr3 xr4
-  let mm = @n.xdut.xmir.{$c}.xm2.nsg13_hv_nmos[vds] - @n.xdut.xmir.{$c}.xm2.nsg13_hv_nmos[vdss]
+* M2 margins of the bench copies (the IP's own devices have no names once the array is its flat
+* extraction): each copy sits on the live gate lines and M4 bias with its cell's load
+foreach c mn fd s50 s100 r50a r50d r100a
+  let mm = @n.xc_{$c}.xm2.nsg13_hv_nmos[vds] - @n.xc_{$c}.xm2.nsg13_hv_nmos[vdss]
   echo "m2.$c $&mm" >> meas.txt
 end
-foreach c xmp xp5 xp6 xp7 xr5 xr6 xr7
-  let mm = abs(@n.xdut.xmir.{$c}.xm2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmir.{$c}.xm2.nsg13_hv_pmos[vdss])
+foreach c mp p50 p20 q5a q5d q2a q2d
+  let mm = abs(@n.xc_{$c}.xm2.nsg13_hv_pmos[vds]) - abs(@n.xc_{$c}.xm2.nsg13_hv_pmos[vdss])
   echo "m2.$c $&mm" >> meas.txt
 end
 foreach k mn fd mp s50 s100 p50 p20 r50a r50d r100a q5a q5d q2a q2d

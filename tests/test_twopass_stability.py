@@ -168,7 +168,7 @@ def test_stability_picks_the_worst_in_both_orders(tmp_path):
     pm_slow, _ = exact_pm(slow)
     pm_fast, _ = exact_pm(fast)
     assert pm_fast < pm_slow - 5
-    for first, last in [("mn", "xs0"), ("q2d", "xr7")]:
+    for first, last in [("mn", "q2d"), ("q2d", "mn")]:
         out = figures.stability(stability_case(str(tmp_path), first, 4000.0, last, 0.04), str(tmp_path))
         assert out["worst_pm_deg"] == pytest.approx(pm_fast, abs=0.3)
         assert out[f"pm_deg_{first}"] == pytest.approx(pm_fast, abs=0.3)
@@ -176,15 +176,15 @@ def test_stability_picks_the_worst_in_both_orders(tmp_path):
 
 
 def test_stability_refuses_missing_loop_file_and_wrong_state(tmp_path):
-    m = stability_case(str(tmp_path), "mn", 1000.0, "xmn", 0.2)
+    m = stability_case(str(tmp_path), "mn", 1000.0, "mn", 0.2)
     os.remove(os.path.join(str(tmp_path), "loop_p20_i.txt"))
     with pytest.raises((figures.MeasError, OSError)):
         figures.stability(m, str(tmp_path))
-    m = stability_case(str(tmp_path), "mn", 1000.0, "xmn", 0.2)
+    m = stability_case(str(tmp_path), "mn", 1000.0, "mn", 0.2)
     m["dc.isrc50"] = 0
     with pytest.raises(figures.MeasError):
         figures.stability(m, str(tmp_path))
-    m = stability_case(str(tmp_path), "mn", 1000.0, "xmn", 0.2)
-    del m["m2.xfd"]
+    m = stability_case(str(tmp_path), "mn", 1000.0, "mn", 0.2)
+    del m["m2.fd"]
     with pytest.raises(figures.MeasError):
         figures.stability(m, str(tmp_path))

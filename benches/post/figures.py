@@ -284,9 +284,10 @@ def ripple(m):
 
 # The IP's own cells whose M2 saturation is checked (rudbias_mirrors' instances), and the bench copies
 # opened at X / XS in benches/stability.sp.
-M2_CELLS = ["xmn", "xfd", "xmp", "xs0", "xs1", "xs2", "xs3", "xs4", "xp5", "xp6", "xp7",
-            "xr0", "xr1", "xr2", "xr3", "xr4", "xr5", "xr6", "xr7"]
 LOOPS = ["mn", "fd", "mp", "s50", "s100", "p50", "p20", "r50a", "r50d", "r100a", "q5a", "q5d", "q2a", "q2d"]
+# M2 margins are read on the same bench copies as the loops (the IP's own devices are unnamed in the
+# drawn array's extraction).
+M2_CELLS = LOOPS
 
 
 def read_columns(path, columns):

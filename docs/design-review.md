@@ -1,8 +1,10 @@
 # rudbias: the project's design-review table
 
 The findings of the plan's review (R1 to R5, in "rudbias: design review of the plan") and the cases of
-the second review of the plan (C1, C2), each with the bench that tests it and the figure it printed. Every
-figure below is from the schematic (transistors, estimated wire loads), from the run named beside it.
+the second review of the plan (C1, C2) and of the third (D1 to D4, on start-up at the crossings), each with
+the bench that tests it and the figure it printed. The figures of R1 to R5, C1 and C2 are from the
+schematic (transistors, estimated wire loads); those of D1 to D4 from the whole circuit with the core and
+the output mirror array drawn and extracted (C only), unless a row says otherwise; each names its run.
 Runs named `signoff run` are the whole sign-off run of this commit (build/signoff/rudbias/report.json);
 runs named `signoff sim` are single benches run while designing.
 
@@ -15,10 +17,10 @@ runs named `signoff sim` are single benches run while designing.
 | R5 | budget omissions: the cascode bias branch in the quiescent current; C_out allowance scaling with 1/I; m on subcircuits | the core's two 5 uA cascode-bias branches are in the core and counted; m only on device lines (a cell's unit count sets m on its devices, never on an instance) | iq (tt, from a transient); psrr at ss_cold | quiescent 98.6 uA at tt (limit 160); ISRC20's rejection at ss_cold -40.0 dB or better; `signoff run`, 842a871 |
 | C1 | the feeder and pb each need the other to start, and the start-up block saw only the core (a slow ramp could leave all outputs dead) | the start-up block senses the core's copy (sense) and both masters' copies (msn, msp), pulls 15 to 17 uA from pb while master_p's copy reads no current, and ends `settle` only after all three read current | startup with a 10 ms ramp (the project's row startup_slow_ramp, every corner); the block bench benches/blocks/startup.sp holds msn and msp at 'no current' and shows settle staying high and the pb pull on | 10 ms ramp: 0.003 % at tt, 0.000 % at ss_cold, 0.007 % at ff_hot; `signoff run`, 842a871. Without the pb pull (a scratch copy of the block) the feeder stayed at 0.0002 uA |
 | C2 | the ATEST budget omitted mismatch: 1 to 5 unit replicas against 10 to 50 units | unit devices sized for the replica ratio at 3 sigma (per-unit current sigma 0.234 % NMOS, 0.28 % PMOS, from the kit's mismatch parameters) | atestmc (the project's row atest_ratio_mismatch: every SEL code, 30 fixed-seed samples at tt, each sample held to 1 %) | worst sample 0.73 % (per-code sigma 0.18 to 0.29 %); `signoff run`, 842a871 |
-| D1 | start-up detectors compared each copy with a fixed load gated from a rail, which grows in the cold and at high VDD: copy-to-load 2.2 at tt down to 0.85 at ff -40 C 3.6 V wcs, where settle never opened (commit 78f65c2, one run outside CI) | (draft, h1) each detector compares its copy with a ratioed copy of the same current from another branch: sense (core copy, 1 uA) against 1/6 of this block's own kick copy; msn and msp (copies of the masters' M3) against copies of the cells' M4 (on pb, on nb); a hysteresis load of half the load switched in by a small transmission gate while the detector reads no current; a 3 nA floor from a 0.1 uA branch; a 37 fF cmim on each detector node so that a fast ramp leaves it in the no-current state | startup (rows startup_detector_margin, at least 3:1 at every corner, from bench copies with hysteresis and floor counted; startup_settle_opens; startup_settle_time) | least ratio 3.64 at tt, 3.57 at ss_cold, 3.72 at ff_hot, 3.58 at sf -40 C 3.0 V (`signoff sim crossings/crossings.toml startup --corner C --at ramp=1e-6`); settle opens 7.4 us after 3.0 V at ff_hot, 12.5 us at sf -40 C 3.0 V, 15.1 us at ss_cold. Not met: at ff -40 C 3.6 V wcs the transient now stops at 0.12 us (VDD 0.44 V) with 'timestep too small' (D3), so that crossing has no figure; an earlier version (nb clamp without precharge) read 3.50 there, but opened settle at 18.8 us and missed the row startup with 2.9 % at 20 us (scratch run) |
-| D2 | settle ended on pb's level, not on master_p regulating: ISRC50 peaked at 93 uA against 38 uA at ss_cold | (draft, h1) msp and msn copy each master's M3 with its gate on the master's M1 drain X (the array's xmp, xmn): they carry current only while that master's loop is closed; while master_n's loop is open, nb is precharged by 20 uA and held at its final level by a diode of master_n's M1 geometry, and 10 uA (kick copy) is pulled from pb; while any detector reads no current, a diode of master_p's M1 geometry holds pb near its final level; every switch sits on a rail's side of its device | startup (project row startup_overshoot, at most 25 % at every corner, 1 us, 100 us and 10 ms ramps; worst_overshoot_pct) | worst overshoot 15.6 % at ss_cold, 15.1 % at sf -40 C 3.0 V, 1.9 % at ff_hot, 7.6 % at tt on the 10 us ramp, 0.0 % at tt on 10 ms (58 % on the sinks at tt in a scratch run of the first redesign, without the nb clamp: nb overran its level while master_n's loop was open); 1 us ramp at tt and 100 us at tt: the transient stops (D3), no figure |
-| D3 | whole-circuit transients stopped in the cold with 'timestep too small' at the VDD bond; stacked load nodes ran to 4 to 7 V | (draft, h1) the stacked loads are gone; every switched path has its switch on a rail's side, so the node between switch and device is held by the device's own channel once the switch is off; the detector nodes carry a cmim. Not mended: the redesigned block still stops several runs with 'timestep too small' at the VDD bond, some at a detector's flip (mended by moving switches to the rail side) and some early in the ramp (VDD 0.4 to 1.1 V) | startup (project row startup_10us_ramp, every corner; every whole-circuit bench must complete at every crossing) | 10 us ramp: 0.001 % at tt, 0.0087 % at ss_cold (it stopped at 14.2 us before; settle opens at 12.1 us); 1 us ramp at ss -40 C 3.0 V: 0.0095 %, settle at 13.3 us; runs that stop: tt 1 us (at 0.31 us), tt 100 us (at 17.7 us, VDD 0.58 V), ff -40 C 3.6 V wcs 1 us (at 0.12 us), psrr at ff -40 C 3.6 V wcs (pass 1 at 8.4 us). The committed start-up block, with this commit's benches, completes ss_cold on the 1 us ramp (scratch run) |
-| D4 | benches forced 1.5 V on ATEST from t = 0 with VDD at 0 and VDDD already up | benches/lib/idle_inputs.inc and the atest, atestmc and compliance decks power VDD first, then VDDD (1 us after VDD is up), then the ATEST force (and the compliance force ramps with VDD); the new bench atest_powerup forces ATEST to 1.5 V within the first 0.3 us of the ramp, test mode off | atest_powerup (project row atest_powerup, each output within 1 % 20 us after 3.0 V; prints the pad current's peak and its value at 20 us) | 0.0057 % at tt, pad current peak 30.8 uA during the ramp, -0.00003 uA at 20 us (`signoff sim crossings/crossings.toml atest_powerup --corner tt`); other corners not run |
+| D1 | the start-up detectors compared each copy with a MOS load gated from a rail, which grows in the cold and at high VDD: copy-to-load 2.2 at tt down to 0.85 at ff -40 C 3.6 V wcs, where settle never opened (commit 78f65c2, the review's run) | each detector's load is an rhigh resistor of about 8 Mohm (sense and msp to VSS, msn's pull-up from VDD): its threshold current (V_threshold / R, about 0.45 VDD / R) is 0.14 to 0.32 uA over the corners against copies of 0.76 to 1.4 uA. A resistor does not track the copy (rhigh's corner and tc against rppd's and the mobility), but its spread is narrower than the MOS load's and it holds at every supply (D3). No hysteresis yet: open | startup (project row startup_detector_margin, at least 3:1, bench copies of each copy and load with drains at VDD/2) | least ratio 5.30 at tt, 6.35 at ss_cold, 4.39 at ff_hot (before: 2.20, 1.77, 3.10 with the MOS loads, `signoff sim ... startup --at ramp=1e-6` at 8775a86); per-run figures of the startup runs of `signoff run signoff/rudbias.toml` at 635b566. Crossings: not run on this block (docs/crossings.md) |
+| D2 | settle ended on pb's level, not on master_p regulating: ISRC50 peaked at 93 uA against 38 uA at ss_cold | open. Three attempts at a start-up block that senses the masters' loops (copies of each master's M3 on its X node, clamps and precharge on nb and pb) met the row where they ran (overshoot 11 to 19 %) but stopped the whole circuit's transients at detector flips; they are described in docs/failures.md and are not in the product | startup (project row startup_overshoot, at most 25 %, 1 us, 100 us and 10 ms ramps; in signoff/pending) | worst overshoot on the 1 us ramp 120 % at tt, 188 % at ss_cold, 63 % at ff_hot; on 100 us 125 %, 212 %, 27 % (startup runs of `signoff run signoff/rudbias.toml` at 635b566); the first cut read 97 %, 145 %, 54 % on 1 us (8775a86) |
+| D3 | whole-circuit transients stopped in the cold with 'timestep too small' at the VDD bond; stacked load nodes ran to 4 to 7 V | no stacked node left: the start-up loads are resistors (above) and the mux's leaker is one 0.15/40 um device (its middle node ran to -2 V with VDDD still off); 1 ns-step reruns of the failing cases then find no node outside the rails. The benches cross the supply ramp in steps of at most 20 ns (a step guide connected to nothing of the IP, benches/lib/testbed.inc; the start-up deck's ramp is 50 breakpoint segments) | startup (project rows startup_10us_ramp and startup_slow_ramp); every whole-circuit bench of `signoff run` at the three corners; linereg at the crossings | every whole-circuit bench completes at tt, ss_cold and ff_hot (`signoff run signoff/rudbias.toml`, 635b566); linereg completes at all eleven crossings, worst 0.072 %/V (docs/crossings.md). psrr, stability, atest and start-up at the crossings: not run on this block |
+| D4 | benches forced 1.5 V on ATEST from t = 0 with VDD at 0 and VDDD already up | benches/lib/idle_inputs.inc and the atest, atestmc and compliance decks power VDD first, then VDDD (1 us after VDD is up), then the ATEST force (and the compliance force ramps with VDD); the bench atest_powerup forces ATEST to 1.5 V within the first 0.3 us of the ramp, test mode off | atest_powerup (project row atest_powerup, each output within 1 % 20 us after 3.0 V; prints the pad current's peak and its value at 20 us) | see the README's table (`signoff run signoff/rudbias.toml`, 635b566) |
 
 ## Notes on the figures
 

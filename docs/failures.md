@@ -138,11 +138,15 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   series PMOS gated by VDDD, which is still off) ran to -2 V; the start-up block's stacked loads' middle
   nodes ls2 and lp2 ran to 10.3 V at 0.7 V of VDD; sense, msp and the core's s1 rode 0.58 to 0.66 V above
   VDD through the ramp (their copy and load both off). These are nodes that only leakage defines.
-- Fix, partial: the leaker and both load stacks are single long devices (0.15/40 um, 0.45/300 um), and
-  sense, msp and msn carry 37 fF of cmim towards the side that reads "no current". On the schematic the
-  whole configuration completes (see the README's run); on the extracted blocks ripple at tt still stops
-  at 0.40 us with sense 0.58 V above VDD, and the 10 ms start-up at ss_cold at 1.98 ms. Still open (review
-  D3): sense and msp need a path that holds at every supply, not a larger cap.
+- Fix: the mux's leaker is one 0.15/40 um device. The start-up detectors' loads are rhigh resistors of
+  about 8 Mohm (sense and msp to VSS, msn's pull-up from VDD over an n-well), so each input has a path
+  to its rail at every supply; a first try with single 0.45/300 um MOS loads and 37 fF cmim on the
+  inputs still left sense 0.58 V above VDD at 0.40 us (ripple, tt, extracted). With the resistors a
+  1 ns-step rerun of that case finds no node outside the rails.
+- What remained was the solver: ripple at tt and atest at ss_cold still stopped in the ramp (0.20 and
+  0.49 us) with the benches' own largest steps (200 ns to 1 us), and passed with the step guide in
+  benches/lib/testbed.inc (breakpoints every 20 ns over the first 1.2 us, connected to nothing of the
+  IP). Runs: `signoff sim extracted/extracted.toml ripple atest --corner tt,ss_cold`, scratch tree.
 
 ## A new start-up block (review cases D1, D2): met its rows where it ran, stopped where it switched
 - Attempt 1 (a helper's redesign, scratch runs under build/): each detector's load a ratioed copy of
@@ -164,6 +168,20 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   worst); it still stops on the 10 ms ramp at every corner (the master_n detector's regenerative flip
   crossed with 5 us steps) and on the 10 us ramp at tt (the mux's level-shifter latches flipping at
   0.88 V of VDD with VDDD off).
-- Outcome: the committed block is the first cut's, with the D3 mends above; the redesign stays out of
-  the product until every bench completes with it. Rows startup_overshoot and startup_detector_margin
-  stay in signoff/pending with the old block's figures and these three attempts.
+- Outcome: the committed block is the first cut's, with the D3 mends above (resistor loads, which also
+  meet D1's 3:1 at the three corners); the redesign stays out of the product until every bench completes
+  with it. The row startup_overshoot stays in signoff/pending with the committed block's figures and
+  these three attempts.
+
+## The stability bench lost its cells on the extracted array
+- Failed: with the array's layout key, `stability` stopped at every corner: "unknown subckt ...
+  rudbias_rgcn" (`signoff run` with both layout keys).
+- Cause: its opened-loop copies instance the cells rudbias_rgcn and rudbias_rgcp, which only the schematic
+  file defines; the run's netlist is then the array's flat extraction.
+- Fix: the deck includes ip/rudbias_mirrors.sp for the two cells; the run's own netlist comes first, so
+  its rudbias_mirrors is the one simulated. The copies carry no wiring capacitance (said in the deck).
+
+## `make crossings` refused by signoff
+- Failed: "the deck of bench linereg never uses {ramp}, which this row or its corners set".
+- Cause: one `signoff sim` call gave --at ramp=1e-6 to every bench.
+- Fix: two calls, the start-up bench alone with the ramp.
