@@ -13,7 +13,8 @@ rudbias startup: each output 20 us after the supply reaches 3.0 V, settle's open
 *   settle_end               settle's level at the end of the run as a share of the die's VDD
 *   copy.<det>, load.<det>   the start-up detectors' margins (review D1), see below
 * Detector margins: for each detector (sense, msn, msp) a bench copy of its copy device and bench copies
-* of the load that opposes it while it reads no current,
+* of the load that opposes it while it reads no current (the entry load: 2940 um of rhigh, its 735 um
+* hysteresis section shorted),
 * all with their drains held at half the die's VDD, their sources on the IP's rails and their gates on
 * the IP's live gate nodes (see the copies below). Their
 * currents, averaged over the last 10 us, give copy.<det> and load.<det>: the copy-to-load ratio that

@@ -12,9 +12,14 @@
 * the corners), so "no current" is read with the core, a cascode or a master off, independent of node
 * voltages, and each detector input has a path to its rail at every supply on the ramp (design review
 * D3: the MOS loads gated from a rail were off below their threshold and left the inputs to leakage).
+* Hysteresis: each load has a quarter more rhigh in series (2940 + 735 um), shorted by a switch while its
+* detector reads no current. A copy must clear the shorter load's threshold to be read (the 4:1 margin
+* above), and must then fall below 0.8 of that threshold before the detector flips back: a copy that
+* hovers near the threshold (a slow ramp, supply noise) does not make settle chatter.
 * The hold is a current of about 0.4 uA into a cap_cmim of about 0.9 pF (a few us at tt).
 * Static current after start-up: the copies' own currents through the resistor loads (about 0.4 uA each
-* at 3.3 V); every other node sits at a rail, so no other current flows.
+* at 3.3 V); every other node sits at a rail, so no other current flows. Each hysteresis node (hs, hn,
+* hp) lies between two resistors, so it is defined at every supply (review D3).
 .subckt rudbias_startup VDD VSS sense kick msn msp pb settle settle_b
 * --- current comparator on sense: an rhigh load of about 8 Mohm to VSS (w=0.5u, 5880 squares). sense
 * reads current once copy x R passes the inverter's threshold (about 0.45 VDD): 0.19 uA at tt, 0.14 uA
@@ -23,16 +28,24 @@
 * sense at VSS at every supply on the ramp, where a MOS load gated from VDD is off below its threshold and
 * leaves sense to leakage (it rode 0.6 V above VDD: design review D3). Its body capacitance to VSS
 * (about 50 fF) keeps sense low on a fast ramp.
-XLS   sense VSS  VSS  rhigh w=0.5u l=2940u            ; ~8 Mohm, body on VSS (over the substrate)
+XLS   sense hs   VSS  rhigh w=0.5u l=2940u            ; ~8 Mohm, body on VSS (over the substrate)
+XLSH  hs    VSS  VSS  rhigh w=0.5u l=735u             ; hysteresis: +25 % once sense reads current
+XSHS  hs    nok  VSS  VSS sg13_hv_nmos w=0.45u l=8u   ; shorts XLSH while nok is high; L=8u: slow (L=1u, 2u stopped the 10 us ramp)
 XIS1P nok   sense VDD VDD sg13_hv_pmos w=0.45u l=2u   ; nok = NOT(sense reads current); L=2u limits crowbar
 XIS1N nok   sense VSS VSS sg13_hv_nmos w=0.45u l=2u   ; on a slow sense edge
 * --- kick: sinks ~6 uA out of the PMOS gate line while nok is high; L=20u limits the kick current
 XKICK kick  nok  VSS  VSS sg13_hv_nmos w=0.45u l=20u  ; pulls pg down: all core PMOS devices conduct
 * --- master_n detector: a resistor pull-up on msn against the 1 uA sunk copy: msn high = no current
-XLMN  VDD   msn  VDD  rhigh w=0.5u l=2940u            ; msn pull-up: ~8 Mohm as XLS, over an n-well on VDD
+XLMN  hn    msn  VDD  rhigh w=0.5u l=2940u            ; msn pull-up: ~8 Mohm as XLS, over an n-well on VDD
 *                                                       (body VDD), so a fast ramp carries msn up (no current)
+XLMNH VDD   hn   VDD  rhigh w=0.5u l=735u             ; hysteresis: +25 % once msn reads current
+XIN1P msnb  msn  VDD  VDD sg13_hv_pmos w=0.45u l=2u   ; msnb = NOT(msn): low while master_n's copy reads
+XIN1N msnb  msn  VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; no current
+XSHN  hn    msnb VDD  VDD sg13_hv_pmos w=0.45u l=8u   ; shorts XLMNH while msnb is low
 * --- master_p detector: a resistor pull-down on msp against the 1 uA sourced copy
-XLP   msp   VSS  VSS  rhigh w=0.5u l=2940u            ; msp load, ~8 Mohm as XLS
+XLP   msp   hp   VSS  rhigh w=0.5u l=2940u            ; msp load, ~8 Mohm as XLS
+XLPH  hp    VSS  VSS  rhigh w=0.5u l=735u             ; hysteresis: +25 % once msp reads current
+XSHP  hp    mspn VSS  VSS sg13_hv_nmos w=0.45u l=8u   ; shorts XLPH while mspn is high
 XIP1P mspn  msp  VDD  VDD sg13_hv_pmos w=0.45u l=2u   ; mspn = NOT(msp reads current)
 XIP1N mspn  msp  VSS  VSS sg13_hv_nmos w=0.45u l=2u
 * --- pb pull: breaks the feeder deadlock (every sink cell's M4, master_n's and the feeder's too, is gated

@@ -185,3 +185,15 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 - Failed: "the deck of bench linereg never uses {ramp}, which this row or its corners set".
 - Cause: one `signoff sim` call gave --at ramp=1e-6 to every bench.
 - Fix: two calls, the start-up bench alone with the ramp.
+
+## Start-up hysteresis stopped the 10 us ramp
+- Failed: with each detector's load split into 2940 + 735 um of rhigh and the smaller part shorted by a
+  switch while the detector reads no current (review D1's hysteresis), the start-up bench's 10 us ramp at
+  tt stopped with 'timestep too small' at the VDD bond: at 2.07 us with 0.45/1 um switches (attempt 1),
+  at 2.70 us with 0.45/2 um (attempt 2). The 1 us, 100 us and 10 ms ramps and the block bench passed.
+- Cause: bisection in copies of the deck put it on the NMOS switches (with them removed the same run
+  went on): at a VDD near 0.9 V the switch flipping and the detector inverter's regeneration were fast
+  against the steps the solver could take at the bond.
+- Fix (attempt 3): 0.45/8 um switches, slow and still far below the 2 Mohm they short. The startup bench
+  then completes on the 1 us, 10 us, 100 us and 10 ms ramps at tt, ss_cold and ff_hot, settle opens in
+  every run, the least detector ratio stays 5.30 / 6.35 / 4.39.
