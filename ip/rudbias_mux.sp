@@ -33,10 +33,18 @@ XMPB selb sel  VDD VDD sg13_hv_pmos w=0.3u l=2u
 * MX holds sel low from selb (deselected latch), so the leaker alone can flip a selected latch
 XMX  sel  selb VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 * leaker: one narrow 40 um PMOS, gate on VDDD: about 0.15 uA against MA when selected, stronger
-* (Vgs -VDD) once VDDD is off; the latch deselects 45 to 55 ns after VDDD falls (bench). One device, not
+* (Vgs -VDD) once VDDD is off; the latch deselects about 75 ns after VDDD falls (block bench, tt;
+* 45 to 55 ns over the corners before the power-up preset below). One device, not
 * two 20 um ones in series: their middle node, defined only by leakage while VDD ramps with VDDD still
 * off, ran to -2 V at tt and stopped the start-up transient (design review D3)
 XMLK selb VDDD VDD VDD sg13_hv_pmos w=0.15u l=40u
+* power-up preset: selb coupled to VDD and sel to VSS, so that on the supply ramp the latch follows VDD
+* into "deselected" instead of resolving from a half-way state. Without them all eight latches sat with
+* sel riding up with VDD and flipped together near 1.4 V of VDD, which stopped the start-up transient at
+* ff -40 C 3.6 V wcs and an atestmc sample with 'timestep too small' (docs/failures.md). About 9 fF each:
+* several times the nodes' own gate load, and small against what MA and MPA drive
+XCPB selb VDD cap_cmim w=2.5u l=2.5u
+XCPS sel  VSS cap_cmim w=2.5u l=2.5u
 * DP = NAND(selb, APD): dump switch closes only once the ATEST gate is open (APD high). Gates here and
 * below are near-minimum hv devices: each drives one or two small gates and needs no speed below a ns
 XMDP1 DP   selb VDD VDD sg13_hv_pmos w=0.6u l=0.4u

@@ -197,3 +197,17 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 - Fix (attempt 3): 0.45/8 um switches, slow and still far below the 2 Mohm they short. The startup bench
   then completes on the 1 us, 10 us, 100 us and 10 ms ramps at tt, ss_cold and ff_hot, settle opens in
   every run, the least detector ratio stays 5.30 / 6.35 / 4.39.
+
+## The mux's level-shifter latches flipped together on the supply ramp
+- Failed: with the start-up hysteresis in place, `signoff run` stopped one atestmc sample (tt, sample 30)
+  at 1.66 us with 'timestep too small' at the VDD bond, and `make crossings` stopped start-up at
+  ff -40 C 3.6 V wcs (1 us ramp) at 0.39 us, the review's D1 case. The start-up detectors were not
+  moving there (a 'save all' rerun of each case, ordered by dV/dt at the stop).
+- Cause: the mux's level-shifter latches. With VDDD off, sel rode up with VDD through MPA while selb
+  lagged, and near 1.4 V of VDD all eight latches resolved to "deselected" at once (sel 1.06 to 0.77 V
+  in the last 5 ns); in the atestmc sample channel 0's latch flipped at 0.8 V of VDDD as TEST_EN rose
+  with VDDD. The hysteresis only moved which sample met it (its new devices shift the mismatch draws).
+- Fix: a power-up preset in each channel, about 9 fF of cap_cmim from selb to VDD and from sel to VSS.
+  The latch now follows VDD into "deselected" with no flip (sel stays at 0 V, selb within 10 mV of VDD
+  over the whole ramp at ff -40 C 3.6 V wcs); both stopped cases complete. The mux block bench's break-
+  before-make gaps are unchanged (1.07 to 1.43 ns); its deselect after VDDD falls goes from 50 to 73 ns.
