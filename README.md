@@ -43,35 +43,64 @@ ISNK50_2 ISNK50_3 ISNK100 ISRC50 ISRC20_0 ISRC20_1`. SEL codes 0..3 select ISNK5
 
 ## Results
 
-All figures are from the schematic (transistors with estimated wire loads; nothing is drawn yet), from
-one run: `signoff run signoff/rudbias.toml` on commit 842a871 (10 min 49 s on 8 cores), which ended in
-SIGNOFF OPEN. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and caps wcs), ff_hot (3.6 V,
-105 C, bcs). "Worst" is the worst output at that corner.
+Figures from one run: `.ci/run` on a clean clone of commit a37865c (`signoff run` on the three
+configurations; 4021 s of CI wall time on 8 cores, shared with a crossings run), which ended in SIGNOFF
+OPEN for each. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and caps wcs), ff_hot (3.6 V,
+105 C, bcs). "Worst" is the worst output at that corner. Source: **ext** = the whole circuit with the
+core and the output mirror array as their C-only extractions (start-up, filters, mux and decoder stay
+schematic); **sch** = the same row on the all-schematic circuit (estimated wire loads), from
+`signoff run signoff/rudbias.toml` on commit 842a871, for comparison.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| DC line regulation, 3.0 to 3.6 V | at most 1 %/V | 0.018 | 0.028 | 0.013 | linereg |
-| supply rejection at 1 MHz | at most -26 dB | -42.0 | -40.0 | -41.7 | psrr (two-pass, .ac) |
-| sink compliance, 1.5 to 3.0 V against 2.0 V | at most 1 % | 0.038 | 0.030 | 0.046 | compliance |
-| 2:1 pair ratio error, mean and 3 sigma, 30 samples | within 2 % | -0.78 to +0.80 | | | pair (tt only) |
-| ATEST x 10 against the branch, every SEL code | within 1 % | 0.0002 | 0.0000 | 0.0038 | atest |
-| ATEST x 10, every code, 30 mismatch samples | within 1 % | 0.73 (worst sample) | | | atestmc (project's row) |
-| test entry, other outputs against pre-test | within 0.2 % | 0.000 | 0.000 | 0.000 | atest |
-| start-up, 20 us after 3.0 V, 1 us / 100 us ramps | within 1 % | 0.022 / 0.000 | 0.063 / 0.000 | 0.001 / 0.004 | startup |
-| start-up on a 10 ms ramp | within 1 % | 0.003 | 0.000 | 0.007 | startup (project's row) |
-| quiescent current, test mode off | at most 160 uA | 98.6 | | | iq (tt only) |
-| output noise of a 50 uA sink at 1 MHz (stretch) | at most 10 pA/rtHz | 1.86 | 1.50 | 2.31 | noise (estimate from .noise) |
-| function, mean against nominal, aggressor on | within 5 % (tt) | 0.29 | (-23.6) | (+42.2) | ripple |
-| function, share of the 50 uA sinks' mean | within 3 % | 0.0002 | 0.0005 | 0.0026 | ripple |
-| output ripple, peak-to-peak, aggressor on (reported) | none | 0.84 % | 0.69 % | 0.96 % | ripple |
-| loop phase margin, every regulated cascode | at least 60 deg | 77.6 | 77.2 | 77.7 | stability (two-pass, .ac) |
-| least M2 saturation margin (review R3, goal) | at least 50 mV | 218 | 185 | 290 | stability |
-| model agreement, logic bench and reset, flow slack and violations | | not built | | | pending |
+| row | limit | source | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| DC line regulation, 3.0 to 3.6 V (%/V) | at most 1 | ext | 0.0177 | 0.0284 | 0.0130 | linereg |
+| | | sch | 0.018 | 0.028 | 0.013 | |
+| supply rejection at 1 MHz (dB) | at most -26 | ext | -33.6 | -33.1 | -34.3 | psrr (two-pass, .ac) |
+| | | sch | -42.0 | -40.0 | -41.7 | |
+| sink compliance, 1.5 to 3.0 V against 2.0 V (%) | at most 1 | ext | 0.038 | 0.030 | 0.046 | compliance |
+| | | sch | 0.038 | 0.030 | 0.046 | |
+| 2:1 pair ratio error, mean -/+ 3 sigma, 30 samples (%) | within 2 | ext | -0.59 to +0.55 | | | pair (tt only) |
+| | | sch | -0.78 to +0.80 | | | |
+| ATEST x 10 against the branch, every SEL code (%) | within 1 | ext | 0.0002 | 0.0000 | 0.0040 | atest |
+| | | sch | 0.0002 | 0.0000 | 0.0038 | |
+| ATEST x 10, every code, worst of 30 mismatch samples (%) | within 1 | ext | 0.75 | | | atestmc (project's row) |
+| | | sch | 0.73 | | | |
+| test entry, other outputs against pre-test (%) | within 0.2 | ext | 0.000 | 0.000 | 0.000 | atest |
+| start-up, 20 us after 3.0 V, 1 us / 100 us ramps (%) | within 1 | ext | 0.017 / 0.000 | 0.127 / 0.000 | 0.005 / 0.007 | startup |
+| | | sch | 0.022 / 0.000 | 0.063 / 0.000 | 0.001 / 0.004 | |
+| start-up on a 10 us ramp (%) | within 1 | ext | 0.004 | 0.017 | 0.0004 | startup (project's row, review D3) |
+| start-up on a 10 ms ramp (%) | within 1 | ext | 0.003 | 0.000 | 0.007 | startup (project's row) |
+| settle opens after 3.0 V, 1 us ramp (us) | at most 16 | ext | 7.57 | 8.95 | 6.56 | startup (project's rows, review D1) |
+| least start-up detector ratio, copy to load | at least 3 | ext | 5.30 | 6.35 | 4.39 | startup (project's row, review D1) |
+| start-up overshoot, worst of 1 us, 100 us, 10 ms ramps (%) | at most 25 | ext | 125 (missed) | 211 (missed) | 64 (missed) | startup (project's row, review D2; pending) |
+| ATEST forced during the ramp: outputs 20 us after 3.0 V (%) | within 1 | ext | 0.020 | 0.154 | 0.001 | atest_powerup (project's row, review D4) |
+| quiescent current, test mode off (uA) | at most 160 | ext | 97.7 | | | iq (tt only) |
+| | | sch | 98.6 | | | |
+| output noise of a 50 uA sink at 1 MHz (stretch, pA/rtHz) | at most 10 | ext | 1.84 | 1.50 | 2.28 | noise (estimate from .noise) |
+| | | sch | 1.86 | 1.50 | 2.31 | |
+| function, mean against nominal, aggressor on (%) | within 5 (tt) | ext | 0.12 | (-23.8) | (+41.6) | ripple |
+| | | sch | 0.29 | (-23.6) | (+42.2) | |
+| function, share of the 50 uA sinks' mean (%) | within 3 | ext | 0.0012 | 0.0081 | 0.0024 | ripple |
+| | | sch | 0.0002 | 0.0005 | 0.0026 | |
+| output ripple, peak-to-peak, aggressor on (reported, %) | none | ext | 2.5 | 1.8 | 2.9 | ripple |
+| | | sch | 0.84 | 0.69 | 0.96 | |
+| loop phase margin, every regulated cascode (deg) | at least 60 | ext | 77.6 | 77.2 | 77.7 | stability (two-pass, .ac) |
+| least M2 saturation margin (review R3, goal, mV) | at least 50 | ext | 218 | 185 | 289 | stability |
+| core's own line regulation (%/V) | at most 1 | ext (core alone) | 0.0140 | 0.0266 | 0.0073 | core_linereg (signoff/rudbias_core.toml) |
+| array's own sink compliance, nb fed by 10 uA (%) | at most 1 | ext (array alone) | 0.039 | 0.025 | 0.065 | mirrors_compliance (signoff/rudbias_mirrors.toml) |
+| model agreement, logic bench and reset, flow slack and violations | | | not built | | | pending |
 
-The absolute current is held at typical only (the untrimmed reference moves about -24 % at ss_cold and
-+42 % at ff_hot, in brackets above); at every corner each output holds its designed share of the 50 uA
-sinks. A figure of 0.000 means that the two currents compared agree to the six digits that the decks
-write (about 0.002 %).
+The stability bench opens each loop on its own copies of the cells (schematic devices, no wiring
+capacitance), so its ext figures equal the schematic's. ATEST's pad current with the force applied
+during the ramp peaks at 9.7 / 18.4 / 10.5 uA (tt / ss_cold / ff_hot) and is below 0.03 nA 20 us after
+3.0 V (atest_powerup). The extracted array costs the source outputs 6 to 9 dB of rejection against the
+schematic (the wiring capacitance left after the array's tracks were grouped by rail, docs/failures.md),
+and their ripple under the aggressor reads about three times the schematic's; every row still holds,
+the rejection by 7 dB. The absolute current is held at
+typical only (the untrimmed reference moves about -24 % at ss_cold and +42 % at ff_hot, in brackets
+above); at every corner each output holds its designed share of the 50 uA sinks. A figure of 0.000 means
+that the two currents compared agree to the six digits that the decks write (about 0.002 %). The
+crossings of the specification's ranges (outside CI) are in docs/crossings.md.
 
 ## Layout
 
@@ -80,8 +109,8 @@ write (about 0.002 %).
 | rudbias_core | `layout/rudbias_core.tcl` | 110.8 x 69.3 um | DRC clean, LVS match, C-only extraction (371 fF of wiring) | core line regulation 0.014 / 0.027 / 0.0073 %/V (tt / ss_cold / ff_hot), extracted |
 | rudbias_mirrors | `layout/rudbias_mirrors.tcl` | 372.4 x 490.8 um | DRC clean, LVS match, C-only extraction | sink compliance with nb fed by 10 uA: 0.039 / 0.025 / 0.065 %, extracted |
 
-Figures from `signoff run signoff/rudbias_core.toml` and `signoff run signoff/rudbias_mirrors.toml` on the
-commit that this README describes. The project's own rule script (`make rules`, layout/rules.py) reads
+Figures from `signoff run signoff/rudbias_core.toml` and `signoff run signoff/rudbias_mirrors.toml` in the
+CI run named under Results (a37865c), extracted. The project's own rule script (`make rules`, layout/rules.py) reads
 LU.b 8.23 um (core) and 14.47 um (array) against 20 um, and a least wide-line space margin of +1.28 um and
 +1.02 um. The core: M1 and four M2 units as Dn M2 M2 M1 M2 M2 Dn, the PMOS mirror units interdigitated
 between dummies, the rppd as six 10.8 um strips between dummy strips. The array: 70 NMOS and 109 PMOS unit

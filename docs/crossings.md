@@ -21,33 +21,53 @@ psrr, stability and atest there, and startup on the 1 us ramp. VDDD is 1.08 V at
 | sf_m40_3v0 | sf | 3.0 V | -40 C | typ |
 | fs_105_3v6 | fs | 3.6 V | 105 C | typ |
 
-## What was run on the committed design (extracted core and array, start-up on rhigh loads)
+## What was run on the committed design (extracted core and array, start-up with hysteresis, mux preset)
 
-Run: `make crossings CORES=3` on the circuits and benches of commit 635b566, started while the whole sign-off ran; its
-first command (linereg, psrr, stability, atest) was stopped for time after linereg had finished at every
-crossing and psrr had not; the start-up command did not start. Figures of linereg read from each run's
-meas.txt by benches/post/figures.py.
+Run: `make crossings CORES=4` on commit a37865c (82 min, sharing the machine with a CI run): linereg,
+psrr, stability and atest at every crossing, then startup on the 1 us ramp. Every run completed at every
+crossing; figures read from each run's printed line (benches/post/figures.py). The core and the output
+mirror array are their C-only extractions; start-up, filters, mux and decoder are schematic. The
+stability bench opens each loop on schematic copies of the cells (no wiring capacitance).
 
-| corner | line regulation, worst output (%/V, limit 1) |
-|---|---|
-| ss_m40_3v0 | 0.0207 |
-| ss_m40_3v6 | 0.0207 |
-| ff_105_3v0 | 0.0183 |
-| ff_m40_3v6_bcs | 0.0340 |
-| ff_m40_3v6_wcs | 0.0719 |
-| tt_m40_3v6 | 0.0315 |
-| tt_105_3v0 | 0.0114 |
-| ss_m40_3v0_bcs | 0.0159 |
-| ff_105_3v6_wcs | 0.0267 |
-| sf_m40_3v0 | 0.0325 |
-| fs_105_3v6 | 0.0116 |
+Worst output at each crossing. Limits: line regulation at most 1 %/V; rejection at most -26 dB; phase
+margin at least 60 deg; M2 margin a goal of 50 mV; ATEST ratio within 1 %; test entry within 0.2 %;
+start-up error within 1 % 20 us after 3.0 V; settle must open (the project's row: at most 16 us after
+3.0 V); detector ratio at least 3; overshoot at most 25 % (project's row startup_overshoot, review D2,
+in signoff/pending).
+
+| corner | linereg %/V | psrr dB | PM deg | M2 margin mV | atest % | test entry % | start-up error % | overshoot % | settle opens after 3.0 V, us | least detector ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_m40_3v0 | 0.0207 | -33.4 | 77.0 | 199 | 0.0000 | 0.0000 | 0.0202 | 175 | 8.01 | 5.93 |
+| ss_m40_3v6 | 0.0207 | -31.9 | 77.0 | 199 | 0.0007 | 0.0000 | 0.0203 | 184 | 7.53 | 4.94 |
+| ff_105_3v0 | 0.0183 | -35.6 | 78.1 | 263 | 0.0008 | 0.0000 | 0.0199 | 56 | 7.83 | 5.88 |
+| ff_m40_3v6_bcs | 0.0340 | -31.6 | 76.8 | 193 | 0.0037 | 0.0000 | 0.0053 | 160 | 6.35 | 4.08 |
+| ff_m40_3v6_wcs | 0.0719 | -31.3 | 77.3 | 164 | 0.0073 | 0.0003 | 0.0899 | 187 | 7.94 | 4.93 |
+| tt_m40_3v6 | 0.0315 | -31.8 | 77.0 | 188 | 0.0021 | 0.0000 | 0.0224 | 179 | 7.31 | 4.77 |
+| tt_105_3v0 | 0.0114 | -35.8 | 78.0 | 280 | 0.0004 | 0.0004 | 0.0175 | 59 | 8.22 | 6.10 |
+| ss_m40_3v0_bcs | 0.0159 | -33.5 | 76.8 | 217 | 0.0000 | 0.0000 | 0.0043 | 162 | 7.14 | 5.28 |
+| ff_105_3v6_wcs | 0.0267 | -33.8 | 78.4 | 242 | 0.0103 | 0.0005 | 0.0579 | 71 | 8.00 | 5.19 |
+| sf_m40_3v0 | 0.0325 | -33.4 | 77.0 | 194 | 0.0000 | 0.0000 | 0.0211 | 161 | 7.67 | 5.83 |
+| fs_105_3v6 | 0.0116 | -34.2 | 78.0 | 271 | 0.0023 | 0.0000 | 0.0189 | 75 | 7.56 | 4.97 |
+
+Every row is met at every crossing except startup_overshoot (56 to 187 %, the same mechanism as at the
+CI corners: settle ends on the detectors reading current, not on master_p regulating; review D2, in
+signoff/pending with its three attempts). The closest margins: rejection -31.3 dB at ff -40 C 3.6 V wcs
+(5.3 dB from the limit), the least detector ratio 4.08 at ff -40 C 3.6 V bcs, the latest opening of
+settle 8.22 us at tt 105 C 3.0 V.
+
+`make crossings` ends with make's error 1: its start-up command exits 1 on the missed startup_overshoot
+row; every other row there is met.
 
 The linereg bench sweeps the supply from 3.0 to 3.6 V itself, so the two ss -40 C corners read alike.
-Every linereg run completed, at each crossing, with the committed start-up block (the cold crossings'
-transients had stopped with the first cut's block, design review D3).
 
-Not run on the committed design: psrr, stability, atest and start-up (1 us) at the crossings. They stay
-listed in signoff/pending (crossings).
+Review D1's failing case (ff, -40 C, 3.6 V, wcs passives, VDDD 1.32 V, 1 us ramp): settle opens 7.94 us
+after 3.0 V, the least copy-to-load ratio is 4.93 and the outputs are within 0.090 % at 20 us; psrr
+there reads -31.3 dB (the review's run, on the schematic array: settle never opened, ratio 0.85 to 0.95,
+psrr -33 dB). That -31.3 dB is the source outputs' figure on the extracted array at -40 C and 3.6 V, not
+the pb pull: tt and ss at -40 C 3.6 V read -31.8 and -31.9 dB on the same outputs, the sinks read -42 to
+-52 dB, and msp's copy-to-load ratio there is 5.45, so mspn is low and XPBP is off. On the
+way to this design, that case and one atestmc sample stopped with 'timestep too small' at the mux's
+level-shifter latches; the fix (a power-up preset in each latch) is in docs/failures.md.
 
 ## Figures from earlier start-up designs (schematic core and array), for the record
 
