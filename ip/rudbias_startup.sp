@@ -29,7 +29,7 @@
 * leaves sense to leakage (it rode 0.6 V above VDD: design review D3). Its body capacitance to VSS
 * (about 50 fF) keeps sense low on a fast ramp.
 XLS   sense hs   VSS  rhigh w=0.5u l=2940u            ; ~8 Mohm, body on VSS (over the substrate)
-XLSH  hs    VSS  VSS  rhigh w=0.5u l=735u             ; hysteresis: +25 % once sense reads current
+XLSH  hs    VSS  VSS  rhigh w=0.5u l=735u             ; hysteresis: 735 = 2940/4 um, +25 % once sense reads current
 XSHS  hs    nok  VSS  VSS sg13_hv_nmos w=0.45u l=8u   ; shorts XLSH while nok is high; L=8u: slow (L=1u, 2u stopped the 10 us ramp)
 XIS1P nok   sense VDD VDD sg13_hv_pmos w=0.45u l=2u   ; nok = NOT(sense reads current); L=2u limits crowbar
 XIS1N nok   sense VSS VSS sg13_hv_nmos w=0.45u l=2u   ; on a slow sense edge
@@ -40,12 +40,12 @@ XLMN  hn    msn  VDD  rhigh w=0.5u l=2940u            ; msn pull-up: ~8 Mohm as 
 *                                                       (body VDD), so a fast ramp carries msn up (no current)
 XLMNH VDD   hn   VDD  rhigh w=0.5u l=735u             ; hysteresis: +25 % once msn reads current
 XIN1P msnb  msn  VDD  VDD sg13_hv_pmos w=0.45u l=2u   ; msnb = NOT(msn): low while master_n's copy reads
-XIN1N msnb  msn  VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; no current
-XSHN  hn    msnb VDD  VDD sg13_hv_pmos w=0.45u l=8u   ; shorts XLMNH while msnb is low
+XIN1N msnb  msn  VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; no current; L=2u as XIS1: limits crowbar on a slow edge
+XSHN  hn    msnb VDD  VDD sg13_hv_pmos w=0.45u l=8u   ; shorts XLMNH while msnb is low; L=8u as XSHS
 * --- master_p detector: a resistor pull-down on msp against the 1 uA sourced copy
 XLP   msp   hp   VSS  rhigh w=0.5u l=2940u            ; msp load, ~8 Mohm as XLS
 XLPH  hp    VSS  VSS  rhigh w=0.5u l=735u             ; hysteresis: +25 % once msp reads current
-XSHP  hp    mspn VSS  VSS sg13_hv_nmos w=0.45u l=8u   ; shorts XLPH while mspn is high
+XSHP  hp    mspn VSS  VSS sg13_hv_nmos w=0.45u l=8u   ; shorts XLPH while mspn is high; L=8u as XSHS
 XIP1P mspn  msp  VDD  VDD sg13_hv_pmos w=0.45u l=2u   ; mspn = NOT(msp reads current)
 XIP1N mspn  msp  VSS  VSS sg13_hv_nmos w=0.45u l=2u
 * --- pb pull: breaks the feeder deadlock (every sink cell's M4, master_n's and the feeder's too, is gated

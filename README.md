@@ -49,7 +49,8 @@ OPEN for each. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and c
 105 C, bcs). "Worst" is the worst output at that corner. Source: **ext** = the whole circuit with the
 core and the output mirror array as their C-only extractions (start-up, filters, mux and decoder stay
 schematic); **sch** = the same row on the all-schematic circuit (estimated wire loads), from
-`signoff run signoff/rudbias.toml` on commit 842a871, for comparison.
+`signoff run signoff/rudbias.toml` on commit 842a871, for comparison; that circuit still had the first
+cut's start-up block and mux (before review D1 to D4), so its start-up figures are of that block.
 
 | row | limit | source | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
