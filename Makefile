@@ -63,7 +63,7 @@ $(SPICEINIT):
 	sed "s#\$$PDK_ROOT/\$$PDK#$(PDK_ROOT)/ihp-sg13g2#g" $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit > $@
 
 block: $(SPICEINIT)
-	@test -n "$(B)" || (echo "usage: make block B=core|startup|mirrors|mirrors_stb|filter|mux" && false)
+	@test -n "$(B)" || (echo "usage: make block B=core|startup|mirrors|mirrors_stb|filter|mux|atest_off" && false)
 	mkdir -p build/blocks/$(B) && cp $(SPICEINIT) build/blocks/$(B)/
 	cd build/blocks/$(B) && ngspice -b ../../../benches/blocks/$(B).sp
 
