@@ -7,7 +7,7 @@ CORES     ?= $(shell nproc)
 PYTHON    ?= python3
 SPICEINIT := build/blocks/.spiceinit
 
-.PHONY: typical test unit signoff pending blocks block startup-ramps crossings extracted layout rules plots clean
+.PHONY: typical test unit signoff pending blocks block startup-ramps crossings tester-limits extracted layout rules plots clean
 
 # The main job: the whole circuit in transistors at the typical corner, every bench, and its table.
 typical: layout
@@ -82,6 +82,12 @@ crossings: layout
 	signoff sim crossings/crossings.toml linereg psrr stability atest --corner $(CROSSINGS) -j $(CORES) --out build/crossings/benches
 	signoff sim crossings/crossings.toml startup --corner $(CROSSINGS) --at ramp=1e-6 -j $(CORES) --out build/crossings/startup
 	@cat build/crossings/benches/spec/table.md build/crossings/startup/spec/table.md
+
+# The ATEST readings at the production test's conditions (27 C, 3.3 V) at the slow and fast ends of
+# process and passives (crossings/tester.toml), outside CI: the datasheet's per-code limits.
+tester-limits: layout
+	signoff sim crossings/tester.toml atest --corner ss_27_3v3_wcs,ff_27_3v3_bcs -j 2 --out build/tester
+	@cat build/tester/spec/table.md
 
 # The binding rows on the extracted core and array (extracted/extracted.toml), outside CI for now.
 extracted: layout
