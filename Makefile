@@ -1,5 +1,6 @@
 # rudbias: make targets. The sign-off is the `signoff` command (installed on the machine, not part of
-# this project); these targets only call it, ngspice and pytest.
+# this project); these targets only call it, ngspice, pytest, Icarus (logic) and the kit's stock OpenROAD
+# flow in $FLOW_HOME (flow, dec-netlist).
 
 CONFIG    := signoff/rudbias.toml
 BENCHES   := ripple linereg psrr compliance pair atest startup iq noise atest_powerup
@@ -7,7 +8,7 @@ CORES     ?= $(shell nproc)
 PYTHON    ?= python3
 SPICEINIT := build/blocks/.spiceinit
 
-.PHONY: typical test unit signoff pending blocks block startup-ramps crossings extracted layout rules plots clean
+.PHONY: typical test unit signoff pending blocks block startup-ramps crossings extracted layout rules plots logic flow dec-netlist clean
 
 # The main job: the whole circuit in transistors at the typical corner, every bench, and its table.
 typical: layout
@@ -87,6 +88,26 @@ crossings: layout
 extracted: layout
 	signoff sim extracted/extracted.toml linereg psrr compliance --corner tt,ss_cold,ff_hot -j $(CORES) --out build/extracted_rows
 	@cat build/extracted_rows/spec/table.md
+
+# The decoder's logic bench (benches/logic.py): its self-checking Icarus bench on the RTL and on
+# ip/rudbias_dec.sp typed into the kit's cell models; figures failures and unknown_outputs.
+logic:
+	$(PYTHON) benches/logic.py --netlist ip/rudbias_dec.sp --out build/logic
+
+# The decoder through the kit's stock OpenROAD flow into build/flow (flow/run.sh, about a minute on two
+# threads), then its figures from the flow's reports, and the check that ip/rudbias_dec.sp equals what
+# flow/dec_netlist.py types from the synthesised netlist (the flow bench of signoff runs the same).
+FLOW_WORK := build/flow
+FLOW_SYNTH = $(FLOW_WORK)/results/ihp-sg13g2/rudbias_dec/base/1_2_yosys.v
+flow:
+	flow/run.sh $(FLOW_WORK)
+	$(PYTHON) flow/report.py $(FLOW_WORK)
+	$(PYTHON) flow/dec_netlist.py $(FLOW_SYNTH) --check ip/rudbias_dec.sp
+
+# After a change of rtl/rudbias_dec.sv: run the flow and type ip/rudbias_dec.sp again from its netlist.
+dec-netlist:
+	flow/run.sh $(FLOW_WORK)
+	$(PYTHON) flow/dec_netlist.py $(FLOW_SYNTH) --write ip/rudbias_dec.sp
 
 clean:
 	rm -rf build

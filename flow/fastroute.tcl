@@ -1,0 +1,4 @@
+# Global routing of rudbias_dec's flow (flow/config.mk, FASTROUTE_TCL): signal layers as the platform's,
+# with a layer adjustment of 0.3 (the platform's file has 0.05).
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

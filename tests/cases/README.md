@@ -18,3 +18,25 @@ hand for the tests of benches/post/figures.py:
   final value at its peak (60 of 50 uA), ISNK100 10 % over at its peak, every other output exact; settle
   falls at 12 us (11 us after tcross) and ends low; detector copies against loads 4:1 (sense), 5:1 (msp),
   4:1 (msn). startup_garbled.meas: the same with a unit after copy.n's value.
+
+For the decoder's logic bench (benches/logic.py, tests/test_logic.py), typed for the tests:
+- dec_known.sp: the hand-instanced decoder of the first cut (3 sg13g2_inv_1, 8 sg13g2_and4_1), with a
+  continuation line and a `$` comment; dec_swapped.sp the same with en1 and en2 on each other's and4;
+  dec_noenable.sp the same with code 0's and4 taking s0b in place of TEST_EN; dec_transistor.sp with
+  one inverter as a transistor line; dec_badsupply.sp with one and4's supplies swapped.
+- logic_out_known.txt: the figures that the Icarus bench prints (one miss, failures 2, unknown_outputs 1,
+  608 vectors, done); logic_out_missing.txt without unknown_outputs; logic_out_nodone.txt without the
+  last line; logic_out_garbled.txt with failures 2.5.
+
+For the flow's readers (flow/report.py, flow/dec_netlist.py, tests/test_flow.py), typed in the form that
+the stock OpenROAD flow writes:
+- flow_finish_known.rpt: an excerpt of 6_finish.rpt: worst slack max 6.20, one max path of slack 6.13
+  (slow corner), one min path of slack 0.24 (fast corner); flow_finish_nohold.rpt the same without the
+  min section; flow_finish_garbled.rpt with the max path's slack -6.13 marked MET.
+- flow_route_known.log: detailed routing's counts 12, 5 and 3, then two antenna checks (2 nets and 4
+  pins, then 1 net and 2 pins); flow_route_noant.log the same without the antenna checks.
+- flow_route_drc_known.rpt: a routing DRC report of three violations; flow_route_drc_empty.rpt empty.
+- dec_yosys_known.v: a synthesised decoder netlist in Yosys's form (nand2b_2, nor3_2, nand2_2 and seven
+  nor3_1; not a working decoder, a known answer for the typing); dec_yosys_const.v with an enable
+  assigned a constant; dec_yosys_badcell.v with a cell that the kit lacks; dec_yosys_open.v with one
+  input pin left out.
