@@ -14,6 +14,7 @@ export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+# Hold repaired with 50 ps to spare, so that the finish step's extracted parasitics keep it positive.
 export HOLD_SLACK_MARGIN = 0.05
 
 # A small die: eleven to twenty cells in a core of about 20 x 20 um; CORE_MARGIN (the platform's 17.5 um)

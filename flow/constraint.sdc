@@ -11,9 +11,11 @@ current_design rudbias_dec
 set clk_period 10.0
 create_clock -name tester_vector -period $clk_period
 
-# The tester launches each vector at the clock edge, within its edge placement and the 1 ns edge (the
-# 50 % point at most 1 ns late, never early); the level shifters must see the enables settled within the
-# same vector, less 2 ns that the shifters and the mux's break-before-make take from it.
+# The tester launches each vector at the clock edge: its inputs cross 50 % within 1 ns of it (half of
+# the 1 ns edge plus the channel's edge placement), never before it. The level shifters must see the
+# enables settled within the same vector, less 2 ns that the shifters and the mux's break-before-make
+# (1.0 to 1.6 ns in the mux's block bench) take from it. The hold side (both minimums 0) asks that no
+# enable moves before the edge that moved its inputs.
 set_input_delay  -max 1.0 -clock tester_vector [all_inputs]
 set_input_delay  -min 0.0 -clock tester_vector [all_inputs]
 set_output_delay -max 2.0 -clock tester_vector [all_outputs]

@@ -211,3 +211,12 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   The latch now follows VDD into "deselected" with no flip (sel stays at 0 V, selb within 10 mV of VDD
   over the whole ramp at ff -40 C 3.6 V wcs); both stopped cases complete. The mux block bench's break-
   before-make gaps are unchanged (1.07 to 1.43 ns); its deselect after VDDD falls goes from 50 to 73 ns.
+
+## The decoder's stock flow stopped at the supply grid
+- Failed: the first `flow/run.sh` stopped in floorplan's pdn step: `[ERROR PDN-0185] Insufficient width
+  (19.68 um) to add straps on layer TopMetal1` (the decoder's core at 30 % utilisation is about 20 um wide).
+- Cause: the platform's pdn.tcl lays TopMetal1 and TopMetal2 stripes at a 75.6 um pitch from a 13.6 um
+  offset, which needs a core over 53 um wide; a block of about fifteen cells has no use for such straps.
+- Fix: flow/pdn.tcl, the platform's grid less those two stripe layers: the Metal1 rails follow the rows
+  and end on the TopMetal1/TopMetal2 core ring, which holds the block's supply pins. The flow then ran
+  to a routed GDS in 49 s with no routing or antenna violation.
