@@ -7,7 +7,7 @@ CORES     ?= $(shell nproc)
 PYTHON    ?= python3
 SPICEINIT := build/blocks/.spiceinit
 
-.PHONY: typical test unit signoff pending blocks block startup-ramps crossings extracted layout rules plots clean
+.PHONY: typical test unit signoff pending blocks block startup-ramps crossings extracted sweeps layout rules plots clean
 
 # The main job: the whole circuit in transistors at the typical corner, every bench, and its table.
 typical: layout
@@ -87,6 +87,19 @@ crossings: layout
 extracted: layout
 	signoff sim extracted/extracted.toml linereg psrr compliance --corner tt,ss_cold,ff_hot -j $(CORES) --out build/extracted_rows
 	@cat build/extracted_rows/spec/table.md
+
+# The model of errors and noise, outside CI: bench model at the three corners (each run in build/model_C,
+# its time in build/model_C/seconds), then model/report.py: docs/model.md (figures per corner, failed
+# runs too) and docs/rejection.png (model against the whole circuit's .ac, from the same runs).
+MODEL_CORNERS := tt ss_cold ff_hot
+sweeps: layout
+	@rc=0; for c in $(MODEL_CORNERS); do \
+	  start=$$(date +%s); \
+	  signoff sim $(CONFIG) model --corner $$c --out build/model_$$c || rc=1; \
+	  mkdir -p build/model_$$c; echo $$(( $$(date +%s) - start )) > build/model_$$c/seconds; \
+	done; \
+	$(PYTHON) model/report.py --md docs/model.md --png docs/rejection.png $(MODEL_CORNERS:%=build/model_%) || rc=1; \
+	exit $$rc
 
 clean:
 	rm -rf build

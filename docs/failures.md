@@ -211,3 +211,21 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   The latch now follows VDD into "deselected" with no flip (sel stays at 0 V, selb within 10 mV of VDD
   over the whole ramp at ff -40 C 3.6 V wcs); both stopped cases complete. The mux block bench's break-
   before-make gaps are unchanged (1.07 to 1.43 ns); its deselect after VDDD falls goes from 50 to 73 ns.
+
+## The model's rejection disagreed with the transistors by up to 9.6 dB (bench model, first cut)
+- Failed: the first cut of the model (each gate line as one node with a capacitance to each rail, each
+  output as gm of its line plus a capacitance to its other rail, the core as G + jwC) read -43 dB on the
+  sinks at 1 MHz against the whole circuit's -51 dB, and -36 dB on the sources against -33.6 dB, at tt
+  (parameters from the block runs of `signoff sim signoff/rudbias.toml model --corner tt`, scratch run).
+- Cause, three parts, found by solving the array's measured port admittances against the whole
+  circuit's own node voltages at 1 MHz (a pass-2 rerun printing v(nb), v(nbf), v(pb), v(pbf)):
+  (1) the core's supply coupling at 1 MHz has a real part 200 times its DC value (a coupling into its own
+  gate line, which answers with a pole near 0.8 MHz), so G + jwC lost it; (2) the block runs held the
+  start-up detectors' inputs msn and msp at fixed levels, while in the IP each 8 Mohm load leaves its
+  sense copy in triode and couples nb and pb to a node that moves; (3) the array's bias tees (1 F, 1e9 H)
+  left ngspice's .ac sweep solving 1 MHz with the pivots of its first frequency: pbf's coupling read 20 %
+  off a fresh single-point .ac.
+- Fix: the core's coupling as G + jwC / (1 + jf/f_c) from its DC and 1 MHz values; the start-up block
+  in the core's and the array's block runs, as the top cell wires it; bias tees of 1 mF and 1e7 H (sweep
+  and single point then agree to 0.05 %); the model takes the array's rail-referred port admittances
+  from 1 Hz to 100 MHz. The model then reads within 0.35 dB of the transistors at every output at tt.

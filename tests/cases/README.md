@@ -18,3 +18,9 @@ hand for the tests of benches/post/figures.py:
   final value at its peak (60 of 50 uA), ISNK100 10 % over at its peak, every other output exact; settle
   falls at 12 us (11 us after tcross) and ends low; detector copies against loads 4:1 (sense), 5:1 (msp),
   4:1 (msn). startup_garbled.meas: the same with a unit after copy.n's value.
+- model_params_garbled.json: a parameter file of the model cut off in its first table (not JSON).
+- model_col_known.txt: two rows of an array-deck .ac column in ngspice's wrdata form (frequency, real,
+  imaginary for each of the twelve drivers: nb pb nbf pbf, then the eight pins): at 1 Hz the last pin
+  reads -1e-9 + 2e-9j A, at 10 Hz nb reads 3e-6 - 4e-6j A, every other entry 0. Written by hand with a
+  short Python line. model_col_garbled.txt: the same with a unit after one value;
+  model_col_missing.txt: the same with the last pin's three columns left out.
