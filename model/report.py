@@ -148,12 +148,18 @@ def markdown(runs, failed, png):
             else:
                 cells = [fmt(r["compared"][key], digits) for r in runs]
             lines.append(f"| {label} | " + " | ".join(cells) + " |")
+        for name, cell in (("isnk50_0", "sink"), ("isrc50", "source")):
+            label = (f"{name}: output conductance, regulated-cascode relation / array's measured Y_k,dd "
+                     "at 1 Hz (nS)")
+            cells = [f"{1e9 * model.regulated_cascode_gout(r['params']['cells'][cell], model.OUTPUTS[name]['units']):.4f}"
+                     f" / {1e9 * model.array_admittance(r['params'], name, 'dd', 0.0).real:.4f}" for r in runs]
+            lines.append(f"| {label} | " + " | ".join(cells) + " |")
         times = [f"{r['seconds']:.0f}" if r["seconds"] is not None else "not recorded" for r in runs]
         lines.append("| run time of the bench (s, block runs and whole circuit) | " + " | ".join(times) + " |")
         lines += ["", f"![rejection]({os.path.basename(png)})", "",
                   "The plot draws, at each corner, the model's curve and the whole circuit's .ac curve for the",
                   "output whose transistor rejection at 1 MHz is worst (solid) and for ISNK50_0 (dashed); the",
-                  "dotted line is the specification's -26 dB at 1 MHz.", ""]
+                  "dotted line is the specification's limit of -26 dB, which holds at 1 MHz.", ""]
     return "\n".join(lines) + "\n"
 
 

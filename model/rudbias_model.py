@@ -140,8 +140,8 @@ def regulated_cascode_gout(cell, units):
 
     Razavi, Design of Analog CMOS Integrated Circuits, Operational Amplifiers: Gain Boosting (R_out =
     gm2 r_o2 r_o1 (1 + A3), body effect left out). Every device of a cell scales with n (m = n, ng = n),
-    so g_out scales with n from the copy's value. Printed beside the array's measured Y_k,dd at DC,
-    which the rejection uses (the relation leaves out every path but the cascode's own).
+    so g_out scales with n from the copy's value. model/report.py sets it beside the array's measured
+    Y_k,dd at DC, which the rejection uses (the relation leaves out every path but the cascode's own).
     """
     g = cell["gds1"] * cell["gds2"] / (cell["gm2"] * (1 + aux_gain(cell)))
     return g * units / cell["units"]

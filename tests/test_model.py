@@ -22,6 +22,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 from model import params as mp  # noqa: E402
 from model import rudbias_model as m  # noqa: E402
 import model_bench  # noqa: E402
+from model import report  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -292,3 +293,49 @@ def test_read_column_known_and_garbled():
         model_bench.read_column(os.path.join(CASES, "model_col_garbled.txt"))
     with pytest.raises(model_bench.BenchError):
         model_bench.read_column(os.path.join(CASES, "model_col_missing.txt"))
+
+
+# ---- the report's reading of the whole circuit's curve ---------------------------------------------
+
+def _whole(tmp_path, curve_rows, meas_text):
+    whole = tmp_path / "whole"
+    whole.mkdir()
+    (whole / "psrr_curve.txt").write_text(curve_rows)
+    (whole / "meas.txt").write_text(meas_text)
+    return str(tmp_path)
+
+
+def _meas():
+    lines = ["vdd 3.3"]
+    for name in m.OUTPUT_NAMES:
+        value = 50e-6 if name in ("isnk50_0", "isrc50") else (100e-6 if name == "isnk100" else
+                                                              (20e-6 if name.startswith("isrc20") else 50e-6))
+        lines += [f"tran.{name} {value}", f"dc.{name} {value}", f"ac.{name} {value * 1e-2}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_transistor_curve_known(tmp_path):
+    # at 1 kHz ISNK50_0 reads 0.6 + 0.8j uA per volt: |i| = 1 uA of 50 uA at 3.3 V -> -23.61 dB;
+    # at 10 kHz ISRC20_1 reads 2 uA of 20 uA -> 20 log10(0.33) = -9.63 dB
+    row1 = " ".join(f"1e3 {0.6e-6 if k == 0 else 1e-9} {0.8e-6 if k == 0 else 0}" for k in range(8))
+    row2 = " ".join(f"1e4 {2e-6 if k == 7 else 1e-9} 0" for k in range(8))
+    folder = _whole(tmp_path, row1 + "\n" + row2 + "\n", _meas())
+    freqs, curves, at_1m = report.transistor_curve(folder)
+    assert list(freqs) == [1e3, 1e4]
+    assert curves["isnk50_0"][0] == pytest.approx(-23.609, abs=1e-3)
+    assert curves["isrc20_1"][1] == pytest.approx(20 * math.log10(0.33), abs=1e-3)
+    assert at_1m["db_isnk50_0"] == pytest.approx(20 * math.log10(0.01 * 3.3), abs=1e-6)
+
+
+def test_transistor_curve_missing_or_garbled_fails(tmp_path):
+    row = " ".join("1e3 1e-9 0" for _ in range(8))
+    folder = _whole(tmp_path, row + "\n" + row.replace("1e-9", "1e-9A", 1) + "\n", _meas())
+    with pytest.raises(figures_error()):
+        report.transistor_curve(folder)
+    with pytest.raises(OSError):
+        report.transistor_curve(str(tmp_path / "none"))
+
+
+def figures_error():
+    import figures
+    return figures.MeasError
