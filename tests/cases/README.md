@@ -40,3 +40,10 @@ the stock OpenROAD flow writes:
   nor3_1; not a working decoder, a known answer for the typing); dec_yosys_const.v with an enable
   assigned a constant; dec_yosys_badcell.v with a cell that the kit lacks; dec_yosys_open.v with one
   input pin left out.
+
+- model_params_garbled.json: a parameter file of the model cut off in its first table (not JSON).
+- model_col_known.txt: two rows of an array-deck .ac column in ngspice's wrdata form (frequency, real,
+  imaginary for each of the twelve drivers: nb pb nbf pbf, then the eight pins): at 1 Hz the last pin
+  reads -1e-9 + 2e-9j A, at 10 Hz nb reads 3e-6 - 4e-6j A, every other entry 0. Written by hand with a
+  short Python line. model_col_garbled.txt: the same with a unit after one value;
+  model_col_missing.txt: the same with the last pin's three columns left out.
