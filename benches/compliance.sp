@@ -4,7 +4,9 @@ rudbias compliance: each sink's change from its 2.0 V value over outputs from 1.
 * 60 us, then 1.5, 1.75, 2.5 and 3.0 V for 10 us each. Each sink's pin current is averaged over the last
 * 2 us of each plateau.
 * Written to meas.txt: i.<sink>.<volts> in A. benches/post/figures.py compliance prints pct_<sink>, the
-* largest change against the 2.0 V value in %, and worst_pct.
+* largest change against the 2.0 V value in %, and worst_pct. The run also leaves its waveforms in
+* compliance_curve.txt (ngspice wrdata, one time column, a header of vector names): the forced voltage
+* and each sink's pin current, for docs/plots/curves.py.
 .include benches/lib/harness.sp
 .include ip/rudbias.sp
 .include benches/lib/testbed.inc
@@ -23,8 +25,11 @@ Vf4 ld_isnk100 vforce 0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100)
+save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) v(vforce)
 tran 20n 100u 0 200n
+set wr_singlescale
+set wr_vecnames
+wrdata compliance_curve.txt v(vforce) i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100)
 echo "vref 2.0" > meas.txt
 foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100
   unlet m0 m1 m2 m3 m4

@@ -12,6 +12,11 @@ rudbias startup: each output 20 us after the supply reaches 3.0 V, settle's open
 *   settle_fall              the time of settle's last fall through VDD/2 (-1: still high at the end)
 *   settle_end               settle's level at the end of the run as a share of the die's VDD
 *   copy.<det>, load.<det>   the start-up detectors' margins (review D1), see below
+*   gm.<out>                 the gm of the bias-diode load at the far end of each output's wire
+*                            (benches/lib/loads_*.inc: the front end's bias devices), as the kit's
+*                            model reports it, averaged over the last 10 us as final.<out> is
+* The run also leaves its waveforms in startup_curve.txt (ngspice wrdata, one time column, a header of
+* vector names): the die's VDD and VSS, settle, and each output's pin current, for docs/plots/curves.py.
 * Detector margins: for each detector (sense, msn, msp) a bench copy of its copy device and bench copies
 * of the load that opposes it while it reads no current (the entry load: 2940 um of rhigh, its 735 um
 * hysteresis section shorted),
@@ -21,7 +26,8 @@ rudbias startup: each output 20 us after the supply reaches 3.0 V, settle's open
 * the detector must exceed to read current, at this corner, supply and temperature.
 * benches/post/figures.py startup prints error_pct_<out>, worst_error_pct, overshoot_pct_<out>,
 * worst_overshoot_pct, settle_opened (1 or 0), settle_open_us (after tcross; negative: settle opened
-* before the supply reached 3.0 V, as on slow ramps), ratio_<det> and least_copy_ratio.
+* before the supply reached 3.0 V, as on slow ramps), ratio_<det> and least_copy_ratio, and, for the
+* datasheet only (no row), final_ua_<out> and gm_us_<out>.
 .include benches/lib/harness.sp
 .include ip/rudbias.sp
 .include benches/lib/testbed.inc
@@ -80,6 +86,8 @@ Vbln bnl bmid 0
 set num_threads=1
 save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1) v(ramp_val) v(vdd_val)
 save v(xdut.settle) v(vdd_ip) v(vss_d) i(vbcs) i(vbls) i(vbcp) i(vblp) i(vbcn) i(vbln)
+save @n.xml0.nsg13_hv_pmos[gm] @n.xml1.nsg13_hv_pmos[gm] @n.xml2.nsg13_hv_pmos[gm] @n.xml3.nsg13_hv_pmos[gm]
+save @n.xml4.nsg13_hv_pmos[gm] @n.xml5.nsg13_hv_nmos[gm] @n.xml6.nsg13_hv_nmos[gm] @n.xml7.nsg13_hv_nmos[gm]
 op
 let tramp = v(ramp_val)
 let vset = v(vdd_val)
@@ -102,6 +110,9 @@ set tfins = "$&tfin"
 set tcrosss = "$&tcross"
 set tmaxs = "$&tmaxv"
 tran $&tstep $&tend 0 $tmaxs
+set wr_singlescale
+set wr_vecnames
+wrdata startup_curve.txt v(vdd_ip) v(vss_d) v(xdut.settle) i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1)
 echo "tcross $tcrosss" > meas.txt
 echo "tend $tends" >> meas.txt
 foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
@@ -140,5 +151,23 @@ foreach d s p n
   echo "copy.$d $&mc" >> meas.txt
   echo "load.$d $&ml" >> meas.txt
 end
+* each load's gm over the same window as final.<out> (XMl0..XMl7 load the outputs in SEL order)
+unlet g0 g1 g2 g3 g4 g5 g6 g7
+meas tran g0 avg @n.xml0.nsg13_hv_pmos[gm] from=$tfins to=$tends > /dev/null
+meas tran g1 avg @n.xml1.nsg13_hv_pmos[gm] from=$tfins to=$tends > /dev/null
+meas tran g2 avg @n.xml2.nsg13_hv_pmos[gm] from=$tfins to=$tends > /dev/null
+meas tran g3 avg @n.xml3.nsg13_hv_pmos[gm] from=$tfins to=$tends > /dev/null
+meas tran g4 avg @n.xml4.nsg13_hv_pmos[gm] from=$tfins to=$tends > /dev/null
+meas tran g5 avg @n.xml5.nsg13_hv_nmos[gm] from=$tfins to=$tends > /dev/null
+meas tran g6 avg @n.xml6.nsg13_hv_nmos[gm] from=$tfins to=$tends > /dev/null
+meas tran g7 avg @n.xml7.nsg13_hv_nmos[gm] from=$tfins to=$tends > /dev/null
+echo "gm.isnk50_0 $&g0" >> meas.txt
+echo "gm.isnk50_1 $&g1" >> meas.txt
+echo "gm.isnk50_2 $&g2" >> meas.txt
+echo "gm.isnk50_3 $&g3" >> meas.txt
+echo "gm.isnk100 $&g4" >> meas.txt
+echo "gm.isrc50 $&g5" >> meas.txt
+echo "gm.isrc20_0 $&g6" >> meas.txt
+echo "gm.isrc20_1 $&g7" >> meas.txt
 .endc
 .end

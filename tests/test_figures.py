@@ -252,6 +252,9 @@ def startup_meas():
     m.update({"tcross": 1e-6, "tend": 151e-6, "settle_end": 0.002, "settle_fall": 12e-6,
               "copy.s": 1e-6, "load.s": 0.25e-6, "copy.p": 0.3e-6, "load.p": 0.06e-6,
               "copy.n": 0.2e-6, "load.n": 0.05e-6})
+    # the loads' gm: 235 uS on each 50 uA sink's, 470 uS on ISNK100's, 400, 170, 170 uS on the sources'
+    m.update({f"gm.{name}": 235e-6 for name in figures.SINKS50})
+    m.update({"gm.isnk100": 470e-6, "gm.isrc50": 400e-6, "gm.isrc20_0": 170e-6, "gm.isrc20_1": 170e-6})
     return m
 
 
@@ -286,6 +289,7 @@ def test_startup_known_file():
     assert out["ratio_sense"] == pytest.approx(4, rel=1e-9)
     assert out["ratio_msp"] == pytest.approx(5, rel=1e-9)
     assert out["least_copy_ratio"] == pytest.approx(4, rel=1e-9)
+    assert out["gm_us_isrc50"] == pytest.approx(400, rel=1e-9)
 
 
 def test_startup_overshoot_worst_in_both_orders():
@@ -346,6 +350,29 @@ def test_startup_refuses_missing_garbled_and_reversed():
         figures.startup(m)
     m = startup_meas()
     del m["peak.isrc50"]
+    with pytest.raises(figures.MeasError):
+        figures.startup(m)
+
+
+def test_startup_datasheet_figures():
+    m = startup_meas()
+    m["final.isrc20_1"] = 15.2e-6
+    m["gm.isnk100"] = 0.47e-3
+    out = figures.startup(m)
+    assert out["final_ua_isrc20_1"] == pytest.approx(15.2, rel=1e-9)
+    assert out["final_ua_isnk100"] == pytest.approx(100, rel=1e-9)
+    assert out["gm_us_isnk100"] == pytest.approx(470, rel=1e-9)
+    assert out["gm_us_isnk50_2"] == pytest.approx(235, rel=1e-9)
+    assert out["gm_us_isrc20_0"] == pytest.approx(170, rel=1e-9)
+
+
+def test_startup_refuses_missing_or_reversed_gm():
+    m = startup_meas()
+    del m["gm.isrc50"]
+    with pytest.raises(figures.MeasError):
+        figures.startup(m)
+    m = startup_meas()
+    m["gm.isnk50_3"] = -235e-6
     with pytest.raises(figures.MeasError):
         figures.startup(m)
 

@@ -172,6 +172,8 @@ def startup(m):
     settle_end, settle's level at the end as a share of VDD, must agree with settle_fall.
     copy.<d> and load.<d> are the currents of a bench copy of each detector's copy device and of all
     that opposes it while it reads no current; ratio_<d> is their quotient.
+    For the datasheet (no row holds them): final_ua_<out>, each output's final current in uA, and
+    gm_us_<out>, the gm of the bias-diode load on that output in uS (gm.<out> in S).
     """
     out = {}
     errors = {}
@@ -214,6 +216,13 @@ def startup(m):
         ratios[det] = copy / load
         out[f"ratio_{det}"] = ratios[det]
     out["least_copy_ratio"] = min(ratios.values())
+    for name in NAMES:
+        out[f"final_ua_{name}"] = need(m, f"final.{name}") * 1e6
+    for name in NAMES:
+        gm = need(m, f"gm.{name}")
+        if gm <= 0:
+            raise MeasError(f"gm.{name} = {gm}: a conducting diode load has a positive gm")
+        out[f"gm_us_{name}"] = gm * 1e6
     return out
 
 

@@ -17,4 +17,5 @@ hand for the tests of benches/post/figures.py:
 - startup_known.meas: a start-up run with tcross 1 us: ISRC50 0.8 % short at 20 us and 20 % over its
   final value at its peak (60 of 50 uA), ISNK100 10 % over at its peak, every other output exact; settle
   falls at 12 us (11 us after tcross) and ends low; detector copies against loads 4:1 (sense), 5:1 (msp),
-  4:1 (msn). startup_garbled.meas: the same with a unit after copy.n's value.
+  4:1 (msn); the loads' gm 235 uS on each 50 uA sink, 470 uS on ISNK100, 400 uS on ISRC50, 170 uS on
+  each 20 uA source. startup_garbled.meas: the same with a unit after copy.n's value.
