@@ -7,7 +7,7 @@ CORES     ?= $(shell nproc)
 PYTHON    ?= python3
 SPICEINIT := build/blocks/.spiceinit
 
-.PHONY: typical test unit signoff pending blocks block startup-ramps crossings extracted layout rules plots clean
+.PHONY: typical test unit signoff pending blocks block startup-ramps crossings extracted layout rules plots curves curves-draw clean
 
 # The main job: the whole circuit in transistors at the typical corner, every bench, and its table.
 typical: layout
@@ -73,6 +73,32 @@ blocks:
 # Start-up on the review's longer and shorter ramps, outside CI (10 us, 1 ms, 10 ms) at every corner.
 startup-ramps:
 	for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) startup --corner $$c --at ramp=1e-5,1e-3,1e-2 --out build/ramps_$$c || exit 1; cat build/ramps_$$c/spec/table.md; done
+
+# The datasheet's curves, outside CI: at each of tt, ss_cold and ff_hot, the start-up bench on the 1 us
+# and 10 ms ramps and the compliance bench (the whole circuit, core and array extracted), each corner into
+# build/curves_<corner>/ (the compliance run beside the two start-up runs: three cores at most); then
+# docs/plots/curves.py draws docs/startup_supply.png, startup_1us.png, startup_10ms.png and compliance.png
+# and writes the table of currents, the loads' gm and start-up times to build/curves.md. Each plot names
+# the commit that its runs were made on (build/curves_<corner>/commit).
+CURVE_CORNERS := tt ss_cold ff_hot
+curves: layout
+	@for c in $(CURVE_CORNERS); do \
+	  mkdir -p build/curves_$$c; git describe --always --dirty > build/curves_$$c/commit; \
+	  signoff sim $(CONFIG) compliance --corner $$c --out build/curves_$$c/compliance \
+	    > build/curves_$$c/compliance.log 2>&1 & pid=$$!; \
+	  signoff sim $(CONFIG) startup --corner $$c --at ramp=1e-6,1e-2 -j 2 --out build/curves_$$c/startup; rs=$$?; \
+	  wait $$pid; rc=$$?; cat build/curves_$$c/compliance.log; \
+	  if [ $$rs -ne 0 ] || [ $$rc -ne 0 ]; then echo "curves: a run at $$c failed"; exit 1; fi; \
+	done
+	$(MAKE) --no-print-directory curves-draw
+
+# Redraws the curves from the runs already in build/curves_<corner>/.
+curves-draw:
+	@for c in $(CURVE_CORNERS); do test -s build/curves_$$c/commit || { echo "curves: no runs in build/curves_$$c"; exit 1; }; done
+	$(PYTHON) docs/plots/curves.py --png docs \
+	  --source "runs of commit $$(cat $(CURVE_CORNERS:%=build/curves_%/commit) | sort -u | paste -sd/)" \
+	  $(CURVE_CORNERS:%=build/curves_%) > build/curves.md
+	@cat build/curves.md
 
 # The crossings of the specification's ranges (crossings/crossings.toml adds their corners to the whole
 # configuration), outside CI: the shortest benches, start-up on the 1 us ramp; figures in

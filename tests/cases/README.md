@@ -19,3 +19,16 @@ hand for the tests of benches/post/figures.py:
   falls at 12 us (11 us after tcross) and ends low; detector copies against loads 4:1 (sense), 5:1 (msp),
   4:1 (msn); the loads' gm 235 uS on each 50 uA sink, 470 uS on ISNK100, 400 uS on ISRC50, 170 uS on
   each 20 uA source. startup_garbled.meas: the same with a unit after copy.n's value.
+
+Curve files in the form that ngspice's wrdata writes with wr_singlescale and wr_vecnames (a header of
+vector names, then one time column and one column a vector), with the meas.txt of the same made-up run,
+written for the tests of docs/plots/curves.py:
+- curves_startup_known.txt and .meas: a start-up run sampled at 0 to 45 us, VDD 3.3 V from 1 us (tcross
+  1 us), settle high from 1 to 10 us; every output at its nominal current from 5 us, except ISRC50 at
+  52 uA (4 % over) at 11 us and 50.3 uA at 12 us, and ISNK100 at 101.5 uA (1.5 % over) at 20 us; the loads'
+  gm as in startup_known.meas. Each output is within 1 % from 4 us after tcross, ISRC50 from 11 us and
+  ISNK100 from 29 us. curves_startup_garbled.txt: the same with a unit after one value;
+  curves_startup_swapped.txt: the same with the header's ISNK100 and ISRC50 columns swapped.
+- curves_compliance_known.txt and .meas: the forced output voltage at 2.0 V from 1 to 10 us, 1.5 V from
+  10.2 to 20 us and 3.0 V from 20.2 to 30 us; ISNK50_0 draws 49.9, 50.0 and 50.1 uA on them, ISNK100
+  100.0, 100.0 and 100.2 uA, every other sink 50 uA throughout.
