@@ -76,11 +76,14 @@ startup-ramps:
 
 # The datasheet's curves, outside CI: at each of tt, ss_cold and ff_hot, the start-up bench on the 1 us
 # and 10 ms ramps and the compliance bench (the whole circuit, core and array extracted), each corner into
-# build/curves_<corner>/ (the compliance run beside the two start-up runs: three cores at most); then
+# build/curves_<corner>/ (the compliance run beside the two start-up runs: three cores at most). signoff
+# sim exits 1 on a missed row (the start-up overshoot, review D2, is open) as well as on a failed run, so
+# only a higher status stops here, and curves.py refuses any run whose log, curve or meas.txt is wrong; then
 # docs/plots/curves.py draws docs/startup_supply.png, startup_1us.png, startup_10ms.png and compliance.png
 # and writes the table of currents, the loads' gm and start-up times to build/curves.md. Each plot names
 # the commit that its runs were made on (build/curves_<corner>/commit).
-CURVE_CORNERS := tt ss_cold ff_hot
+CURVE_CORNERS ?= tt ss_cold ff_hot
+CURVES_PNG    ?= docs
 curves: layout
 	@for c in $(CURVE_CORNERS); do \
 	  mkdir -p build/curves_$$c; git describe --always --dirty > build/curves_$$c/commit; \
@@ -88,14 +91,14 @@ curves: layout
 	    > build/curves_$$c/compliance.log 2>&1 & pid=$$!; \
 	  signoff sim $(CONFIG) startup --corner $$c --at ramp=1e-6,1e-2 -j 2 --out build/curves_$$c/startup; rs=$$?; \
 	  wait $$pid; rc=$$?; cat build/curves_$$c/compliance.log; \
-	  if [ $$rs -ne 0 ] || [ $$rc -ne 0 ]; then echo "curves: a run at $$c failed"; exit 1; fi; \
+	  if [ $$rs -gt 1 ] || [ $$rc -gt 1 ]; then echo "curves: signoff sim could not run at $$c"; exit 1; fi; \
 	done
 	$(MAKE) --no-print-directory curves-draw
 
 # Redraws the curves from the runs already in build/curves_<corner>/.
 curves-draw:
 	@for c in $(CURVE_CORNERS); do test -s build/curves_$$c/commit || { echo "curves: no runs in build/curves_$$c"; exit 1; }; done
-	$(PYTHON) docs/plots/curves.py --png docs \
+	$(PYTHON) docs/plots/curves.py --png $(CURVES_PNG) \
 	  --source "runs of commit $$(cat $(CURVE_CORNERS:%=build/curves_%/commit) | sort -u | paste -sd/)" \
 	  $(CURVE_CORNERS:%=build/curves_%) > build/curves.md
 	@cat build/curves.md

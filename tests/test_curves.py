@@ -153,8 +153,10 @@ def corner_tree(root, corner="tt"):
         folder.mkdir(parents=True)
         shutil.copy(path("curves_startup_known.txt"), folder / "startup_curve.txt")
         shutil.copy(path("curves_startup_known.meas"), folder / "meas.txt")
+        shutil.copy(path("ngspice_clean.log"), folder / "run.log")
     folder = base / "compliance" / "spec" / "compliance" / corner
     folder.mkdir(parents=True)
+    shutil.copy(path("ngspice_clean.log"), folder / "run.log")
     shutil.copy(path("curves_compliance_known.txt"), folder / "compliance_curve.txt")
     shutil.copy(path("curves_compliance_known.meas"), folder / "meas.txt")
     return base
@@ -189,3 +191,17 @@ def test_main_refuses_a_folder_without_its_corner(tmp_path):
     base = corner_tree(tmp_path)
     os.rename(base, tmp_path / "somewhere")
     assert curves.main(["curves.py", "--png", str(tmp_path / "png"), str(tmp_path / "somewhere")]) == 1
+
+
+def test_main_fails_on_a_failed_or_short_run(tmp_path):
+    base = corner_tree(tmp_path)
+    shutil.copy(path("ngspice_failed.log"), base / "startup" / "spec" / "startup" / "tt_ramp_1e-06" / "run.log")
+    assert curves.main(["curves.py", "--png", str(tmp_path / "png"), str(base)]) == 1
+    base = corner_tree(tmp_path / "again")
+    os.remove(base / "compliance" / "spec" / "compliance" / "tt" / "run.log")
+    assert curves.main(["curves.py", "--png", str(tmp_path / "png"), str(base)]) == 1
+    base = corner_tree(tmp_path / "short")
+    meas = base / "startup" / "spec" / "startup" / "tt_ramp_0.01" / "meas.txt"
+    meas.write_text(meas.read_text().replace("tend 4.5e-05", "tend 9e-05"))  # the run went on past the curve
+    assert curves.main(["curves.py", "--png", str(tmp_path / "png"), str(base)]) == 1
+    assert not (tmp_path / "png").exists()

@@ -17,7 +17,9 @@ change against tt, and the start-up times read from the curves.
 
 A curve file that is missing, has a header other than the expected vectors, a row with a word or the wrong
 number of columns, or a time that runs backwards, is an error; so is a curve that does not agree with the
-meas.txt of its own run (a stale or foreign file). The script then draws nothing and exits non-zero.
+meas.txt of its own run (a stale or foreign file) or ends before it, and a run whose run.log shows an
+ngspice error or no finished analysis. The script then draws nothing and exits non-zero. (signoff sim
+itself exits 1 on a missed row as well as on a failed run, so `make curves` leaves the runs to this check.)
 
 Usage: python3 docs/plots/curves.py [--png DIR] [--source TEXT] build/curves_tt build/curves_ss_cold ...
 """
@@ -33,8 +35,10 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import figures  # noqa: E402  (the outputs' names and the meas.txt reader)
+import twopass  # noqa: E402  (the lines of an ngspice log that void a run)
 
 OUTPUTS = figures.NAMES
 SINKS = figures.SINKS
@@ -114,6 +118,21 @@ def read_meas(path):
         raise CurveError(f"{path}: {error.strerror or error}") from None
     except figures.MeasError as error:
         raise CurveError(f"{path}: {error}") from None
+
+
+def check_log(folder):
+    """The run's ngspice log (run.log, as signoff keeps it) must show a finished analysis and no error."""
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise CurveError(f"{path}: {error.strerror or error}") from None
+    bad = twopass.failures(text)
+    if bad:
+        raise CurveError(f"{path}: the run failed: {bad[0]}")
+    if "No. of Data Rows" not in text:
+        raise CurveError(f"{path}: no analysis finished")
 
 
 def need(meas, key, where):
@@ -417,8 +436,12 @@ def load_corner(root, corner):
     run = {}
     for ramp, seconds in RAMPS.items():
         folder = startup_folder(root, corner, seconds)
+        check_log(folder)
         curve = read_curve(os.path.join(folder, "startup_curve.txt"), STARTUP_VECTORS)
         meas = read_meas(os.path.join(folder, "meas.txt"))
+        tend = need(meas, "tend", folder)
+        if abs(curve["time"][-1] - tend) > 1e-6 * tend:
+            raise CurveError(f"{folder}: the curve ends at {curve['time'][-1]:g} s, the run at {tend:g} s")
         final = finals(curve, meas, folder)
         gm = {}
         for name in OUTPUTS:
@@ -432,6 +455,7 @@ def load_corner(root, corner):
                      "latest": latest, "latest_us": times[latest] * 1e6,
                      "vdd_at_latest": float(np.interp(times[latest] + tcross, curve["time"], vdd))}
     folder = compliance_folder(root, corner)
+    check_log(folder)
     curve = read_curve(os.path.join(folder, "compliance_curve.txt"), COMPLIANCE_VECTORS)
     run["compliance"] = compliance_points(curve, read_meas(os.path.join(folder, "meas.txt")), folder)
     return run
