@@ -42,13 +42,13 @@ the stock OpenROAD flow writes:
   assigned a constant; dec_yosys_badcell.v with a cell that the kit lacks; dec_yosys_open.v with one
   input pin left out.
 
+For the model's parameter reader (model/params.py, tests/test_model.py), typed for the tests:
 - model_params_garbled.json: a parameter file of the model cut off in its first table (not JSON).
 - model_col_known.txt: two rows of an array-deck .ac column in ngspice's wrdata form (frequency, real,
   imaginary for each of the twelve drivers: nb pb nbf pbf, then the eight pins): at 1 Hz the last pin
   reads -1e-9 + 2e-9j A, at 10 Hz nb reads 3e-6 - 4e-6j A, every other entry 0. Written by hand with a
   short Python line. model_col_garbled.txt: the same with a unit after one value;
   model_col_missing.txt: the same with the last pin's three columns left out.
-
 
 Curve files in the form that ngspice's wrdata writes with wr_singlescale and wr_vecnames (a header of
 vector names, then one time column and one column a vector), with the meas.txt of the same made-up run,
