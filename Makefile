@@ -149,12 +149,13 @@ dec-netlist:
 # runs too) and docs/rejection.png (model against the whole circuit's .ac, from the same runs).
 MODEL_CORNERS := tt ss_cold ff_hot
 sweeps: layout
-	@rc=0; for c in $(MODEL_CORNERS); do \
+	@rc=0; commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo "-modified"); \
+	for c in $(MODEL_CORNERS); do \
 	  start=$$(date +%s); \
 	  signoff sim $(CONFIG) model --corner $$c --out build/model_$$c || rc=1; \
 	  mkdir -p build/model_$$c; echo $$(( $$(date +%s) - start )) > build/model_$$c/seconds; \
 	done; \
-	$(PYTHON) model/report.py --md docs/model.md --png docs/rejection.png $(MODEL_CORNERS:%=build/model_%) || rc=1; \
+	$(PYTHON) model/report.py --commit $$commit --md docs/model.md --png docs/rejection.png $(MODEL_CORNERS:%=build/model_%) || rc=1; \
 	exit $$rc
 
 clean:

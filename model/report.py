@@ -99,12 +99,13 @@ def fmt(value, digits=2):
     return f"{value:.{digits}f}"
 
 
-def markdown(runs, failed, png):
+def markdown(runs, failed, png, commit):
     lines = [
         "<!-- Written by model/report.py (make sweeps) from the runs named below; do not edit by hand. -->",
         "# The model of errors and noise: results per corner",
         "",
-        "Runs: `signoff sim signoff/rudbias.toml model --corner C --out build/model_C` for each corner (bench",
+        f"Runs of commit {commit}: `signoff sim signoff/rudbias.toml model --corner C --out build/model_C` for",
+        "each corner (bench",
         "`model`, benches/model_bench.py), then `python3 model/report.py` on their folders. Each run made its",
         "own block runs (the drawn core and array as their C-only extractions, the start-up block and the",
         "filters as schematics) and its own whole-circuit rejection (the same netlist, two passes, .ac). The",
@@ -168,6 +169,7 @@ def main(argv):
     parser.add_argument("runs", nargs="+")
     parser.add_argument("--md", required=True)
     parser.add_argument("--png", required=True)
+    parser.add_argument("--commit", required=True, help="the commit whose tree made the runs")
     args = parser.parse_args(argv[1:])
     runs, failed = [], []
     for out in args.runs:
@@ -179,7 +181,7 @@ def main(argv):
     if runs:
         plot(runs, args.png)
     with open(args.md, "w") as handle:
-        handle.write(markdown(runs, failed, args.png))
+        handle.write(markdown(runs, failed, args.png, args.commit))
     for out, reason in failed:
         print(f"report.py: {out}: {reason}", file=sys.stderr)
     return 1 if failed or not runs else 0

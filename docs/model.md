@@ -1,7 +1,8 @@
 <!-- Written by model/report.py (make sweeps) from the runs named below; do not edit by hand. -->
 # The model of errors and noise: results per corner
 
-Runs: `signoff sim signoff/rudbias.toml model --corner C --out build/model_C` for each corner (bench
+Runs of commit e244362: `signoff sim signoff/rudbias.toml model --corner C --out build/model_C` for
+each corner (bench
 `model`, benches/model_bench.py), then `python3 model/report.py` on their folders. Each run made its
 own block runs (the drawn core and array as their C-only extractions, the start-up block and the
 filters as schematics) and its own whole-circuit rejection (the same netlist, two passes, .ac). The
