@@ -26,11 +26,14 @@ Vs2 sel2_src 0 PULSE(0 {vddd} 60u 1n 1n 20u 40u 1)
 * bonds' 1 nH do not hold the step near 10 ps at every switching edge (see the ripple bench): a mismatch
 * sample ran in 41 s against 155 s. chgtol 1e-12 was faster still but stopped 7 of 30 mismatch samples
 * at a SEL edge with 'timestep too small'; with KLU as well it stopped the supply ramp at ss_cold.
+* Largest step 50 ns (in place of 200 ns): with the decoder typed from the flow's netlist, sample 18
+* stopped at 1.66 us ('timestep too small' at the VDD bond), as channel 0's level shifter flips while
+* VDDD and TEST_EN ramp; with 50 ns it runs through (docs/failures.md).
 .options method=gear reltol=1e-4 chgtol=1e-13
 .control
 set num_threads=1
 save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1) i(vatest)
-tran 20n 80u 0 200n
+tran 20n 80u 0 50n
 echo "ratio 10" > meas.txt
 foreach c 0 1 2 3 4 5 6 7
   let t1 = 44u + $c * 5u

@@ -238,3 +238,26 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   in the core's and the array's block runs, as the top cell wires it; bias tees of 1 mF and 1e7 H (sweep
   and single point then agree to 0.05 %); the model takes the array's rail-referred port admittances
   from 1 Hz to 100 MHz. The model then reads within 0.35 dB of the transistors at every output at tt.
+
+## The model bench on the all-schematic circuit stopped at ss_cold (outside CI, open)
+- Failed: `signoff sim signoff/rudbias.toml model --corner tt,ss_cold,ff_hot --schematic` (commit
+  ebb283d's tree) ran at tt and ff_hot (the model within 0.07 and 0.16 dB of the schematic's rejection at
+  1 MHz) but stopped at ss_cold in the array block run: its operating point failed (gmin stepping,
+  source stepping and the transient op all failed), so every .ac and .noise after it failed too.
+- Cause: not found. The same deck converges on the drawn array's extraction at all three corners (the
+  sign-off's netlist); on the schematic array at ss_cold it doesn't, with its node guesses (nb 1.1 V,
+  pb 1.75 V) or with guesses referred to the corner's supply (pb at VDD - 1.4 V, one scratch run).
+- Fix: none yet. The sign-off runs the model on the extracted array, where it converges; the schematic
+  agreement at ss_cold is not shown.
+
+## One atestmc mismatch sample stopped after the decoder was typed from the flow's netlist
+- Failed: `.ci/run` on a clean clone of affe46d: atestmc's tt sample 18 stopped at 1.66 us with
+  'timestep too small' (trouble at the VDD bond's mid node), so atest_ratio_mismatch had no value and the
+  sign-off ended SIGNOFF FAIL. The 29 other samples, and every other bench, ran.
+- Cause: the decoder's new cells (nand2b, nor) change the event in which channel 0's level shifter
+  flips while VDDD and TEST_EN ramp together (1 to 2 us in this deck), and they change every later
+  device's mismatch draw; in that draw the flip defeated the 200 ns largest step. The same sample with
+  the earlier hand-instanced decoder ran through (scratch run), as it did with a 50 ns largest step or
+  with rshunt 1e12 (the first left the circuit as it is, so it was kept).
+- Fix: benches/atestmc.sp's transient takes a largest step of 50 ns; the sample then reads 4.93385 uA
+  on code 0 (rshunt: 4.93374 uA), and the 30 samples were run again (`signoff sim ... atestmc`).
