@@ -12,8 +12,14 @@ ATEST pad, where a production tester forces 1.5 V and reads the current.
 The whole circuit is in transistors and runs at the three corners of the sign-off; the beta-multiplier
 core and the output mirror array are drawn (short Magic Tcl scripts over the kit's device generators,
 common centroid with dummies), pass DRC and LVS, and every row of the whole circuit simulates their C-only
-extractions. What misses or is not built yet stands in `signoff/pending`: among them the start-up
-overshoot (design review D2), the Python model, the decoder's RTL and flow, and the datasheet.
+extractions. A Python model of errors and noise (model/), fed by block runs at each corner, predicts
+the rejection against frequency, line regulation, ratio yield and noise, and agrees with the whole
+circuit's rejection at 1 MHz within 0.35 dB. The decoder is SystemVerilog (rtl/), checked by a
+self-checking Icarus bench and a reset test, and taken through the kit's stock OpenROAD flow (flow/); its
+transistor netlist is typed from the flow's synthesised netlist. The datasheet, with the tester's
+procedure and limits, is docs/datasheet.md. What misses stands in `signoff/pending`: the start-up
+overshoot (design review D2, three attempts recorded) and four rows that the sign-off command can't
+hold (LU.b and the wide-line space of the drawn blocks, measured by the project's own rule script).
 
 ## Block diagram
 
@@ -43,9 +49,11 @@ ISNK50_2 ISNK50_3 ISNK100 ISRC50 ISRC20_0 ISRC20_1`. SEL codes 0..3 select ISNK5
 
 ## Results
 
-Figures from one run: `.ci/run` on a clean clone of commit a37865c (`signoff run` on the three
-configurations; 4021 s of CI wall time on 8 cores, shared with a crossings run), which ended in SIGNOFF
-OPEN for each. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and caps wcs), ff_hot (3.6 V,
+Figures from one run: `.ci/run` on a clean clone of commit affe46d (`signoff run` on the three
+configurations; 3577 s of CI wall time on 8 cores, shared with a few single-bench runs), which ended in
+SIGNOFF OPEN for the two drawn blocks and SIGNOFF FAIL for the whole circuit, for one reason: one of
+atestmc's 30 mismatch samples stopped with 'timestep too small' (docs/failures.md). That row's figure is
+from `signoff sim signoff/rudbias.toml atestmc --corner tt` on the mended deck at commit 422ed94. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and caps wcs), ff_hot (3.6 V,
 105 C, bcs). "Worst" is the worst output at that corner. Source: **ext** = the whole circuit with the
 core and the output mirror array as their C-only extractions (start-up, filters, mux and decoder stay
 schematic); **sch** = the same row on the all-schematic circuit (estimated wire loads), from
@@ -74,7 +82,7 @@ cut's start-up block and mux (before review D1 to D4), so its start-up figures a
 | settle opens after 3.0 V, 1 us ramp (us) | at most 16 | ext | 7.57 | 8.95 | 6.56 | startup (project's rows, review D1) |
 | least start-up detector ratio, copy to load | at least 3 | ext | 5.30 | 6.35 | 4.39 | startup (project's row, review D1) |
 | start-up overshoot, worst of 1 us, 100 us, 10 ms ramps (%) | at most 25 | ext | 125 (missed) | 211 (missed) | 64 (missed) | startup (project's row, review D2; pending) |
-| ATEST forced during the ramp: outputs 20 us after 3.0 V (%) | within 1 | ext | 0.020 | 0.154 | 0.001 | atest_powerup (project's row, review D4) |
+| ATEST forced during the ramp: outputs 20 us after 3.0 V (%) | within 1 | ext | 0.020 | 0.138 | 0.001 | atest_powerup (project's row, review D4) |
 | quiescent current, test mode off (uA) | at most 160 | ext | 97.7 | | | iq (tt only) |
 | | | sch | 98.6 | | | |
 | output noise of a 50 uA sink at 1 MHz (stretch, pA/rtHz) | at most 10 | ext | 1.84 | 1.50 | 2.28 | noise (estimate from .noise) |
@@ -89,7 +97,11 @@ cut's start-up block and mux (before review D1 to D4), so its start-up figures a
 | least M2 saturation margin (review R3, goal, mV) | at least 50 | ext | 218 | 185 | 289 | stability |
 | core's own line regulation (%/V) | at most 1 | ext (core alone) | 0.0140 | 0.0266 | 0.0073 | core_linereg (signoff/rudbias_core.toml) |
 | array's own sink compliance, nb fed by 10 uA (%) | at most 1 | ext (array alone) | 0.039 | 0.025 | 0.065 | mirrors_compliance (signoff/rudbias_mirrors.toml) |
-| model agreement, logic bench and reset, flow slack and violations | | | not built | | | pending |
+| model agreement: model against transistors, rejection at 1 MHz, worst output (dB) | at most 3 | model / ext | 0.35 | 0.19 | 0.15 | model (block runs and the whole circuit) |
+| the model's own worst rejection at 1 MHz (dB) | at most -26 | model | -33.7 | -33.1 | -34.5 | model (project's row) |
+| | | model / sch | 0.07 (-38.0) | (stopped) | 0.16 (-39.1) | `signoff sim ... model --schematic` at ebb283d (docs/failures.md) |
+| decoder: self-checking bench failures; enables not 0 in the reset test | 0; 0 | RTL and its transistor netlist's cells | 0; 0 | | | logic (Icarus, no corners; 608 vectors each) |
+| decoder after the stock flow: setup slack, hold slack (ns); route violations | at least 0; at least 0; 0 | routed, slow and fast Liberty, 5 % derate | 6.13; 0.24; 0 | | | flow (no corners) |
 
 The stability bench opens each loop on its own copies of the cells (schematic devices, no wiring
 capacitance), so its ext figures equal the schematic's. ATEST's pad current with the force applied
@@ -111,7 +123,7 @@ crossings of the specification's ranges (outside CI) are in docs/crossings.md.
 | rudbias_mirrors | `layout/rudbias_mirrors.tcl` | 372.4 x 490.8 um | DRC clean, LVS match, C-only extraction | sink compliance with nb fed by 10 uA: 0.039 / 0.025 / 0.065 %, extracted |
 
 Figures from `signoff run signoff/rudbias_core.toml` and `signoff run signoff/rudbias_mirrors.toml` in the
-CI run named under Results (a37865c), extracted. The project's own rule script (`make rules`, layout/rules.py) reads
+CI run named under Results (affe46d), extracted. The project's own rule script (`make rules`, layout/rules.py) reads
 LU.b 8.23 um (core) and 14.47 um (array) against 20 um, and a least wide-line space margin of +1.28 um and
 +1.02 um. The core: M1 and four M2 units as Dn M2 M2 M1 M2 M2 Dn, the PMOS mirror units interdigitated
 between dummies, the rppd as six 10.8 um strips between dummy strips. The array: 70 NMOS and 109 PMOS unit
@@ -127,8 +139,9 @@ supply rejection (docs/failures.md).
 ## Set-up
 
 The project needs the `signoff` command (installed on the machine, not part of this repository), ngspice 45
-with the IHP SG13G2 kit under `$PDK_ROOT`, Magic (for the layouts), GNU make and Python 3 with pytest,
-numpy, scipy and KLayout's Python module. Only a run whose last line reads SIGNOFF PASS is signed off;
+with the IHP SG13G2 kit under `$PDK_ROOT`, Magic (for the layouts), Icarus Verilog (the decoder's
+benches), Yosys and OpenROAD with the stock OpenROAD flow in `$FLOW_HOME` (the decoder's flow), GNU make
+and Python 3 with pytest, numpy, scipy, matplotlib and KLayout's Python module. Only a run whose last line reads SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 - The main job, the whole circuit in transistors (the core and the array extracted) at typical with its
@@ -143,8 +156,13 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
       make test
 
 Other targets: `make layout` builds both GDS; `make plots` redraws the layout PNGs; `make rules` runs the
-rule script; `make block B=core|startup|mirrors|mirrors_stb|filter|mux` runs one block bench with plain
-ngspice at tt (schematics); `make startup-ramps` runs the start-up bench on 10 us, 1 ms and 10 ms ramps at
+rule script; `make block B=core|startup|mirrors|mirrors_stb|filter|mux|atest_off` runs one block bench
+with plain ngspice at tt (schematics); `make logic` runs the decoder's Icarus benches; `make flow` takes
+the decoder through the stock flow into build/flow and checks ip/rudbias_dec.sp against its netlist, and
+`make dec-netlist` types it anew after an RTL change; `make sweeps` runs the model bench at the three
+corners and writes docs/model.md and docs/rejection.png; `make curves` runs the start-up and compliance
+benches at the three corners and draws the datasheet's curves; `make tester-limits` runs the atest bench
+at the production test's conditions (crossings/tester.toml); `make startup-ramps` runs the start-up bench on 10 us, 1 ms and 10 ms ramps at
 every corner; `make crossings` runs the shortest benches at the crossings of the specification's ranges
 (crossings/crossings.toml; figures in docs/crossings.md); `make extracted` runs the binding rows through
 extracted/extracted.toml. None of these is part of CI.
@@ -161,10 +179,20 @@ extracted/extracted.toml. None of these is part of CI.
   tester, power-up order); `benches/blocks/` the block benches; `benches/post/figures.py` turns each deck's
   measurements into its figures; `benches/twopass.py` runs the small-signal benches from the transient's
   end state.
+- `model/`: the model of errors and noise (`rudbias_model.py`, one function a relation; `params.py` reads
+  and checks a run's parameters; `report.py` writes docs/model.md and the rejection plot);
+  `benches/model_bench.py` is its sign-off bench (block runs in `benches/model_blocks/`, then the whole
+  circuit's rejection, then the model).
+- `rtl/`: the decoder's SystemVerilog (`rudbias_dec.sv`) and its self-checking bench with the reset test
+  (`tb/`); `benches/logic.py` runs it on the RTL and on the transistor netlist's cells.
+- `flow/`: the decoder's flow over the stock OpenROAD flow (`run.sh`, `config.mk`, `constraint.sdc` and
+  the kit's track and grid settings), the readers of its reports (`report.py`) and the script that types
+  ip/rudbias_dec.sp from its synthesised netlist (`dec_netlist.py`).
 - `signoff/`: the configurations (`rudbias.toml`, kind models, the whole circuit; `rudbias_core.toml` and
   `rudbias_mirrors.toml`, kind analog, the drawn blocks), the locked limits (`rudbias.limits.toml`) and
   the pending list. `crossings/` and `extracted/` hold configurations outside CI.
-- `docs/`: the project's review table (`design-review.md`), design failures met (`failures.md`), the
-  crossings (`crossings.md`) and the layout plots.
+- `docs/`: the datasheet (`datasheet.md`), the model's record (`model.md`), the project's review table
+  (`design-review.md`), design failures met (`failures.md`), the crossings (`crossings.md`), the plots
+  and their script (`plots/curves.py`).
 - `tests/`: unit tests of the project's measurement code; `tests/cases/` their inputs; `tests/faults/` the
   planted faults (patches applied to a copy by the sign-off).

@@ -3,7 +3,8 @@
 The findings of the plan's review (R1 to R5, in "rudbias: design review of the plan") and the cases of
 the second review of the plan (C1, C2) and of the third (D1 to D4, on start-up at the crossings), each with
 the bench that tests it and the figure it printed. The figures of R1 to R5, C1 and C2 are from the
-schematic (transistors, estimated wire loads); those of D1 to D4 from the whole circuit with the core and
+schematic (transistors, estimated wire loads), with the extracted array's and the model's figures added
+where a row names them; those of D1 to D4 from the whole circuit with the core and
 the output mirror array drawn and extracted (C only), unless a row says otherwise; each names its run.
 Runs named `signoff run` are the whole sign-off run of this commit (build/signoff/rudbias/report.json);
 runs named `signoff sim` are single benches run while designing.
@@ -11,16 +12,16 @@ runs named `signoff sim` are single benches run while designing.
 | # | finding | how the design answers it | bench (row or goal) | figure, run |
 |---|---|---|---|---|
 | R1 | start-up settling counted in gate volts; 1 % at 20 us missed at ss_cold | hv transmission-gate bypass across each rhigh (rudbias_filter), closed by `settle` from power-up until the core's copy and both masters' copies read current, plus a hold (0.4 uA into about 0.9 pF); the start-up block pulls pb so that the masters' loops run within the kick | startup (row startup, 1 us and 100 us ramps at every corner; outside CI `make startup-ramps`) | worst output error 20 us after 3.0 V: 0.063 % at ss_cold on the 1 us ramp, 0.022 % at tt, 0.001 % at ff_hot; 0.000 % on 100 us at tt and ss_cold; `signoff run`, 842a871. settle opens at 10.85 us at ss_cold, 9.13 us at tt (scratch runs of the startup deck while designing) |
-| R2 | the 2:1 pair crossed five matched pairs | master_p fed by an NMOS feeder (2 units on nb) inside the array: ISNK100 / ISRC50 crosses sink-against-feeder and master_p-against-source only; unit M1s sized for sigma 0.234 % (NMOS 5 uA unit, 7.5/19 um) and 0.28 % (PMOS 1 uA unit, 2.5/12 um) | pair (row pair_ratio, 30 fixed-seed samples at tt; each sample's signed error printed) | mean and 3 sigma: -0.78 % to +0.80 %; `signoff run`, 842a871. The model's ratio yield is not built (pending: model) |
+| R2 | the 2:1 pair crossed five matched pairs | master_p fed by an NMOS feeder (2 units on nb) inside the array: ISNK100 / ISRC50 crosses sink-against-feeder and master_p-against-source only; unit M1s sized for sigma 0.234 % (NMOS 5 uA unit, 7.5/19 um) and 0.28 % (PMOS 1 uA unit, 2.5/12 um) | pair (row pair_ratio, 30 fixed-seed samples at tt; each sample's signed error printed) | mean and 3 sigma: -0.78 % to +0.80 %; `signoff run`, 842a871 (schematic); -0.59 % to +0.55 % on the extracted array (CI run of a37865c). The model (bench model, unit sigma from 100 fixed-seed samples per unit device, `make sweeps` at e244362): pair sigma 0.212 / 0.261 / 0.162 % at tt / ss_cold / ff_hot, yield within 2 % 100 % of 1000 model samples at each corner |
 | R3 | a master stalls unless VGS(M1) - VGS(M3) >= VDSAT(M2) | M3 as long as M1 (19 um NMOS, 12 um PMOS) near weak inversion, M1 at the higher overdrive | stability (m2_margin_mv_<cell> for all 19 cells; the masters' figure is VGS(M1) - VGS(M3) - VDSAT(M2); row m2_saturation_margin with a goal of at least 50 mV) | least margin 185 mV at ss_cold (master_n), 218 mV at tt, 290 mV at ff_hot; phase margins then 77.2 to 77.7 deg worst; `signoff run`, 842a871 |
-| R4 | aux loads on the filtered lines leak VDD ripple and hold the loops off at power-up | every M4 on the other family's unfiltered master node (sink cells on pb, source cells on nb); pbf's wire cap to the n-well at VDD | psrr (each output separately, every corner; on the extracted array once drawn) | worst -40.0 dB at ss_cold (ISNK50), -42.0 dB at tt, -41.7 dB at ff_hot; `signoff run`, 842a871. Extracted array: not drawn yet (pending: layout-mirrors) |
+| R4 | aux loads on the filtered lines leak VDD ripple and hold the loops off at power-up | every M4 on the other family's unfiltered master node (sink cells on pb, source cells on nb); pbf's wire cap to the n-well at VDD | psrr (each output separately, every corner; on the extracted array once drawn) | worst -40.0 dB at ss_cold (ISNK50), -42.0 dB at tt, -41.7 dB at ff_hot; `signoff run`, 842a871 (schematic). Extracted array (CI run of a37865c): -33.6 / -33.1 / -34.3 dB, the sources worst (the array's wiring capacitance of pbf); the model, which takes the extracted array's port admittances, reads -33.7 / -33.1 / -34.5 dB (`make sweeps` at e244362) |
 | R5 | budget omissions: the cascode bias branch in the quiescent current; C_out allowance scaling with 1/I; m on subcircuits | the core's two 5 uA cascode-bias branches are in the core and counted; m only on device lines (a cell's unit count sets m on its devices, never on an instance) | iq (tt, from a transient); psrr at ss_cold | quiescent 98.6 uA at tt (limit 160); ISRC20's rejection at ss_cold -40.0 dB or better; `signoff run`, 842a871 |
 | C1 | the feeder and pb each need the other to start, and the start-up block saw only the core (a slow ramp could leave all outputs dead) | the start-up block senses the core's copy (sense) and both masters' copies (msn, msp), pulls 15 to 17 uA from pb while master_p's copy reads no current, and ends `settle` only after all three read current | startup with a 10 ms ramp (the project's row startup_slow_ramp, every corner); the block bench benches/blocks/startup.sp holds msn and msp at 'no current' and shows settle staying high and the pb pull on | 10 ms ramp: 0.003 % at tt, 0.000 % at ss_cold, 0.007 % at ff_hot; `signoff run`, 842a871. Without the pb pull (a scratch copy of the block) the feeder stayed at 0.0002 uA |
-| C2 | the ATEST budget omitted mismatch: 1 to 5 unit replicas against 10 to 50 units | unit devices sized for the replica ratio at 3 sigma (per-unit current sigma 0.234 % NMOS, 0.28 % PMOS, from the kit's mismatch parameters) | atestmc (the project's row atest_ratio_mismatch: every SEL code, 30 fixed-seed samples at tt, each sample held to 1 %) | worst sample 0.73 % (per-code sigma 0.18 to 0.29 %); `signoff run`, 842a871 |
+| C2 | the ATEST budget omitted mismatch: 1 to 5 unit replicas against 10 to 50 units | unit devices sized for the replica ratio at 3 sigma (per-unit current sigma 0.234 % NMOS, 0.28 % PMOS, from the kit's mismatch parameters) | atestmc (the project's row atest_ratio_mismatch: every SEL code, 30 fixed-seed samples at tt, each sample held to 1 %) | worst sample 0.73 % (per-code sigma 0.18 to 0.29 %); `signoff run`, 842a871 (schematic); 0.75 % on the extracted array (CI run of a37865c). The model: replica-against-branch sigma, worst code, 0.258 / 0.317 / 0.194 % at tt / ss_cold / ff_hot, every code within 1 % in 99.9 / 99.5 / 100 % of 1000 model samples (`make sweeps` at e244362) |
 | D1 | the start-up detectors compared each copy with a MOS load gated from a rail, which grows in the cold and at high VDD: copy-to-load 2.2 at tt down to 0.85 at ff -40 C 3.6 V wcs, where settle never opened (commit 78f65c2, the review's run) | each detector's load is an rhigh resistor of about 8 Mohm (sense and msp to VSS, msn's pull-up from VDD): its threshold current (V_threshold / R, about 0.45 VDD / R) is 0.14 to 0.32 uA over the corners against copies of 0.76 to 1.4 uA. A resistor does not track the copy (rhigh's corner and tc against rppd's and the mobility), but its spread is narrower than the MOS load's and it holds at every supply (D3). Hysteresis: each load has 735 um of rhigh more in series (2940 + 735 um), shorted by a slow switch (0.45/8 um) while its detector reads no current; once it reads, the threshold current falls to 0.8 of the entry one, so a copy hovering near the threshold does not make settle chatter (by construction from the resistor ratio; no bench drives a copy back down through the threshold) | startup (project row startup_detector_margin, at least 3:1, bench copies of each copy and load with drains at VDD/2) | least ratio 5.30 at tt, 6.35 at ss_cold, 4.39 at ff_hot, settle opens 7.57 / 8.95 / 6.56 us after 3.0 V on the 1 us ramp and in every run of the 1 us, 10 us, 100 us and 10 ms ramps (CI run of a37865c, `signoff run signoff/rudbias.toml`); before: 2.20, 1.77, 3.10 with the MOS loads (`signoff sim ... startup --at ramp=1e-6` at 8775a86). Crossings (`make crossings` at a37865c, docs/crossings.md): least ratio 4.08 (ff -40 C 3.6 V bcs) to 6.10, settle opens at all eleven, 6.35 to 8.22 us after 3.0 V; the review's failing case (ff -40 C 3.6 V wcs) 4.93 and 7.94 us, error 0.090 % (before: ratio 0.85 to 0.95, settle never opened) |
 | D2 | settle ended on pb's level, not on master_p regulating: ISRC50 peaked at 93 uA against 38 uA at ss_cold | open. Three attempts at a start-up block that senses the masters' loops (copies of each master's M3 on its X node, clamps and precharge on nb and pb) met the row where they ran (overshoot 11 to 19 %) but stopped the whole circuit's transients at detector flips; they are described in docs/failures.md and are not in the product | startup (project row startup_overshoot, at most 25 %, 1 us, 100 us and 10 ms ramps; in signoff/pending) | worst overshoot on the 1 us ramp 120 % at tt, 189 % at ss_cold, 64 % at ff_hot; on 100 us 125 %, 211 %, 28 % (CI run of a37865c); 56 to 187 % on the 1 us ramp at the eleven crossings (`make crossings` at a37865c); the first cut read 97 %, 145 %, 54 % on 1 us (8775a86). Missed; in signoff/pending |
 | D3 | whole-circuit transients stopped in the cold with 'timestep too small' at the VDD bond; stacked load nodes ran to 4 to 7 V | no stacked node left: the start-up loads are resistors (above) and the mux's leaker is one 0.15/40 um device (its middle node ran to -2 V with VDDD still off); 1 ns-step reruns of the failing cases then find no node outside the rails. The benches cross the supply ramp in steps of at most 20 ns (a step guide connected to nothing of the IP, benches/lib/testbed.inc; the start-up deck's ramp is 50 breakpoint segments). The mux's level-shifter latches have a power-up preset (about 9 fF from selb to VDD and from sel to VSS): without it all eight resolved together near 1.4 V of VDD and stopped start-up at ff -40 C 3.6 V wcs and one atestmc sample (docs/failures.md) | startup (project rows startup_10us_ramp and startup_slow_ramp); every whole-circuit bench of `signoff run` at the three corners; linereg at the crossings | every whole-circuit bench completes at tt, ss_cold and ff_hot, the 10 us ramp included (CI run of a37865c; before: the 10 us ramp at ss_cold stopped at 14.2 us); linereg, psrr, stability, atest and startup (1 us) complete at all eleven crossings (`make crossings` at a37865c; before: linereg and psrr stopped at sf -40 C 3.0 V, psrr at ff -40 C 3.6 V bcs and wcs) |
-| D4 | benches forced 1.5 V on ATEST from t = 0 with VDD at 0 and VDDD already up | benches/lib/idle_inputs.inc and the atest, atestmc and compliance decks power VDD first, then VDDD (1 us after VDD is up), then the ATEST force (and the compliance force ramps with VDD); the bench atest_powerup forces ATEST to 1.5 V within the first 0.3 us of the ramp, test mode off | atest_powerup (project row atest_powerup, each output within 1 % 20 us after 3.0 V; prints the pad current's peak and its value at 20 us) | outputs within 0.020 / 0.154 / 0.001 % of final 20 us after 3.0 V (tt / ss_cold / ff_hot), the pad current peaks at 9.7 / 18.4 / 10.5 uA during the ramp and is below 0.03 nA at 20 us (CI run of a37865c). Before (the review's run): all eight replica nodes at 1.5 V with VDD at 1.12 V at sf -40 C. With the power-up order, psrr runs at the cold crossings: -33.4 dB at sf -40 C 3.0 V, -31.6 dB at ff -40 C 3.6 V bcs, -31.8 dB at tt -40 C 3.6 V on the extracted array (review: -42.4, -45.0, -41.7 dB on the schematic array) |
+| D4 | benches forced 1.5 V on ATEST from t = 0 with VDD at 0 and VDDD already up | benches/lib/idle_inputs.inc and the atest, atestmc and compliance decks power VDD first, then VDDD (1 us after VDD is up), then the ATEST force (and the compliance force ramps with VDD); the bench atest_powerup forces ATEST to 1.5 V within the first 0.3 us of the ramp, test mode off | atest_powerup (project row atest_powerup, each output within 1 % 20 us after 3.0 V; prints the pad current's peak and its value at 20 us) | outputs within 0.020 / 0.154 / 0.001 % of final 20 us after 3.0 V (tt / ss_cold / ff_hot), the pad current peaks at 9.7 / 18.4 / 10.5 uA during the ramp and is below 0.03 nA at 20 us (CI run of a37865c); with the decoder typed from the flow's netlist 0.020 / 0.138 / 0.001 %, peaks unchanged (CI run of affe46d). With VDD and VDDD off, a force on ATEST back-feeds the VDD rail through the mux (1 uA at 0.43 V, 1.49 mA at 1.5 V; `make block B=atest_off`, tt, schematic): the datasheet's tester procedure keeps ATEST open or below 0.3 V until VDD is up. Before (the review's run): all eight replica nodes at 1.5 V with VDD at 1.12 V at sf -40 C. With the power-up order, psrr runs at the cold crossings: -33.4 dB at sf -40 C 3.0 V, -31.6 dB at ff -40 C 3.6 V bcs, -31.8 dB at tt -40 C 3.6 V on the extracted array (review: -42.4, -45.0, -41.7 dB on the schematic array) |
 
 ## Notes on the figures
 

@@ -1,0 +1,261 @@
+# rudbias: bias-current generator for a 2 GHz receive front end (IHP SG13G2)
+
+Datasheet of the IP as it stands in this repository. Every figure names its source and its run:
+**ext** = the whole circuit in ngspice with the beta-multiplier core and the output mirror array as their
+C-only extractions from the drawn layout (start-up block, filters, mux and decoder as schematics);
+**sch** = the all-schematic circuit; **model** = the project's Python model (model/), fed by block runs
+at the same corner; **block** = a block bench on schematics (benches/blocks/, plain ngspice at tt).
+Runs:
+- RUN_CI: `.ci/run` on a clean clone of commit affe46d (`signoff run` on the three configurations,
+  3577 s of wall time on 8 cores). It ended SIGNOFF OPEN on the two drawn blocks and SIGNOFF FAIL on the
+  whole circuit, for one reason: one of atestmc's 30 mismatch samples stopped with 'timestep too small'
+  (docs/failures.md); every other row's figure is from it;
+- RUN_MC: `signoff sim signoff/rudbias.toml atestmc --corner tt` at commit 422ed94, the atestmc
+  deck with its largest step cut to 50 ns (30 fixed-seed mismatch samples, the core and array extracted);
+- RUN_SWEEPS: `make sweeps` at commit e244362 (the model bench at the three corners; docs/model.md);
+- RUN_CURVES: `make curves` at commit 12f3092 (the start-up and compliance benches at the three corners);
+- RUN_TESTER: `make tester-limits` at commit f467580 (the atest bench at 27 C and 3.3 V, slow and fast
+  process with passives; the decoder was then the earlier hand-instanced one, of the same function: its
+  cells only choose the channel).
+The circuit's analog blocks are the same in all five runs.
+Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and capacitors worst case), ff_hot (3.6 V,
+105 C, best case). **PT** marks a figure that the production test below measures on every die; the
+others rest on simulation only.
+
+## Features
+
+- Eight bias outputs from one self-biased beta-multiplier reference on rppd (about 10 uA at tt): four
+  50 uA sinks (LNA and buffer bias mirrors), a 100 uA sink paired 2:1 with a 50 uA source (the Gilbert
+  transconductor's tail and its bleed), two 20 uA sources.
+- Every output is a regulated cascode (auxiliary common-source amplifier on the cascode gate):
+  sink compliance from 1.5 to 3.0 V within 0.05 %, line regulation under 0.03 %/V.
+- Supply rejection of every output at least 33 dB at 1 MHz, untrimmed, from a gate-line filter (rhigh
+  and cap_cmim) referred to each mirror family's own rail, with the modem's logic switching beside it.
+- Starts on any supply ramp from 1 us to 10 ms; a filter bypass speeds start-up and opens by itself.
+- Test mode: a one-tenth replica of each output, always on, steered by a break-before-make mux to the
+  ATEST pad, where a production tester forces 1.5 V and reads the current. Entering test mode moves no
+  output.
+- 3.0 to 3.6 V, -40 to 105 C; sg13_hv MOS only; decoder in sg13g2 standard cells on a 1.2 V rail.
+
+## Pinout
+
+| pin | kind | range, load | note |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | one bond, 1 nH + 0.1 ohm in the benches |
+| VSS | ground | 0 V | its bond is shared with the modem's 1.2 V logic |
+| VDDD | 1.2 V digital supply | 1.08 to 1.32 V | the decoder's rail; the IP keeps working with it off (all enables low) |
+| TEST_EN | 1.2 V CMOS input | | low: every replica dumped, ATEST high impedance |
+| SEL0, SEL1, SEL2 | 1.2 V CMOS inputs | SEL2 the MSB | which replica reaches ATEST while TEST_EN is high |
+| ATEST | analog pad | forced to 1.5 V by the tester | current into the pad for sink codes, out of it for source codes |
+| ISNK50_0..3 | sink, 50 uA | 1.5 to 3.0 V | LNA and buffer bias mirrors (codes 0..3) |
+| ISNK100 | sink, 100 uA | 1.5 to 3.0 V | Gilbert transconductor tail (code 4) |
+| ISRC50 | source, 50 uA | 0 to VDD - 1.5 V | the bleed into the Gilbert transconductor (code 5) |
+| ISRC20_0..1 | source, 20 uA | 0 to VDD - 1.5 V | buffer biases (codes 6, 7) |
+
+## Block diagram
+
+```
+ VDD ─┬──────────────────────────────────────────────────────────────────────────────┐
+      │                                                                              │
+ [rudbias_startup] ─kick─> [rudbias_core: beta multiplier on rppd, wide-swing cascodes]
+   │   ^ sense (core copy)         │ one cascoded copy of Iref into nb
+   │   ^ msn, msp (master copies)  v
+   │   └─ pulls pb until      ┌── rudbias_mirrors (one array: masters, feeder, outputs, replicas) ──┐
+   │      master_p runs       │ master_n (nb) ──> feeder (NMOS, on nb) ──> master_p (pb)            │
+   │                          │ nb ─[rudbias_filter, cap to VSS]─ nbf ─> 5 sinks + 5 replicas       │
+   │                          │ pb ─[rudbias_filter, cap to VDD]─ pbf ─> 3 sources + 3 replicas     │
+   └─ settle / settle_b ───>  │ aux loads M4: sink cells on pb, source cells on nb (unfiltered)     │
+      (filter bypass)         └──────┬───────────────────────────────────────────┬──────────────────┘
+                                     │ ISNK50_0..3, ISNK100, ISRC50, ISRC20_0..1   │ rep0..rep7 (1/10)
+                                     v to the front end                            v
+                                          [rudbias_mux: 8 hv level shifters, 8 break-before-make
+                                           transmission-gate pairs: ATEST or dump rail] ── ATEST
+ VDDD ── [rudbias_dec: sg13g2 cells, TEST_EN & SEL[2:0] -> en0..en7, all low with TEST_EN low] ──^
+ VSS  (one bond, shared with the modem's 1.2 V logic)
+```
+
+## Electrical characteristics
+
+VDD 3.0 to 3.6 V, VDDD 1.08 to 1.32 V, -40 to 105 C; each output into its load (a diode-connected hv
+device like the stage it feeds, through 100 ohm and 2 x 50 fF of wire); VDD through 1 nH and 0.1 ohm.
+Min and max are over tt, ss_cold and ff_hot (the corner is named); typ is tt. Where a row gives a model
+figure it stands beside the transistors', not in place of them.
+
+| parameter | conditions | min | typ | max | unit | limit | source, run | PT |
+|---|---|---|---|---|---|---|---|---|
+| ISNK50_0..3 output current | each, test mode off | 38.08 (ss_cold) | 49.94 | 70.78 (ff_hot) | uA | untrimmed | ext, RUN_CI (atest, before test mode) | yes, through ATEST |
+| ISNK100 output current | | 76.16 (ss_cold) | 99.88 | 141.55 (ff_hot) | uA | untrimmed | ext, RUN_CI | yes, through ATEST |
+| ISRC50 output current | | 38.08 (ss_cold) | 49.94 | 70.77 (ff_hot) | uA | untrimmed | ext, RUN_CI | yes, through ATEST |
+| ISRC20_0..1 output current | each | 15.23 (ss_cold) | 19.98 | 28.31 (ff_hot) | uA | untrimmed | ext, RUN_CI | yes, through ATEST |
+| absolute current against nominal | mean of the 50 uA sinks, aggressor on | -23.8 (ss_cold) | +0.12 | +41.6 (ff_hot) | % | within 5 at tt | ext, RUN_CI (ripple) | yes, at 27 C (limits below) |
+| each output against its designed multiple of the 50 uA sinks' mean | aggressor on | | 0.0012 | 0.0081 (ss_cold) | % | within 3 | ext, RUN_CI (ripple) | ratios, through ATEST |
+| 2:1 pair ratio error, ISNK100 / (2 ISRC50) | mean -/+ 3 sigma, 30 mismatch samples, tt | -0.59 | | +0.55 | % | within 2 | ext, RUN_CI (pair) | ratio of codes 4 and 5 |
+| 2:1 pair sigma | 1000 model samples | 0.162 (ff_hot) | 0.212 | 0.261 (ss_cold) | % | | model, RUN_SWEEPS | |
+| 2:1 pair yield within 2 % | 1000 model samples, each corner | 100 | 100 | 100 | % | | model, RUN_SWEEPS | |
+| DC line regulation, worst output | VDD 3.0 to 3.6 V | 0.0130 (ff_hot) | 0.0177 | 0.0284 (ss_cold) | %/V | at most 1 | ext, RUN_CI (linereg) | no |
+| | model (small signal at 1 Hz) | 0.0126 (tt) | 0.0126 | 0.0322 (ff_hot) | %/V | | model, RUN_SWEEPS | |
+| supply rejection at 1 MHz, worst output | 20 log10((dI/I)/(dV/V)) from .ac | -34.3 (ff_hot) | -33.6 | -33.1 (ss_cold) | dB | at most -26 | ext, RUN_CI (psrr) | no |
+| | model | -34.5 (ff_hot) | -33.7 | -33.1 (ss_cold) | dB | within 3 dB of the transistors | model, RUN_SWEEPS; agreement 0.15 to 0.35 dB | |
+| sink compliance | each sink from 1.5 to 3.0 V against its 2.0 V value | 0.030 (ss_cold) | 0.038 | 0.046 (ff_hot) | % | at most 1 | ext, RUN_CI (compliance) | no |
+| output noise of a 50 uA sink at 1 MHz | .noise about the operating point (an estimate) | 1.50 (ss_cold) | 1.84 | 2.28 (ff_hot) | pA/rtHz | at most 10 (stretch) | ext, RUN_CI (noise) | no |
+| | model | 1.49 (ss_cold) | 1.83 | 2.26 (ff_hot) | pA/rtHz | | model, RUN_SWEEPS | |
+| output ripple, peak to peak | modem's inverter bank at 100 MHz on the shared VSS bond | 1.8 (ss_cold) | 2.5 | 2.9 (ff_hot) | % | reported | ext, RUN_CI (ripple) | no |
+| start-up: every output against its final value 20 us after VDD passes 3.0 V | 1 us ramp | 0.005 (ff_hot) | 0.017 | 0.127 (ss_cold) | % | within 1 | ext, RUN_CI (startup) | no |
+| | 10 us, 100 us, 10 ms ramps | | | 0.017 | % | within 1 | ext, RUN_CI (startup) | no |
+| start-up: time until every output stays within 1 % | 1 us ramp, after VDD passes 3.0 V | 10.2 (ff_hot) | 13.7 | 18.0 (ss_cold) | us | 20 | ext, RUN_CURVES | no |
+| start-up overshoot, worst output | peak against final value, 1 us to 10 ms ramps | 64 (ff_hot) | 125 | 211 (ss_cold) | % | at most 25 (design review D2; missed, open) | ext, RUN_CI (startup) | no |
+| filter bypass (settle) opens | after VDD passes 3.0 V, 1 us ramp | 6.56 (ff_hot) | 7.57 | 8.95 (ss_cold) | us | at most 16 | ext, RUN_CI (startup) | no |
+| quiescent current | test mode off, outputs excluded | | 97.7 | | uA | at most 160 at tt | ext, RUN_CI (iq) | yes (IDD) |
+| loop phase margin, every regulated cascode | with its load | 77.2 (ss_cold) | 77.6 | 77.7 (ff_hot) | deg | at least 60 | schematic copies of the cells, RUN_CI (stability) | no |
+| ATEST x 10 against the selected output | every SEL code, nominal devices | 0.0000 (ss_cold) | 0.0002 | 0.0040 (ff_hot) | % | within 1 | ext, RUN_CI (atest) | it is the test |
+| | every code, worst of 30 mismatch samples, tt | | | 0.75 | % | within 1 | ext, RUN_MC (atestmc) | |
+| | replica against its branch: sigma, worst code | 0.194 (ff_hot) | 0.258 | 0.317 (ss_cold) | % | | model, RUN_SWEEPS | |
+| | yield with every code within 1 %, 1000 model samples | 99.5 (ss_cold) | 99.9 | 100 (ff_hot) | % | | model, RUN_SWEEPS | |
+| other outputs on entering test mode | against their values before | | 0.000 | 0.000 | % | within 0.2 | ext, RUN_CI (atest) | no |
+| ATEST leakage, test mode off | ATEST at 1.5 V | | 0.0015 | | nA | | block, tt (`make block B=mux`) | no |
+| decoder: setup slack, TEST_EN and SEL to every enable | 10 ns tester update, slow and fast Liberty, 5 % derate, routed | | 6.13 | | ns | at least 0 | flow, RUN_CI (flow) | no |
+| decoder: hold slack | same | | 0.24 | | ns | at least 0 | flow, RUN_CI (flow) | no |
+
+A figure of 0.000 means that the two currents compared agree to the six digits that the decks write.
+The model's line regulation is its small-signal value at 1 Hz from the block runs; the transistors'
+comes from three DC plateaus of the whole circuit. At ff_hot the array's measured output conductance
+(17.5 nS on a 50 uA sink at 1 Hz) is far above the regulated-cascode relation's 0.034 nS, and the
+model reads 2.5 times the transistors' figure there; both are under 0.04 %/V (docs/model.md).
+
+## Absolute current over corners, and the front end's gm
+
+The reference is untrimmed. Each output's current moves about -24 % at ss_cold and +42 % at ff_hot
+against tt (ext, RUN_CI and RUN_CURVES; about -12 % and +15 % over process and passives alone at 27 C,
+RUN_TESTER), and every output moves with it: the ratios between outputs hold to 0.01 %.
+
+Why: rudbias_core is a beta multiplier. With M2 K = 4 times M1 and R (rppd) in M2's source, square-law
+devices give (a textbook relation of the self-biased constant-gm reference, e.g. Razavi, "Design of
+Analog CMOS Integrated Circuits", the chapter on bandgap references, section on supply-independent
+biasing):
+
+    Iref = 2 / (mu_n Cox (W/L)_1 R^2) (1 - 1/sqrt(K))^2        gm_1 = sqrt(2 mu_n Cox (W/L)_1 Iref) = 2 (1 - 1/sqrt(K)) / R
+
+so the current goes as 1 / (mu Cox R^2) and moves with the mobility (process; about T^-1.5) and with
+rppd's corner and temperature coefficient, while the transconductance of a device biased by a mirror
+copy of Iref holds to 1/R. A stage of the front end biased by rudbias keeps its gm, which sets its gain
+and noise, far better than its current. The benches' loads stand for the front end's bias devices
+(diode-connected hv devices sized like the stages they feed); their gm, from the start-up bench's runs
+(ext, RUN_CURVES, averaged over the settled last 10 us):
+
+| output | current tt / ss_cold / ff_hot (uA) | load gm tt / ss_cold / ff_hot (uS) | current against tt, ss_cold / ff_hot (%) | gm against tt, ss_cold / ff_hot (%) |
+|---|---|---|---|---|
+| ISNK50_0..3 (PMOS diode load, 20/1 um) | 49.94 / 38.08 / 70.78 | 235.1 / 226.9 / 250.0 | -23.7 / +41.7 | -3.5 / +6.3 |
+| ISNK100 (PMOS diode, 40/1 um) | 99.88 / 76.16 / 141.55 | 469.3 / 452.9 / 499.1 | -23.7 / +41.7 | -3.5 / +6.4 |
+| ISRC50 (NMOS diode) | 49.94 / 38.08 / 70.77 | 312.7 / 292.1 / 334.7 | -23.7 / +41.7 | -6.6 / +7.0 |
+| ISRC20_0..1 (NMOS diode) | 19.98 / 15.23 / 28.31 | 125.6 / 119.0 / 133.0 | -23.7 / +41.7 | -5.3 / +5.9 |
+
+The loads' gm moves about six times less than the current. What is left comes from rppd's own spread
+and temperature coefficient (gm goes as 1/R), from the loads being in moderate inversion rather than
+square law, and, for the PMOS loads, from the ratio of hole to electron mobility (gm of a PMOS fed by a
+copy of an NMOS-set current goes as sqrt(mu_p / mu_n) / R).
+
+## Main curves
+
+Small PNG plots drawn by committed scripts from run folders: docs/plots/curves.py (`make curves`, the
+start-up and compliance benches at the three corners, RUN_CURVES) and model/report.py (`make sweeps`,
+RUN_SWEEPS). Every curve is of the whole circuit with the core and the array extracted, or of the model
+where it says so.
+
+Supply rejection against frequency, 1 kHz to 100 MHz, model against transistors, for the worst output
+at 1 MHz and for ISNK50_0 (the limit, -26 dB, is specified at 1 MHz; the filters' corner and the output
+capacitance set the slope above it):
+
+![rejection](rejection.png)
+
+Output current against supply, read during the 10 ms ramp (quasi-static): every output reaches its
+final value by 2.0 V of die VDD at every corner:
+
+![supply](startup_supply.png)
+
+Sink compliance, each sink from 1.5 to 3.0 V (plateaus of the compliance bench):
+
+![compliance](compliance.png)
+
+Start-up on the 1 us ramp (the sources' overshoot is design review D2, open) and on the 10 ms ramp:
+
+![start-up 1 us](startup_1us.png)
+![start-up 10 ms](startup_10ms.png)
+
+The layouts (`make plots`; DRC clean and LVS matched by `signoff run` on their own configurations):
+
+![core](layout_rudbias_core.png)
+![mirror array](layout_rudbias_mirrors.png)
+
+## Production test through ATEST
+
+The tester reads each output's one-tenth replica through ATEST. Nothing of the front end is contacted.
+
+**Power-up order** (the benches' order; design review D4):
+1. VDD up (3.0 to 3.6 V). The IP starts itself; every output is within 1 % of its final value 20 us after
+   VDD passes 3.0 V on ramps from 1 us to 10 ms (ext, RUN_CI, rows startup, startup_10us_ramp,
+   startup_slow_ramp). Wait at least 50 us after VDD reaches 3.0 V.
+2. VDDD up (1.08 to 1.32 V), TEST_EN low. With VDDD off every enable is low and the mux deselects by
+   itself (73 ns after VDDD falls, block, tt).
+3. The force on ATEST: 1.5 V through the tester's source. A force applied while VDD is still ramping is
+   tolerated (every output within 0.138 % of its final value 20 us after 3.0 V, pad current peak 18.4 uA
+   at ss_cold; ext, RUN_CI, row atest_powerup), but it is not the order to use.
+
+**With VDD off**, ATEST must be left open or held below 0.3 V. With VDD and VDDD at 0 V every ATEST
+transmission gate's PMOS is on and its pad-side junction forward-biases into the VDD rail: the pad
+carries 0.013 uA at 0.3 V, 3.6 uA at 0.5 V, 352 uA at 1.0 V and 1.49 mA at 1.5 V, and reaches 1 uA at
+0.43 V and 100 uA at 0.85 V (block bench `make block B=atest_off`, tt, schematic mux and decoder with
+stand-in replicas). A force of 1.5 V with VDD off therefore back-feeds the VDD rail through the mux;
+if the tester can't hold its force off, its current clamp must be at most 1 uA.
+
+**Reading each code:**
+1. TEST_EN high, SEL = code (SEL2 the MSB). Entering test mode moves no output by more than 0.0002 %
+   (ext, RUN_CI, row test_entry; limit 0.2 %).
+2. Wait 10 us after each change of SEL (the atest bench holds each code for 10 us and reads its last
+   1 us; the mux's break-before-make gap is 1.1 to 1.4 ns, block, tt), then read the ATEST current,
+   averaged over at least 1 us.
+3. After the last code, TEST_EN low: every replica returns to its dump rail, ATEST leaks 0.0015 nA
+   (block, tt).
+
+ATEST carries ten times less than the selected output: ten times the reading equals the output within
+0.004 % at every corner (ext, RUN_CI, row atest_ratio) and within 0.75 % over 30 mismatch samples at tt
+(ext, RUN_MC, row atest_ratio_mismatch), the tester's 50 ohm, 20 pF and the switch drop included.
+
+**Limits per code** at the test's conditions (27 C, VDD 3.3 V, VDDD 1.2 V, ATEST 1.5 V). The reading's
+spread over process and passives at 27 C is from `make tester-limits` (ext, the atest bench at slow MOS
+with high rppd and at fast MOS with low rppd, RUN_TESTER); the limits add a guard band of 2 % on each
+side: replica-to-branch mismatch (1 %, from atestmc's worst of 30 samples, 0.75 %), the die's
+temperature on the tester (+/-3 C at about 0.18 %/C, 0.55 %) and the tester's own accuracy (0.5 %).
+Positive: current into the pad (sink codes); negative: out of the pad (source codes).
+
+| code | output | typ at tt (uA) | slow, 27 C (uA) | fast, 27 C (uA) | low limit (uA) | high limit (uA) |
+|---|---|---|---|---|---|---|
+| 0..3 | ISNK50_0..3 | 4.994 | 4.417 | 5.724 | 4.33 | 5.84 |
+| 4 | ISNK100 | 9.988 | 8.834 | 11.449 | 8.66 | 11.68 |
+| 5 | ISRC50 | -4.994 | -4.417 | -5.724 | -5.84 | -4.33 |
+| 6, 7 | ISRC20_0, ISRC20_1 | -1.998 | -1.767 | -2.290 | -2.34 | -1.73 |
+
+The absolute limits are wide because the reference is untrimmed (next section). The ratios between codes
+are much tighter, since every output comes from the same reference and the same filtered gate lines,
+and they are what tells a good die from a faulty one:
+
+| ratio of readings | nominal | reading at tt, slow 27 C, fast 27 C | sigma at ss_cold (%) | limits |
+|---|---|---|---|---|
+| code k / code 0, k = 1, 2, 3 | 1 | 1.00000 at all three | 0.43 | 0.98 to 1.02 |
+| code 4 / code 0 | 2 | 2.00000 at all three | 0.37 | 1.96 to 2.04 |
+| code 5 / code 4 (the 2:1 pair through its replicas) | -0.5 | -0.50000 at all three | 0.37 | -0.51 to -0.49 |
+| code 6 / code 5, code 7 / code 5 | 0.4 | 0.40000 at all three | 0.32 | 0.392 to 0.408 |
+
+Readings: the atest bench (ext, RUN_CI at tt; RUN_TESTER at 27 C), five digits. Sigma: from the model's
+unit current sigma at ss_cold, its worst corner (0.302 % for an NMOS unit, 0.385 % for a PMOS unit, 100
+fixed-seed samples each; model, RUN_SWEEPS), with each replica's units and, for code 5 against code 4,
+the feeder's and master_p's units taken as independent draws. The limits of +/-2 % lie 4.7 sigma or more
+from the nominal ratio; the systematic part is under 0.01 % at every corner (ext, RUN_CI).
+
+What the test covers and what it doesn't: the readings pass through the core, both masters, the
+feeder, both filters and gate lines, every replica and the mux, so a dead reference, a stuck start-up,
+a broken gate line or filter, or a replica out of ratio shows; an output's own M1 and M2 and its pin
+are separate devices beside the replica, so a fault there, or in the wiring to the front end, does not.
+The absolute limits carry the untrimmed reference's spread; the ratios carry mismatch only.
+
+Before test mode the tester may also read the IP's supply current (VDD, TEST_EN low, outputs into the
+front end's loads excluded): 97.7 uA at tt (ext, RUN_CI, row quiescent_current, limit 160 uA).
