@@ -14,7 +14,8 @@ core and the output mirror array are drawn (short Magic Tcl scripts over the kit
 common centroid with dummies), pass DRC and LVS, and every row of the whole circuit simulates their C-only
 extractions. A Python model of errors and noise (model/), fed by block runs at each corner, predicts
 the rejection against frequency, line regulation, ratio yield and noise, and agrees with the whole
-circuit's rejection at 1 MHz within 0.35 dB. The decoder is SystemVerilog (rtl/), checked by a
+circuit's rejection at 1 MHz within 0.35 dB (bench model, model against the extracted core and array, CI
+run named under Results). The decoder is SystemVerilog (rtl/), checked by a
 self-checking Icarus bench and a reset test, and taken through the kit's stock OpenROAD flow (flow/); its
 transistor netlist is typed from the flow's synthesised netlist. The datasheet, with the tester's
 procedure and limits, is docs/datasheet.md. What misses stands in `signoff/pending`: the start-up

@@ -28,13 +28,15 @@ others rest on simulation only.
   50 uA sinks (LNA and buffer bias mirrors), a 100 uA sink paired 2:1 with a 50 uA source (the Gilbert
   transconductor's tail and its bleed), two 20 uA sources.
 - Every output is a regulated cascode (auxiliary common-source amplifier on the cascode gate):
-  sink compliance from 1.5 to 3.0 V within 0.05 %, line regulation under 0.03 %/V.
-- Supply rejection of every output at least 33 dB at 1 MHz, untrimmed, from a gate-line filter (rhigh
-  and cap_cmim) referred to each mirror family's own rail, with the modem's logic switching beside it.
-- Starts on any supply ramp from 1 us to 10 ms; a filter bypass speeds start-up and opens by itself.
+  sink compliance from 1.5 to 3.0 V within 0.05 %, line regulation under 0.03 %/V (ext, RUN_CI).
+- Supply rejection of every output at least 33 dB at 1 MHz, untrimmed (.ac; ext, RUN_CI), from a
+  gate-line filter (rhigh and cap_cmim) referred to each mirror family's own rail; with the modem's
+  logic switching beside it every output holds its ratio to 0.01 % (ripple bench; ext, RUN_CI).
+- Starts on supply ramps from 1 us to 10 ms (the four ramps the benches run; ext, RUN_CI); a filter
+  bypass speeds start-up and opens by itself.
 - Test mode: a one-tenth replica of each output, always on, steered by a break-before-make mux to the
   ATEST pad, where a production tester forces 1.5 V and reads the current. Entering test mode moves no
-  output.
+  output by more than 0.0002 % (ext, RUN_CI).
 - 3.0 to 3.6 V, -40 to 105 C; sg13_hv MOS only; decoder in sg13g2 standard cells on a 1.2 V rail.
 
 ## Pinout
