@@ -83,3 +83,15 @@ D3, docs/failures.md); none of those designs is the committed one.
   ss_m40_3v0 0.0095 %, 15.1 %, 13.3 us, 3.59; ff_m40_3v6_wcs stopped at 0.12 us.
 - Start-up redesign, attempt 3: ff_m40_3v6_wcs startup 1 us: error 0.601 %, overshoot 18.97 %, settle
   14.59 us, least ratio 3.50; psrr at ff_m40_3v6_wcs -34.98 dB.
+
+## The decoder typed from the flow's netlist (commit d459a50)
+
+Only the decoder changed since the runs above (ip/rudbias_dec.sp, now typed from the flow's synthesised
+netlist). The benches that it bears on ran again at all eleven crossings on the extracted core and
+array: `signoff sim crossings/crossings.toml atest --corner <the eleven> -j 8` and `signoff sim
+crossings/crossings.toml startup --corner <the eleven> --at ramp=1e-6 -j 8` (linereg, psrr and stability,
+in which the decoder only holds its enables low, did not run again).
+- atest: every code within 0.0103 % (worst ff 105 C 3.6 V wcs), test entry 0.0005 % at worst: as before.
+- startup (1 us ramp): error 20 us after 3.0 V 0.0043 to 0.090 % (worst ff -40 C 3.6 V wcs), settle opens
+  at all eleven, 6.35 to 8.22 us after 3.0 V, least detector ratio 4.08 to 6.10, overshoot 56 to 187 %
+  (D2, open): the same figures as before to the digits shown.
