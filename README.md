@@ -108,9 +108,15 @@ The stability bench opens each loop on its own copies of the cells (schematic de
 capacitance), so its ext figures equal the schematic's. ATEST's pad current with the force applied
 during the ramp peaks at 9.7 / 18.4 / 10.5 uA (tt / ss_cold / ff_hot) and is below 0.03 nA 20 us after
 3.0 V (atest_powerup). The extracted array costs the source outputs 6 to 9 dB of rejection against the
-schematic (the wiring capacitance left after the array's tracks were grouped by rail, docs/failures.md),
-and their ripple under the aggressor reads about three times the schematic's; every row still holds,
-the rejection by 7 dB. The absolute current is held at
+schematic, and their ripple under the aggressor reads about three times the schematic's; every row still
+holds, the rejection by 7 dB. The loss is on the source gate lines, not on the outputs' wiring: the
+array's extraction (the C-only netlist of the profiling run of d2cc07e, build/signoff/rudbias/netlists)
+puts 10.7 fF from pbf and 15.2 fF from pb to VSS, and the filter's bypass adds an NMOS junction of about
+4 fF from pbf to VSS. pbf must follow VDD: about 15 fF to VSS against some 18.5 pF of line and cmim
+leaves it about 0.8 mV/V off VDD, which the sources' gm/I (about 8 /V) turn into about -33.5 dB, as
+measured. The outputs' own pins (3 to 9 fF to the other rail) are worth about -49 dB. Running pb and
+pbf over their own rail, and a bypass of the line's own device type, are the layout's next work
+(docs/design-review.md, E3). The absolute current is held at
 typical only (the untrimmed reference moves about -24 % at ss_cold and +42 % at ff_hot, in brackets
 above); at every corner each output holds its designed share of the 50 uA sinks. A figure of 0.000 means
 that the two currents compared agree to the six digits that the decks write (about 0.002 %). The
