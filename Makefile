@@ -113,11 +113,29 @@ crossings: layout
 	signoff sim crossings/crossings.toml startup --corner $(CROSSINGS) --at ramp=1e-6 -j $(CORES) --out build/crossings/startup
 	@cat build/crossings/benches/spec/table.md build/crossings/startup/spec/table.md
 
-# The ATEST readings at the production test's conditions (27 C, 3.3 V) at the slow and fast ends of
-# process and passives (crossings/tester.toml), outside CI: the datasheet's per-code limits.
-tester-limits: layout
-	signoff sim crossings/tester.toml atest --corner ss_27_3v3_wcs,ff_27_3v3_bcs -j 2 --out build/tester
-	@cat build/tester/spec/table.md
+# The production tester's limits (docs/datasheet.md, production test), outside CI. The atest bench at the
+# tester's temperature, 27 C, at each pair of MOS corner (ss, ff) and passives corner (wcs, bcs: res, cap
+# and hbt), each at 3.0, 3.3 and 3.6 V, and at tt (crossings/tester.toml), into build/tester: about 10
+# minutes of one core a corner. Then crossings/tester_check.py prints every code's reading at every corner
+# against the limits in crossings/tester_limits.toml, and every ratio between codes against its limits;
+# it checks that the datasheet's two tables carry the same limits and fails on a reading or ratio outside,
+# a limit closer to the readings than the guard band, a missing corner or code, or an unread line.
+# signoff sim exits 1 on a missed row as well as on a failed run, so only a higher status stops here; the
+# check refuses a corner whose meas.txt is missing or short. The run is redone only when a file that it
+# reads is newer than it; build/tester/commit names the commit of the tree it ran on.
+TESTER_CORNERS := tt,ss_27_3v3_wcs,ss_27_3v3_bcs,ff_27_3v3_wcs,ff_27_3v3_bcs,ss_27_3v0_wcs,ss_27_3v0_bcs,ff_27_3v0_wcs,ff_27_3v0_bcs,ss_27_3v6_wcs,ss_27_3v6_bcs,ff_27_3v6_wcs,ff_27_3v6_bcs
+TESTER_INPUTS  := crossings/tester.toml $(CONFIG) signoff/rudbias.limits.toml benches/atest.sp \
+                  $(wildcard ip/*.sp benches/lib/*) $(DRAWN:%=build/layout/%.gds)
+tester-limits: layout build/tester/commit
+	$(PYTHON) crossings/tester_check.py --limits crossings/tester_limits.toml --datasheet docs/datasheet.md \
+	  --corners $(TESTER_CORNERS) build/tester
+	@echo "run: signoff sim crossings/tester.toml atest at commit $$(cat build/tester/commit)"
+
+build/tester/commit: $(TESTER_INPUTS)
+	@commit=$$(git describe --always --dirty); rm -rf build/tester; \
+	signoff sim crossings/tester.toml atest --corner $(TESTER_CORNERS) -j $(CORES) --out build/tester; rc=$$?; \
+	if [ $$rc -gt 1 ]; then echo "tester-limits: signoff sim could not run"; exit 1; fi; \
+	echo $$commit > $@
 
 # The binding rows on the extracted core and array (extracted/extracted.toml), outside CI for now.
 extracted: layout

@@ -62,3 +62,16 @@ written for the tests of docs/plots/curves.py:
 - curves_compliance_known.txt and .meas: the forced output voltage at 2.0 V from 1 to 10 us, 1.5 V from
   10.2 to 20 us and 3.0 V from 20.2 to 30 us; ISNK50_0 draws 49.9, 50.0 and 50.1 uA on them, ISNK100
   100.0, 100.0 and 100.2 uA, every other sink 50 uA throughout.
+
+For the production tester's check (crossings/tester_check.py, tests/test_tester_check.py), typed for the
+tests:
+- tester_limits_known.toml: limits of round made-up numbers: codes 0..3 4.0 to 6.0 uA, code 4 8.0 to
+  12.0 uA, code 5 -6.0 to -4.0 uA, codes 6 and 7 -2.4 to -1.6 uA, the four ratio rows, guard band 2 %;
+  tester_limits_nocode7.toml the same without code 7.
+- tester_datasheet_known.md: a production-test section whose two tables carry those limits;
+  tester_datasheet_differs.md with code 4's high limit 12.5 uA; tester_datasheet_ratio_differs.md with
+  code 5 / code 4's low limit -0.52; tester_datasheet_garbled.md with the code cell "0 to 3".
+- tester_run/spec/atest/CORNER/meas.txt, the atest bench's readings in A (only the ratio and atest lines):
+  lo, every output 10 % under the made-up nominal (sinks 4.5 uA, ISNK100 9 uA, ISRC50 -4.5 uA, ISRC20
+  -1.8 uA); hi, 10 % over; out, as hi with code 5 at -6.01 uA (just past -6.0); missing, as hi without
+  atest.7; garbled, as hi with a unit after atest.4's value.
