@@ -8,7 +8,7 @@ CORES     ?= $(shell nproc)
 PYTHON    ?= python3
 SPICEINIT := build/blocks/.spiceinit
 
-.PHONY: typical test unit signoff pending blocks block startup-ramps crossings tester-limits extracted sweeps layout rules plots curves curves-draw logic flow dec-netlist clean
+.PHONY: typical test unit signoff pending blocks block startup-ramps crossings tester-limits core-spread extracted sweeps layout rules plots curves curves-draw logic flow dec-netlist clean
 
 # The main job: the whole circuit in transistors at the typical corner, every bench, and its table.
 typical: layout
@@ -136,6 +136,23 @@ build/tester/commit: $(TESTER_INPUTS)
 	signoff sim crossings/tester.toml atest --corner $(TESTER_CORNERS) -j $(CORES) --out build/tester; rc=$$?; \
 	if [ $$rc -gt 1 ]; then echo "tester-limits: signoff sim could not run"; exit 1; fi; \
 	echo $$commit > $@
+
+# The reference's own spread about the production test's 27 C, for the tester's guard band (datasheet,
+# production test): plain ngspice on the schematic core, at tt and at the four MOS x passives pairs, of
+# benches/blocks/core_temp.sp (its temperature coefficient from 24 to 30 C, the kit's nominal sections)
+# and benches/blocks/core_mc.sp (30 fixed-seed mismatch samples at 27 C, the kit's mismatch sections),
+# each in build/blocks/core_<deck>_<pair>/ with the corner file that it writes there; under a minute.
+SPREAD_PAIRS := tt:tt:typ ss_wcs:ss:wcs ss_bcs:ss:bcs ff_wcs:ff:wcs ff_bcs:ff:bcs
+core-spread: $(SPICEINIT)
+	@for p in $(SPREAD_PAIRS); do set -- $$(echo $$p | tr : ' '); \
+	  for d in temp mc; do w=build/blocks/core_$${d}_$$1; mm=; [ $$d = mc ] && mm=_mismatch; \
+	    mkdir -p $$w && cp $(SPICEINIT) $$w/ && \
+	    sed -e "s/mos_tt/mos_$$2$$mm/g" -e "s/res_typ/res_$$3$$mm/" -e "s/cap_typ/cap_$$3/" -e "s/dio_tt/dio_$$2/" \
+	      benches/lib/corner_tt.inc > $$w/corner.inc && \
+	    (cd $$w && ngspice -b ../../../benches/blocks/core_$$d.sp > run.log 2>&1); \
+	    grep -q '^bench_ok = 1' $$w/run.log || { echo "core-spread: $$w failed"; tail -5 $$w/run.log; exit 1; }; \
+	    echo "$$1 $$d: $$(grep -E '^(iref|tc_|op_vs|samples|mean|sigma)' $$w/run.log | paste -sd' ')"; \
+	  done; done
 
 # The binding rows on the extracted core and array (extracted/extracted.toml), outside CI for now.
 extracted: layout

@@ -7,12 +7,14 @@ test (docs/datasheet.md, "Limits per code" and the table of ratios below it) car
 reads the meas.txt that the atest bench wrote at each corner of the run (RUN/spec/atest/CORNER/meas.txt:
 atest.<code> is the ATEST current in A, positive into the pad), and prints for every code and corner
 the reading, the limits and whether it lies inside; then, for every code, the least and the most
-reading with their corners, and for every ratio its reading at each corner against its limits.
+reading with their corners, and for every ratio its reading at each corner against its limits. It also
+checks that the datasheet's table of the spread per pair carries the run's code 0 readings and their
+deviations from tt, to the digits printed.
 
 Every corner of the run is a good die at the tester's conditions. The script exits 1 if any reading or
 ratio lies outside its limits, if a per-code limit leaves less than the guard band beyond the readings,
-if the datasheet's tables differ from the limits file, or if a corner, a code or a limit is missing or a
-line can't be read: a check that can't be made fails.
+if the datasheet's tables differ from the limits file or from the run, or if a corner, a code or a
+limit is missing or a line can't be read: a check that can't be made fails.
 """
 
 import argparse
@@ -217,6 +219,50 @@ def compare_datasheet(limits, text):
     return problems
 
 
+def half_digit(cell):
+    """Half a unit of the last digit printed in a number cell: the most that rounding can move it."""
+    decimals = len(cell.split(".")[1]) if "." in cell else 0
+    return 0.5 * 10 ** -decimals
+
+
+def compare_readings(text, per_corner):
+    """Differences between the datasheet's table of the readings per pair ("**Spread per pair**": one row
+    a corner, its code 0 reading in uA and that reading against tt's in %) and the run, as a list of
+    strings. Every corner of the run must have its row, and every row's corner must be in the run; each
+    printed figure must equal the run's to the digits printed."""
+    rows = table_after(text, "**Spread per pair**")
+    header = rows[0]
+    c_corner = column(header, "corner")
+    c_code0 = column(header, "code 0 (uA)")
+    c_dev = column(header, "against tt (%)")
+    problems = []
+    seen = set()
+    for row in rows[1:]:
+        if len(row) != len(header):
+            raise CheckError(f"datasheet: row {row} has {len(row)} cells, the header {len(header)}")
+        corner = row[c_corner]
+        if corner in seen:
+            raise CheckError(f"datasheet: corner {corner} in two rows")
+        seen.add(corner)
+        if corner not in per_corner:
+            problems.append(f"datasheet: corner {corner} is not in the run")
+            continue
+        got = number(row[c_code0], f"{corner} code 0")
+        want = per_corner[corner][0]
+        if abs(got - want) > half_digit(row[c_code0]) + PRINT_TOLERANCE:
+            problems.append(f"datasheet: {corner} code 0 reads {got} uA, the run {want:.4f} uA")
+        if "tt" not in per_corner:
+            raise CheckError("the run has no tt corner: no reading against tt")
+        dev = number(row[c_dev].lstrip("+"), f"{corner} against tt")
+        want_dev = 100 * (want / per_corner["tt"][0] - 1)
+        if abs(dev - want_dev) > half_digit(row[c_dev]) + PRINT_TOLERANCE:
+            problems.append(f"datasheet: {corner} against tt {dev} %, the run {want_dev:+.3f} %")
+    missing = [corner for corner in per_corner if corner not in seen]
+    if missing:
+        problems.append(f"datasheet: no row for corner(s) {missing} of the run")
+    return problems
+
+
 def inside(reading, low, high):
     return low <= reading <= high
 
@@ -326,6 +372,7 @@ def main(argv=None):
         per_corner = read_run(args.run, corners)
         failures = report(limits, per_corner)
         problems += guard_problems(limits, per_corner)
+        problems += compare_readings(sheet, per_corner)
     except (OSError, CheckError) as error:
         print(f"tester_check: {error}", file=sys.stderr)
         return 1

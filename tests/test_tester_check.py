@@ -74,19 +74,20 @@ def test_known_run_passes():
 
 def test_known_run_main(capsys):
     rc = tc.main(["--limits", LIMITS, "--datasheet", case("tester_datasheet_known.md"),
-                  "--corners", "lo,hi", RUN])
+                  "--corners", "tt,lo,hi", RUN])
     text = capsys.readouterr().out
     assert rc == 0
-    assert "tester_check: PASS (2 corners" in text
+    assert "tester_check: PASS (3 corners" in text
     assert "0     lo                      4.5000      4.00       6.00  yes" in text
 
 
 def test_reading_outside_fails_main(capsys):
     rc = tc.main(["--limits", LIMITS, "--datasheet", case("tester_datasheet_known.md"),
-                  "--corners", "lo,hi,out", RUN])
+                  "--corners", "tt,lo,hi,out", RUN])
     text = capsys.readouterr().out
     assert rc == 1
     assert "FAIL: code 5 at out: -6.0100 uA outside -6.0 to -4.0 uA" in text
+    assert "FAIL: datasheet: no row for corner(s) ['out'] of the run" in text
 
 
 def test_ratio_outside():
@@ -143,16 +144,63 @@ def test_datasheet_agrees():
 
 @pytest.mark.parametrize("name", ["tester_datasheet_differs.md", "tester_datasheet_ratio_differs.md"])
 def test_datasheet_differs_fails(name, capsys):
-    rc = tc.main(["--limits", LIMITS, "--datasheet", case(name), "--corners", "lo,hi", RUN])
+    rc = tc.main(["--limits", LIMITS, "--datasheet", case(name), "--corners", "tt,lo,hi", RUN])
     assert rc == 1
     assert "FAIL: datasheet:" in capsys.readouterr().out
 
 
 def test_datasheet_garbled_fails(capsys):
     rc = tc.main(["--limits", LIMITS, "--datasheet", case("tester_datasheet_garbled.md"),
-                  "--corners", "lo,hi", RUN])
+                  "--corners", "tt,lo,hi", RUN])
     assert rc == 1
     assert "is not a code" in capsys.readouterr().err
+
+
+# ---- the datasheet's readings per pair against the run ----
+
+def known_sheet():
+    return open(case("tester_datasheet_known.md")).read()
+
+
+def test_readings_agree():
+    per_corner = tc.read_run(RUN, ["tt", "lo", "hi"])
+    assert tc.compare_readings(known_sheet(), per_corner) == []
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # lo's reading 0.01 uA off (the printed 4.500 holds it to 0.0005 uA)
+    ("| lo | 4.500 | -10.0 |", "| lo | 4.510 | -10.0 |", "lo code 0 reads 4.51 uA, the run 4.5000 uA"),
+    # twice the reading
+    ("| hi | 5.5000 | +10.00 |", "| hi | 11.0000 | +10.00 |", "hi code 0 reads 11.0 uA"),
+    # the deviation's sign swapped
+    ("| lo | 4.500 | -10.0 |", "| lo | 4.500 | +10.0 |", "lo against tt 10.0 %, the run -10.000 %"),
+    # a row for a corner that the run doesn't hold, and none for one that it does
+    ("| hi | 5.5000 | +10.00 |", "| hx | 5.5000 | +10.00 |", "corner hx is not in the run"),
+    ("| hi | 5.5000 | +10.00 |", "| hx | 5.5000 | +10.00 |", "no row for corner(s) ['hi']"),
+])
+def test_readings_differ(old, new, message):
+    per_corner = tc.read_run(RUN, ["tt", "lo", "hi"])
+    sheet = known_sheet()
+    assert old in sheet
+    problems = tc.compare_readings(sheet.replace(old, new), per_corner)
+    assert any(message in p for p in problems), problems
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| lo | 4.500 | -10.0 |", "| lo | 4.500 uA | -10.0 |", "is not a number"),
+    ("| lo | 4.500 | -10.0 |", "| lo | 4.500 |", "has 2 cells"),
+    ("**Spread per pair**", "**Spread by pair**", "no paragraph starting"),
+])
+def test_readings_garbled_fail(old, new, message):
+    per_corner = tc.read_run(RUN, ["tt", "lo", "hi"])
+    with pytest.raises(tc.CheckError, match=message):
+        tc.compare_readings(known_sheet().replace(old, new), per_corner)
+
+
+def test_readings_without_tt_fail():
+    per_corner = tc.read_run(RUN, ["lo", "hi"])
+    with pytest.raises(tc.CheckError, match="no tt corner"):
+        tc.compare_readings(known_sheet(), per_corner)
 
 
 # ---- missing or garbled inputs ----

@@ -17,3 +17,11 @@
 | code 4 / code 0 | 2 | 1.96 to 2.04 |
 | code 5 / code 4 | -0.5 | -0.51 to -0.49 |
 | codes 6, 7 / code 5 | 0.4 | 0.392 to 0.408 |
+
+**Spread per pair** of the made-up run:
+
+| corner | code 0 (uA) | against tt (%) |
+|---|---|---|
+| tt | 5.000 | 0.0 |
+| lo | 4.500 | -10.0 |
+| hi | 5.5000 | +10.00 |
