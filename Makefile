@@ -115,11 +115,12 @@ crossings: layout
 
 # The production tester's limits (docs/datasheet.md, production test), outside CI. The atest bench at the
 # tester's temperature, 27 C, at each pair of MOS corner (ss, ff) and passives corner (wcs, bcs: res, cap
-# and hbt), each at 3.0, 3.3 and 3.6 V, and at tt (crossings/tester.toml), into build/tester: about 10
-# minutes of one core a corner. Then crossings/tester_check.py prints every code's reading at every corner
-# against the limits in crossings/tester_limits.toml, and every ratio between codes against its limits;
-# it checks that the datasheet's two tables carry the same limits and fails on a reading or ratio outside,
-# a limit closer to the readings than the guard band, a missing corner or code, or an unread line.
+# and hbt), each at 3.0, 3.3 and 3.6 V, and at tt (crossings/tester.toml), into build/tester: about 4
+# minutes of one core a corner, 30 minutes on two. Then crossings/tester_check.py prints every code's
+# reading at every corner against the limits in crossings/tester_limits.toml, and every ratio between
+# codes against its limits; it checks that the datasheet's limit tables carry the same limits and its
+# table of the spread per pair the run's readings, and fails on a reading or ratio outside, a limit
+# closer to the readings than the guard band, a missing corner or code, or an unread line.
 # signoff sim exits 1 on a missed row as well as on a failed run, so only a higher status stops here; the
 # check refuses a corner whose meas.txt is missing or short. The run is redone only when a file that it
 # reads is newer than it; build/tester/commit names the commit of the tree it ran on.

@@ -163,8 +163,11 @@ the decoder through the stock flow into build/flow and checks ip/rudbias_dec.sp 
 `make dec-netlist` types it anew after an RTL change; `make sweeps` runs the model bench at the three
 corners and writes docs/model.md and docs/rejection.png; `make curves` runs the start-up and compliance
 benches at the three corners and draws the datasheet's curves; `make tester-limits` runs the atest bench
-at the production test's conditions (crossings/tester.toml); `make startup-ramps` runs the start-up bench on 10 us, 1 ms and 10 ms ramps at
-every corner; `make crossings` runs the shortest benches at the crossings of the specification's ranges
+at the production test's conditions (crossings/tester.toml: 27 C, tt and the four MOS x passives pairs at
+3.0, 3.3 and 3.6 V) and checks every reading and the datasheet's tables against the tester's limits
+(crossings/tester_limits.toml); `make core-spread` runs the core's temperature and mismatch block
+benches behind the limits' guard band; `make startup-ramps` runs the start-up bench on 10 us, 1 ms and
+10 ms ramps at every corner; `make crossings` runs the shortest benches at the crossings of the specification's ranges
 (crossings/crossings.toml; figures in docs/crossings.md); `make extracted` runs the binding rows through
 extracted/extracted.toml. None of these is part of CI.
 

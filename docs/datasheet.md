@@ -4,7 +4,8 @@ Datasheet of the IP as it stands in this repository. Every figure names its sour
 **ext** = the whole circuit in ngspice with the beta-multiplier core and the output mirror array as their
 C-only extractions from the drawn layout (start-up block, filters, mux and decoder as schematics);
 **sch** = the all-schematic circuit; **model** = the project's Python model (model/), fed by block runs
-at the same corner; **block** = a block bench on schematics (benches/blocks/, plain ngspice at tt).
+at the same corner; **block** = a block bench on schematics (benches/blocks/, plain ngspice at tt unless
+its run says otherwise).
 Runs:
 - RUN_CI: `.ci/run` on a clean clone of commit affe46d (`signoff run` on the three configurations,
   3577 s of wall time on 8 cores). It ended SIGNOFF OPEN on the two drawn blocks and SIGNOFF FAIL on the
@@ -14,10 +15,14 @@ Runs:
   deck with its largest step cut to 50 ns (30 fixed-seed mismatch samples, the core and array extracted);
 - RUN_SWEEPS: `make sweeps` at commit e244362 (the model bench at the three corners; docs/model.md);
 - RUN_CURVES: `make curves` at commit 12f3092 (the start-up and compliance benches at the three corners);
-- RUN_TESTER: `make tester-limits` at commit f467580 (the atest bench at 27 C and 3.3 V, slow and fast
-  process with passives; the decoder was then the earlier hand-instanced one, of the same function: its
-  cells only choose the channel).
-The circuit's analog blocks are the same in all five runs.
+- RUN_TESTER: `taskset -c 3,4 make tester-limits CORES=2` at commit 82e227d (clean tree), into
+  build/tester: the atest bench (`signoff sim crossings/tester.toml atest`) at 27 C, VDDD 1.2 V, at tt
+  (3.3 V) and at each pair of MOS corner (ss, ff) and passives corner (wcs, bcs: rppd, cmim and HBT
+  together), each at 3.0, 3.3 and 3.6 V: 13 corners, ext (the decoder typed from the flow's netlist);
+- RUN_SPREAD: `taskset -c 3,4 make core-spread` at commit 1c30a0d (the block benches core_temp and
+  core_mc on the schematic core, plain ngspice, at tt and the same four pairs at 3.3 V: the reference's
+  temperature coefficient from 24 to 30 C, and 30 fixed-seed mismatch samples at 27 C).
+The circuit's analog blocks are the same in all six runs.
 Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and capacitors worst case), ff_hot (3.6 V,
 105 C, best case). **PT** marks a figure that the production test below measures on every die; the
 others rest on simulation only.
@@ -127,8 +132,9 @@ model reads 2.5 times the transistors' figure there; both are under 0.04 %/V (do
 ## Absolute current over corners, and the front end's gm
 
 The reference is untrimmed. Each output's current moves about -24 % at ss_cold and +42 % at ff_hot
-against tt (ext, RUN_CI and RUN_CURVES; about -12 % and +15 % over process and passives alone at 27 C,
-RUN_TESTER), and every output moves with it: the ratios between outputs hold to 0.01 %.
+against tt (ext, RUN_CI and RUN_CURVES; -17.2 % to +23.0 % over process and passives alone at 27 C, from
+fast MOS with wcs passives to slow MOS with bcs passives, ext, RUN_TESTER: the production test's spread
+per pair), and every output moves with it: the ratios between outputs hold to 0.01 %.
 
 Why: rudbias_core is a beta multiplier. With M2 K = 4 times M1 and R (rppd) in M2's source, square-law
 devices give (a textbook relation of the self-biased constant-gm reference, e.g. Razavi, "Design of
@@ -222,36 +228,83 @@ ATEST carries ten times less than the selected output: ten times the reading equ
 0.004 % at every corner (ext, RUN_CI, row atest_ratio) and within 0.75 % over 30 mismatch samples at tt
 (ext, RUN_MC, row atest_ratio_mismatch), the tester's 50 ohm, 20 pF and the switch drop included.
 
-**Limits per code** at the test's conditions (27 C, VDD 3.3 V, VDDD 1.2 V, ATEST 1.5 V). The reading's
-spread over process and passives at 27 C is from `make tester-limits` (ext, the atest bench at slow MOS
-with high rppd and at fast MOS with low rppd, RUN_TESTER); the limits add a guard band of 2 % on each
-side: replica-to-branch mismatch (1 %, from atestmc's worst of 30 samples, 0.75 %), the die's
-temperature on the tester (+/-3 C at about 0.18 %/C, 0.55 %) and the tester's own accuracy (0.5 %).
-Positive: current into the pad (sink codes); negative: out of the pad (source codes).
+**Limits per code** at the test's conditions: the die at 27 +/- 3 C on the test floor (the handler's set
+point and its spread, which this test program assumes), VDD anywhere from 3.0 to 3.6 V, VDDD 1.2 V, ATEST
+forced to 1.5 V. Positive: current into the pad (sink codes); negative: out of the pad (source codes).
+Each limit is the least or the most reading over tt and the four pairs of MOS corner and passives corner
+at 3.0, 3.3 and 3.6 V (ext, RUN_TESTER; every reading in the spread per pair below), moved out by a guard
+band of 4.1 % of the reading and rounded outward to 0.01 uA. The guard band, its terms added whole:
+- mismatch, 2.76 %: three times 0.735 % rms, which is the reference's own mismatch, 0.663 % rms (the
+  core's nb copy over 30 fixed-seed mismatch samples at 27 C, the largest of tt and the four pairs, at
+  fast MOS with wcs passives; block, schematic core, RUN_SPREAD), and the replica's against its branch,
+  0.317 % rms (the model's sigma of the worst code at its worst corner, ss_cold; model, RUN_SWEEPS), in
+  quadrature; plus 0.56 %, by which the mean of those 30 samples sits below the nominal reference at every
+  pair (the kit's mismatch sections). The replica's sigma agrees with the atestmc bench's 30 mismatch
+  samples at tt (ext, RUN_MC): their worst replica error, 0.75 %, is 2.9 times the model's 0.258 % at tt.
+  The pair bench's sigma is not used: it holds a ratio of two outputs, not a reading. The atestmc bench's
+  own readings were not rerun for this table (a whole-circuit run of 30 samples).
+- temperature, 0.79 %: +/-3 C at 0.264 %/C, the largest coefficient of tt and the four pairs between 24
+  and 30 C (slow MOS with bcs passives; block, schematic core, RUN_SPREAD; 0.245 to 0.264 %/C over the
+  five);
+- the tester's accuracy, 0.5 % of the reading (assumed for the tester; its own specification is not part
+  of this datasheet).
 
-| code | output | typ at tt (uA) | slow, 27 C (uA) | fast, 27 C (uA) | low limit (uA) | high limit (uA) |
+The limits are kept in one place, the tester check's limits file (crossings/tester_limits.toml); `make
+tester-limits` fails if this table or the table of ratios carries other numbers, if the spread per pair
+below differs from its run, if any reading of the run lies outside, or if a limit lies closer to the least
+or the most reading than the guard band.
+
+| code | output | typ at tt (uA) | least (uA), at | most (uA), at | low limit (uA) | high limit (uA) |
 |---|---|---|---|---|---|---|
-| 0..3 | ISNK50_0..3 | 4.994 | 4.417 | 5.724 | 4.33 | 5.84 |
-| 4 | ISNK100 | 9.988 | 8.834 | 11.449 | 8.66 | 11.68 |
-| 5 | ISRC50 | -4.994 | -4.417 | -5.724 | -5.84 | -4.33 |
-| 6, 7 | ISRC20_0, ISRC20_1 | -1.998 | -1.767 | -2.290 | -2.34 | -1.73 |
+| 0..3 | ISNK50_0..3 | 4.9941 | 4.1335, ff_27_3v0_wcs | 6.1420, ss_27_3v6_bcs | 3.96 | 6.40 |
+| 4 | ISNK100 | 9.9882 | 8.2669, ff_27_3v0_wcs | 12.2841, ss_27_3v6_bcs | 7.92 | 12.79 |
+| 5 | ISRC50 | -4.9941 | -4.1335, ff_27_3v0_wcs | -6.1420, ss_27_3v6_bcs | -6.40 | -3.96 |
+| 6, 7 | ISRC20_0, ISRC20_1 | -1.9976 | -1.6534, ff_27_3v0_wcs | -2.4568, ss_27_3v6_bcs | -2.56 | -1.58 |
 
-The absolute limits are wide because the reference is untrimmed (next section). The ratios between codes
-are much tighter, since every output comes from the same reference and the same filtered gate lines,
-and they are what tells a good die from a faulty one:
+**Spread per pair**: the reading of code 0 (ISNK50_0's replica, one tenth of the output) at tt and at each
+pair of MOS corner and passives corner, 27 C (ext, RUN_TESTER); every other code moves with it (the ratios
+below hold to the five digits printed at every corner):
 
-| ratio of readings | nominal | reading at tt, slow 27 C, fast 27 C | sigma at ss_cold (%) | limits |
+| corner | MOS | passives (rppd, cmim, HBT) | VDD (V) | code 0 (uA) | against tt (%) |
+|---|---|---|---|---|---|
+| tt | typical | typical | 3.3 | 4.9941 | +0.00 |
+| ss_27_3v3_wcs | slow | wcs (high R) | 3.3 | 4.4170 | -11.56 |
+| ss_27_3v3_bcs | slow | bcs (low R) | 3.3 | 6.1419 | +22.98 |
+| ff_27_3v3_wcs | fast | wcs (high R) | 3.3 | 4.1336 | -17.23 |
+| ff_27_3v3_bcs | fast | bcs (low R) | 3.3 | 5.7242 | +14.62 |
+| ss_27_3v0_wcs | slow | wcs (high R) | 3.0 | 4.4169 | -11.56 |
+| ss_27_3v0_bcs | slow | bcs (low R) | 3.0 | 6.1417 | +22.98 |
+| ff_27_3v0_wcs | fast | wcs (high R) | 3.0 | 4.1335 | -17.23 |
+| ff_27_3v0_bcs | fast | bcs (low R) | 3.0 | 5.7241 | +14.62 |
+| ss_27_3v6_wcs | slow | wcs (high R) | 3.6 | 4.4172 | -11.55 |
+| ss_27_3v6_bcs | slow | bcs (low R) | 3.6 | 6.1420 | +22.99 |
+| ff_27_3v6_wcs | fast | wcs (high R) | 3.6 | 4.1342 | -17.22 |
+| ff_27_3v6_bcs | fast | bcs (low R) | 3.6 | 5.7245 | +14.63 |
+
+The spread is wide, -17.2 to +23.0 % about tt, because the reference is untrimmed and a beta multiplier
+holds gm, not current (section "Absolute current over corners, and the front end's gm" above): gm of a
+device biased by it goes as 1/R, so its current goes as I ~ 1 / (mu Cox R^2). Slow MOS (low mu Cox) with
+low-resistance passives (bcs) raises I on both counts and reads most; fast MOS with high-resistance
+passives (wcs) lowers it on both and reads least. The pairs slow MOS with wcs passives and fast MOS with
+bcs, whose shifts partly cancel, span only -11.6 to +14.6 %: the earlier limits, 4.33 to 5.84 uA for code
+0, were taken from those two and failed good dice at the other two ("Design failures", the entry on design
+review E1). From 3.0 to 3.6 V the supply moves a reading by at most 0.02 %.
+
+**Ratio limits** between codes: much tighter, since every output comes from the same reference and the
+same filtered gate lines; they are what tells a good die from a faulty one. Rechecked on the same run:
+
+| ratio of readings | nominal | least and most over the 13 corners of RUN_TESTER | sigma at ss_cold (%) | limits |
 |---|---|---|---|---|
-| code k / code 0, k = 1, 2, 3 | 1 | 1.00000 at all three | 0.43 | 0.98 to 1.02 |
-| code 4 / code 0 | 2 | 2.00000 at all three | 0.37 | 1.96 to 2.04 |
-| code 5 / code 4 (the 2:1 pair through its replicas) | -0.5 | -0.50000 at all three | 0.37 | -0.51 to -0.49 |
-| code 6 / code 5, code 7 / code 5 | 0.4 | 0.40000 at all three | 0.32 | 0.392 to 0.408 |
+| codes 1, 2, 3 / code 0 | 1 | 1.00000 to 1.00000 | 0.43 | 0.98 to 1.02 |
+| code 4 / code 0 | 2 | 2.00000 to 2.00001 | 0.37 | 1.96 to 2.04 |
+| code 5 / code 4 | -0.5 | -0.50001 to -0.50000 | 0.37 | -0.51 to -0.49 |
+| codes 6, 7 / code 5 | 0.4 | 0.40000 to 0.40000 | 0.32 | 0.392 to 0.408 |
 
-Readings: the atest bench (ext, RUN_CI at tt; RUN_TESTER at 27 C), five digits. Sigma: from the model's
-unit current sigma at ss_cold, its worst corner (0.302 % for an NMOS unit, 0.385 % for a PMOS unit, 100
-fixed-seed samples each; model, RUN_SWEEPS), with each replica's units and, for code 5 against code 4,
-the feeder's and master_p's units taken as independent draws. The limits of +/-2 % lie 4.7 sigma or more
-from the nominal ratio; the systematic part is under 0.01 % at every corner (ext, RUN_CI).
+Readings: the atest bench (ext, RUN_TESTER), five digits. Sigma: from the model's unit current sigma at
+ss_cold, its worst corner (0.302 % for an NMOS unit, 0.385 % for a PMOS unit, 100 fixed-seed samples each;
+model, RUN_SWEEPS), with each replica's units and, for code 5 against code 4, the feeder's and master_p's
+units taken as independent draws. The limits of +/-2 % lie 4.7 sigma or more from the nominal ratio; the
+systematic part is under 0.01 % at every corner (ext, RUN_CI and RUN_TESTER).
 
 What the test covers and what it doesn't: the readings pass through the core, both masters, the
 feeder, both filters and gate lines, every replica and the mux, so a dead reference, a stuck start-up,

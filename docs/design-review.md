@@ -1,11 +1,12 @@
 # rudbias: the project's design-review table
 
 The findings of the plan's review (R1 to R5, in "rudbias: design review of the plan") and the cases of
-the second review of the plan (C1, C2) and of the third (D1 to D4, on start-up at the crossings), each with
-the bench that tests it and the figure it printed. The figures of R1 to R5, C1 and C2 are from the
-schematic (transistors, estimated wire loads), with the extracted array's and the model's figures added
-where a row names them; those of D1 to D4 from the whole circuit with the core and
-the output mirror array drawn and extracted (C only), unless a row says otherwise; each names its run.
+the second review of the plan (C1, C2), of the third (D1 to D4, on start-up at the crossings) and of the
+review of the landed design (E1 so far), each with the bench that tests it and the figure it printed.
+The figures of R1 to R5, C1 and C2 are from the schematic (transistors, estimated wire loads), with the
+extracted array's and the model's figures added where a row names them; those of D1 to D4 and E1 from
+the whole circuit with the core and the output mirror array drawn and extracted (C only), unless a row
+says otherwise; each names its run.
 Runs named `signoff run` are the whole sign-off run of this commit (build/signoff/rudbias/report.json);
 runs named `signoff sim` are single benches run while designing.
 
@@ -22,6 +23,7 @@ runs named `signoff sim` are single benches run while designing.
 | D2 | settle ended on pb's level, not on master_p regulating: ISRC50 peaked at 93 uA against 38 uA at ss_cold | open. Three attempts at a start-up block that senses the masters' loops (copies of each master's M3 on its X node, clamps and precharge on nb and pb) met the row where they ran (overshoot 11 to 19 %) but stopped the whole circuit's transients at detector flips; they are described in docs/failures.md and are not in the product | startup (project row startup_overshoot, at most 25 %, 1 us, 100 us and 10 ms ramps; in signoff/pending) | worst overshoot on the 1 us ramp 120 % at tt, 189 % at ss_cold, 64 % at ff_hot; on 100 us 125 %, 211 %, 28 % (CI run of a37865c); 56 to 187 % on the 1 us ramp at the eleven crossings (`make crossings` at a37865c); the first cut read 97 %, 145 %, 54 % on 1 us (8775a86). Missed; in signoff/pending |
 | D3 | whole-circuit transients stopped in the cold with 'timestep too small' at the VDD bond; stacked load nodes ran to 4 to 7 V | no stacked node left: the start-up loads are resistors (above) and the mux's leaker is one 0.15/40 um device (its middle node ran to -2 V with VDDD still off); 1 ns-step reruns of the failing cases then find no node outside the rails. The benches cross the supply ramp in steps of at most 20 ns (a step guide connected to nothing of the IP, benches/lib/testbed.inc; the start-up deck's ramp is 50 breakpoint segments). The mux's level-shifter latches have a power-up preset (about 9 fF from selb to VDD and from sel to VSS): without it all eight resolved together near 1.4 V of VDD and stopped start-up at ff -40 C 3.6 V wcs and one atestmc sample (docs/failures.md) | startup (project rows startup_10us_ramp and startup_slow_ramp); every whole-circuit bench of `signoff run` at the three corners; linereg at the crossings | every whole-circuit bench completes at tt, ss_cold and ff_hot, the 10 us ramp included (CI run of a37865c; before: the 10 us ramp at ss_cold stopped at 14.2 us); linereg, psrr, stability, atest and startup (1 us) complete at all eleven crossings (`make crossings` at a37865c; before: linereg and psrr stopped at sf -40 C 3.0 V, psrr at ff -40 C 3.6 V bcs and wcs) |
 | D4 | benches forced 1.5 V on ATEST from t = 0 with VDD at 0 and VDDD already up | benches/lib/idle_inputs.inc and the atest, atestmc and compliance decks power VDD first, then VDDD (1 us after VDD is up), then the ATEST force (and the compliance force ramps with VDD); the bench atest_powerup forces ATEST to 1.5 V within the first 0.3 us of the ramp, test mode off | atest_powerup (project row atest_powerup, each output within 1 % 20 us after 3.0 V; prints the pad current's peak and its value at 20 us) | outputs within 0.020 / 0.154 / 0.001 % of final 20 us after 3.0 V (tt / ss_cold / ff_hot), the pad current peaks at 9.7 / 18.4 / 10.5 uA during the ramp and is below 0.03 nA at 20 us (CI run of a37865c); with the decoder typed from the flow's netlist 0.020 / 0.138 / 0.001 %, peaks unchanged (CI run of affe46d). With VDD and VDDD off, a force on ATEST back-feeds the VDD rail through the mux (1 uA at 0.43 V, 1.49 mA at 1.5 V; `make block B=atest_off`, tt, schematic): the datasheet's tester procedure keeps ATEST open or below 0.3 V until VDD is up. Before (the review's run): all eight replica nodes at 1.5 V with VDD at 1.12 V at sf -40 C. With the power-up order, psrr runs at the cold crossings: -33.4 dB at sf -40 C 3.0 V, -31.6 dB at ff -40 C 3.6 V bcs, -31.8 dB at tt -40 C 3.6 V on the extracted array (review: -42.4, -45.0, -41.7 dB on the schematic array) |
+| E1 | the tester's per-code limits came from the two MOS x passives pairs whose shifts cancel in a beta multiplier (slow MOS with wcs passives, fast MOS with bcs) and failed good dice at the other two (code 0 4.134 and 6.142 uA against 4.33 to 5.84 uA; the review of the landed design) | limits from the least and the most reading over tt and all four pairs at 3.0, 3.3 and 3.6 V, moved out by a 4.1 % guard band (the reference's and the replica's mismatch, the test floor's 27 +/- 3 C, the tester's 0.5 %) and kept in one limits file, against which the datasheet's tables are checked; the datasheet gives the spread per pair and why it is wide (I ~ 1 / (mu Cox R^2)) | `make tester-limits` (the atest bench at the 13 corners of the production test; crossings/tester_check.py prints every code's reading at every corner against its limits, every ratio, the guard band's margins, and compares the datasheet's tables with the limits file and the run); `make core-spread` for the guard band's temperature and mismatch terms | code 0 reads 4.1335 uA (fast MOS, wcs, 3.0 V) to 6.1420 uA (slow MOS, bcs, 3.6 V), -17.2 to +23.0 % about tt, against limits 3.96 to 6.40 uA (4.20 % margin each side); every code inside and every ratio within 0.00001 of nominal at all 13 corners (`make tester-limits` at 82e227d, ext: core and array extracted, C only). With the earlier limits the same run puts 48 readings outside. Guard band: core mismatch 0.663 % rms (worst pair, ff/wcs), samples' mean 0.56 % below nominal, temperature coefficient 0.245 to 0.264 %/C (`make core-spread` at 1c30a0d, block, schematic core); replica 0.317 % (model, its worst corner) |
 
 ## Notes on the figures
 

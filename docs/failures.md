@@ -261,3 +261,19 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   with rshunt 1e12 (the first left the circuit as it is, so it was kept).
 - Fix: benches/atestmc.sp's transient takes a largest step of 50 ns; the sample then reads 4.93385 uA
   on code 0 (rshunt: 4.93374 uA), and the 30 samples were run again (`signoff sim ... atestmc`).
+
+## The tester's per-code limits failed good dice (design review E1)
+- Failed: the datasheet's limits for code 0 at 27 C and 3.3 V, 4.33 to 5.84 uA, rejected two good dice:
+  fast MOS with wcs passives (high R) reads 4.1336 uA, slow MOS with bcs passives (low R) 6.1419 uA
+  (`make tester-limits` at commit 82e227d, ext: core and array extracted, C only; the review's runs read
+  4.134 and 6.142 uA).
+- Cause: the limits came from two pairs only, slow MOS with wcs passives and fast MOS with bcs, whose
+  shifts cancel in a beta multiplier: it holds gm (about 1/R), so its current goes as 1 / (mu Cox R^2)
+  and the extremes are fast MOS with high R and slow MOS with low R. The guard band also left out the
+  reference's own mismatch and took the temperature coefficient as 0.18 %/C (the core gives 0.245 to
+  0.264 %/C at 27 C).
+- Fix: the limits are the least and the most reading over all four MOS x passives pairs at 3.0, 3.3 and
+  3.6 V and tt, plus a guard band (tester's accuracy, the test floor's +/-3 C, the reference's and the
+  replica's mismatch) kept in one limits file; `make tester-limits` runs the pairs and fails on a reading
+  outside, on a guard band not held, or on a datasheet table that differs from the limits file or the
+  run (datasheet, "Production test through ATEST").

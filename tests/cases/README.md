@@ -68,10 +68,13 @@ tests:
 - tester_limits_known.toml: limits of round made-up numbers: codes 0..3 4.0 to 6.0 uA, code 4 8.0 to
   12.0 uA, code 5 -6.0 to -4.0 uA, codes 6 and 7 -2.4 to -1.6 uA, the four ratio rows, guard band 2 %;
   tester_limits_nocode7.toml the same without code 7.
-- tester_datasheet_known.md: a production-test section whose two tables carry those limits;
+- tester_datasheet_known.md: a production-test section whose two tables carry those limits, and a table
+  of the spread per pair that carries the readings of tester_run's tt, lo and hi (code 0 5.000, 4.500
+  and 5.5000 uA; 0.0, -10.0 and +10.00 % against tt); the other three carry the same spread table;
   tester_datasheet_differs.md with code 4's high limit 12.5 uA; tester_datasheet_ratio_differs.md with
   code 5 / code 4's low limit -0.52; tester_datasheet_garbled.md with the code cell "0 to 3".
 - tester_run/spec/atest/CORNER/meas.txt, the atest bench's readings in A (only the ratio and atest lines):
-  lo, every output 10 % under the made-up nominal (sinks 4.5 uA, ISNK100 9 uA, ISRC50 -4.5 uA, ISRC20
-  -1.8 uA); hi, 10 % over; out, as hi with code 5 at -6.01 uA (just past -6.0); missing, as hi without
-  atest.7; garbled, as hi with a unit after atest.4's value.
+  tt, every output at the made-up nominal (sinks 5 uA, ISNK100 10 uA, ISRC50 -5 uA, ISRC20 -2 uA); lo,
+  every output 10 % under the made-up nominal (sinks 4.5 uA, ISNK100 9 uA, ISRC50 -4.5 uA, ISRC20 -1.8
+  uA); hi, 10 % over; out, as hi with code 5 at -6.01 uA (just past -6.0); missing, as hi without atest.7;
+  garbled, as hi with a unit after atest.4's value.
