@@ -9,7 +9,8 @@ atest.<code> is the ATEST current in A, positive into the pad), and prints for e
 the reading, the limits and whether it lies inside; then, for every code, the least and the most
 reading with their corners, and for every ratio its reading at each corner against its limits. It also
 checks that the datasheet's table of the spread per pair carries the run's code 0 readings and their
-deviations from tt, to the digits printed.
+deviations from tt, and its limits table the run's reading at tt and each code's least and most reading
+with their corners, to the digits printed.
 
 Every corner of the run is a good die at the tester's conditions. The script exits 1 if any reading or
 ratio lies outside its limits, if a per-code limit leaves less than the guard band beyond the readings,
@@ -263,6 +264,44 @@ def compare_readings(text, per_corner):
     return problems
 
 
+def compare_extremes(text, per_corner):
+    """Differences between the datasheet's "Limits per code" table and the run in the columns that show
+    where the limits come from: each row's reading at tt ("typ at tt (uA)") and its least and most
+    reading with their corners ("least (uA), at", "most (uA), at", as "4.1335, ff_27_3v0_wcs"), for every
+    code of the row, to the digits printed. Returns a list of strings."""
+    rows = table_after(text, "**Limits per code**")
+    header = rows[0]
+    c_code = column(header, "code")
+    c_typ = column(header, "typ at tt (uA)")
+    c_least = column(header, "least (uA), at")
+    c_most = column(header, "most (uA), at")
+    if "tt" not in per_corner:
+        raise CheckError("the run has no tt corner: no typical reading")
+    problems = []
+    for row in rows[1:]:
+        if len(row) != len(header):
+            raise CheckError(f"datasheet: row {row} has {len(row)} cells, the header {len(header)}")
+        for code in codes_of(row[c_code]):
+            if code not in CODES:
+                continue
+            typ = number(row[c_typ], f"code {code} typ")
+            want_typ = per_corner["tt"][code]
+            if abs(typ - want_typ) > half_digit(row[c_typ]) + PRINT_TOLERANCE:
+                problems.append(f"datasheet: code {code} typ {typ} uA, the run's tt {want_typ:.4f} uA")
+            at_least, least, at_most, most = extremes(per_corner, code)
+            for cell, corner, value, side in ((row[c_least], at_least, least, "least"),
+                                              (row[c_most], at_most, most, "most")):
+                match = re.fullmatch(r"(-?[\d.]+), (\S+)", cell)
+                if not match:
+                    raise CheckError(f"datasheet: code {code} {side} cell {cell!r} is not 'reading, corner'")
+                got = number(match.group(1), f"code {code} {side}")
+                off = abs(got - value) > half_digit(match.group(1)) + PRINT_TOLERANCE
+                if match.group(2) != corner or off:
+                    problems.append(f"datasheet: code {code} {side} {got} uA at {match.group(2)}, the run "
+                                    f"{value:.4f} uA at {corner}")
+    return problems
+
+
 def inside(reading, low, high):
     return low <= reading <= high
 
@@ -373,6 +412,7 @@ def main(argv=None):
         failures = report(limits, per_corner)
         problems += guard_problems(limits, per_corner)
         problems += compare_readings(sheet, per_corner)
+        problems += compare_extremes(sheet, per_corner)
     except (OSError, CheckError) as error:
         print(f"tester_check: {error}", file=sys.stderr)
         return 1

@@ -203,6 +203,48 @@ def test_readings_without_tt_fail():
         tc.compare_readings(known_sheet(), per_corner)
 
 
+# ---- the limits table's typical, least and most readings against the run ----
+
+def test_extremes_agree():
+    per_corner = tc.read_run(RUN, ["tt", "lo", "hi"])
+    assert tc.compare_extremes(known_sheet(), per_corner) == []
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # code 4's least reading 0.1 uA off (printed to 0.01 uA)
+    ("| 9.00, lo | 11.00, hi |", "| 9.10, lo | 11.00, hi |",
+     "code 4 least 9.1 uA at lo, the run 9.0000 uA at lo"),
+    # least and most swapped: the corners no longer match
+    ("| 4.500, lo | 5.500, hi |", "| 5.500, hi | 4.500, lo |", "code 0 least 5.5 uA at hi"),
+    # the source code's sign swapped
+    ("| -4.500, lo | -5.500, hi |", "| 4.500, lo | -5.500, hi |", "code 5 least 4.5 uA at lo"),
+    # the typical reading twice the run's
+    ("| ISRC20_0, ISRC20_1 | -2.000 |", "| ISRC20_0, ISRC20_1 | -4.000 |", "code 7 typ -4.0 uA"),
+])
+def test_extremes_differ(old, new, message):
+    per_corner = tc.read_run(RUN, ["tt", "lo", "hi"])
+    sheet = known_sheet()
+    assert old in sheet
+    problems = tc.compare_extremes(sheet.replace(old, new), per_corner)
+    assert any(message in p for p in problems), problems
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("| 4.500, lo |", "| 4.500 lo |", "is not 'reading, corner'"),
+    ("| 9.00, lo |", "| 9.0.0, lo |", "is not a number"),
+    ("least (uA), at", "least (uA)", "no column 'least \\(uA\\), at'"),
+])
+def test_extremes_garbled_fail(old, new, message):
+    per_corner = tc.read_run(RUN, ["tt", "lo", "hi"])
+    with pytest.raises(tc.CheckError, match=message):
+        tc.compare_extremes(known_sheet().replace(old, new), per_corner)
+
+
+def test_extremes_without_tt_fail():
+    with pytest.raises(tc.CheckError, match="no tt corner"):
+        tc.compare_extremes(known_sheet(), tc.read_run(RUN, ["lo", "hi"]))
+
+
 # ---- missing or garbled inputs ----
 
 @pytest.mark.parametrize("corners, message", [

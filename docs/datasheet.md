@@ -250,9 +250,9 @@ band of 4.1 % of the reading and rounded outward to 0.01 uA. The guard band, its
   of this datasheet).
 
 The limits are kept in one place, the tester check's limits file (crossings/tester_limits.toml); `make
-tester-limits` fails if this table or the table of ratios carries other numbers, if the spread per pair
-below differs from its run, if any reading of the run lies outside, or if a limit lies closer to the least
-or the most reading than the guard band.
+tester-limits` fails if this table or the table of ratios carries other limits, if this table's readings
+or the spread per pair below differ from its run, if any reading of the run lies outside, or if a limit
+lies closer to the least or the most reading than the guard band.
 
 | code | output | typ at tt (uA) | least (uA), at | most (uA), at | low limit (uA) | high limit (uA) |
 |---|---|---|---|---|---|---|

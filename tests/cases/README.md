@@ -68,7 +68,8 @@ tests:
 - tester_limits_known.toml: limits of round made-up numbers: codes 0..3 4.0 to 6.0 uA, code 4 8.0 to
   12.0 uA, code 5 -6.0 to -4.0 uA, codes 6 and 7 -2.4 to -1.6 uA, the four ratio rows, guard band 2 %;
   tester_limits_nocode7.toml the same without code 7.
-- tester_datasheet_known.md: a production-test section whose two tables carry those limits, and a table
+- tester_datasheet_known.md: a production-test section whose two tables carry those limits (the limits
+  table also tester_run's readings at tt and each code's least and most, at lo and hi), and a table
   of the spread per pair that carries the readings of tester_run's tt, lo and hi (code 0 5.000, 4.500
   and 5.5000 uA; 0.0, -10.0 and +10.00 % against tt); the other three carry the same spread table;
   tester_datasheet_differs.md with code 4's high limit 12.5 uA; tester_datasheet_ratio_differs.md with

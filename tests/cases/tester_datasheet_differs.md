@@ -2,12 +2,12 @@
 
 **Limits per code** at the test's conditions (made up for the tests).
 
-| code | output | typ (uA) | low limit (uA) | high limit (uA) |
-|---|---|---|---|---|
-| 0..3 | ISNK50_0..3 | 5.0 | 4.0 | 6.0 |
-| 4 | ISNK100 | 10.0 | 8.0 | 12.5 |
-| 5 | ISRC50 | -5.0 | -6.0 | -4.0 |
-| 6, 7 | ISRC20_0, ISRC20_1 | -2.0 | -2.4 | -1.6 |
+| code | output | typ at tt (uA) | least (uA), at | most (uA), at | low limit (uA) | high limit (uA) |
+|---|---|---|---|---|---|---|
+| 0..3 | ISNK50_0..3 | 5.000 | 4.500, lo | 5.500, hi | 4.0 | 6.0 |
+| 4 | ISNK100 | 10.00 | 9.00, lo | 11.00, hi | 8.0 | 12.5 |
+| 5 | ISRC50 | -5.000 | -4.500, lo | -5.500, hi | -6.0 | -4.0 |
+| 6, 7 | ISRC20_0, ISRC20_1 | -2.000 | -1.800, lo | -2.200, hi | -2.4 | -1.6 |
 
 **Ratio limits** between codes:
 
