@@ -68,8 +68,9 @@ block: $(SPICEINIT)
 	mkdir -p build/blocks/$(B) && cp $(SPICEINIT) build/blocks/$(B)/
 	cd build/blocks/$(B) && ngspice -b ../../../benches/blocks/$(B).sp
 
+# core_temp and core_mc take their corner from the run folder: `make core-spread` runs them.
 blocks:
-	for b in $(basename $(notdir $(wildcard benches/blocks/*.sp))); do $(MAKE) --no-print-directory block B=$$b || exit 1; done
+	for b in $(filter-out core_temp core_mc,$(basename $(notdir $(wildcard benches/blocks/*.sp)))); do $(MAKE) --no-print-directory block B=$$b || exit 1; done
 
 # Start-up on the review's longer and shorter ramps, outside CI (10 us, 1 ms, 10 ms) at every corner.
 startup-ramps:
@@ -118,9 +119,9 @@ crossings: layout
 # and hbt), each at 3.0, 3.3 and 3.6 V, and at tt (crossings/tester.toml), into build/tester: about 4
 # minutes of one core a corner, 30 minutes on two. Then crossings/tester_check.py prints every code's
 # reading at every corner against the limits in crossings/tester_limits.toml, and every ratio between
-# codes against its limits; it checks that the datasheet's limit tables carry the same limits and its
-# table of the spread per pair the run's readings, and fails on a reading or ratio outside, a limit
-# closer to the readings than the guard band, a missing corner or code, or an unread line.
+# codes against its limits; it checks that the datasheet's limit tables carry the same limits, and its
+# limits table and table of the spread per pair the run's readings, and fails on a reading or ratio
+# outside, a limit closer to the readings than the guard band, a missing corner or code, or an unread line.
 # signoff sim exits 1 on a missed row as well as on a failed run, so only a higher status stops here; the
 # check refuses a corner whose meas.txt is missing or short. The run is redone only when a file that it
 # reads is newer than it; build/tester/commit names the commit of the tree it ran on.
