@@ -8,7 +8,7 @@ CORES     ?= $(shell nproc)
 PYTHON    ?= python3
 SPICEINIT := build/blocks/.spiceinit
 
-.PHONY: typical test unit signoff pending blocks block startup-ramps crossings tester-limits extracted sweeps layout rules plots curves curves-draw logic flow dec-netlist clean
+.PHONY: typical test unit signoff pending blocks block startup-ramps crossings tester-limits core-spread extracted sweeps layout rules plots curves curves-draw logic flow dec-netlist clean
 
 # The main job: the whole circuit in transistors at the typical corner, every bench, and its table.
 typical: layout
@@ -68,8 +68,9 @@ block: $(SPICEINIT)
 	mkdir -p build/blocks/$(B) && cp $(SPICEINIT) build/blocks/$(B)/
 	cd build/blocks/$(B) && ngspice -b ../../../benches/blocks/$(B).sp
 
+# core_temp and core_mc take their corner from the run folder: `make core-spread` runs them.
 blocks:
-	for b in $(basename $(notdir $(wildcard benches/blocks/*.sp))); do $(MAKE) --no-print-directory block B=$$b || exit 1; done
+	for b in $(filter-out core_temp core_mc,$(basename $(notdir $(wildcard benches/blocks/*.sp)))); do $(MAKE) --no-print-directory block B=$$b || exit 1; done
 
 # Start-up on the review's longer and shorter ramps, outside CI (10 us, 1 ms, 10 ms) at every corner.
 startup-ramps:
@@ -113,11 +114,47 @@ crossings: layout
 	signoff sim crossings/crossings.toml startup --corner $(CROSSINGS) --at ramp=1e-6 -j $(CORES) --out build/crossings/startup
 	@cat build/crossings/benches/spec/table.md build/crossings/startup/spec/table.md
 
-# The ATEST readings at the production test's conditions (27 C, 3.3 V) at the slow and fast ends of
-# process and passives (crossings/tester.toml), outside CI: the datasheet's per-code limits.
-tester-limits: layout
-	signoff sim crossings/tester.toml atest --corner ss_27_3v3_wcs,ff_27_3v3_bcs -j 2 --out build/tester
-	@cat build/tester/spec/table.md
+# The production tester's limits (docs/datasheet.md, production test), outside CI. The atest bench at the
+# tester's temperature, 27 C, at each pair of MOS corner (ss, ff) and passives corner (wcs, bcs: res, cap
+# and hbt), each at 3.0, 3.3 and 3.6 V, and at tt (crossings/tester.toml), into build/tester: about 4
+# minutes of one core a corner, 30 minutes on two. Then crossings/tester_check.py prints every code's
+# reading at every corner against the limits in crossings/tester_limits.toml, and every ratio between
+# codes against its limits; it checks that the datasheet's limit tables carry the same limits, and its
+# limits table and table of the spread per pair the run's readings, and fails on a reading or ratio
+# outside, a limit closer to the readings than the guard band, a missing corner or code, or an unread line.
+# signoff sim exits 1 on a missed row as well as on a failed run, so only a higher status stops here; the
+# check refuses a corner whose meas.txt is missing or short. The run is redone only when a file that it
+# reads is newer than it; build/tester/commit names the commit of the tree it ran on.
+TESTER_CORNERS := tt,ss_27_3v3_wcs,ss_27_3v3_bcs,ff_27_3v3_wcs,ff_27_3v3_bcs,ss_27_3v0_wcs,ss_27_3v0_bcs,ff_27_3v0_wcs,ff_27_3v0_bcs,ss_27_3v6_wcs,ss_27_3v6_bcs,ff_27_3v6_wcs,ff_27_3v6_bcs
+TESTER_INPUTS  := crossings/tester.toml $(CONFIG) signoff/rudbias.limits.toml benches/atest.sp \
+                  $(wildcard ip/*.sp benches/lib/*) $(DRAWN:%=build/layout/%.gds)
+tester-limits: layout build/tester/commit
+	$(PYTHON) crossings/tester_check.py --limits crossings/tester_limits.toml --datasheet docs/datasheet.md \
+	  --corners $(TESTER_CORNERS) build/tester
+	@echo "run: signoff sim crossings/tester.toml atest at commit $$(cat build/tester/commit)"
+
+build/tester/commit: $(TESTER_INPUTS)
+	@commit=$$(git describe --always --dirty); rm -rf build/tester; \
+	signoff sim crossings/tester.toml atest --corner $(TESTER_CORNERS) -j $(CORES) --out build/tester; rc=$$?; \
+	if [ $$rc -gt 1 ]; then echo "tester-limits: signoff sim could not run"; exit 1; fi; \
+	echo $$commit > $@
+
+# The reference's own spread about the production test's 27 C, for the tester's guard band (datasheet,
+# production test): plain ngspice on the schematic core, at tt and at the four MOS x passives pairs, of
+# benches/blocks/core_temp.sp (its temperature coefficient from 24 to 30 C, the kit's nominal sections)
+# and benches/blocks/core_mc.sp (30 fixed-seed mismatch samples at 27 C, the kit's mismatch sections),
+# each in build/blocks/core_<deck>_<pair>/ with the corner file that it writes there; under a minute.
+SPREAD_PAIRS := tt:tt:typ ss_wcs:ss:wcs ss_bcs:ss:bcs ff_wcs:ff:wcs ff_bcs:ff:bcs
+core-spread: $(SPICEINIT)
+	@for p in $(SPREAD_PAIRS); do set -- $$(echo $$p | tr : ' '); \
+	  for d in temp mc; do w=build/blocks/core_$${d}_$$1; mm=; [ $$d = mc ] && mm=_mismatch; \
+	    mkdir -p $$w && cp $(SPICEINIT) $$w/ && \
+	    sed -e "s/mos_tt/mos_$$2$$mm/g" -e "s/res_typ/res_$$3$$mm/" -e "s/cap_typ/cap_$$3/" -e "s/dio_tt/dio_$$2/" \
+	      benches/lib/corner_tt.inc > $$w/corner.inc && \
+	    (cd $$w && ngspice -b ../../../benches/blocks/core_$$d.sp > run.log 2>&1); \
+	    grep -q '^bench_ok = 1' $$w/run.log || { echo "core-spread: $$w failed"; tail -5 $$w/run.log; exit 1; }; \
+	    echo "$$1 $$d: $$(grep -E '^(iref|tc_|op_vs|samples|mean|sigma)' $$w/run.log | paste -sd' ')"; \
+	  done; done
 
 # The binding rows on the extracted core and array (extracted/extracted.toml), outside CI for now.
 extracted: layout
