@@ -13,7 +13,8 @@ rudbias atest_powerup: the tester forces ATEST during the supply ramp; outputs 2
 * atest_at20_ua.
 .include benches/lib/harness.sp
 .include ip/rudbias.sp
-.include benches/lib/testbed.inc
+.include benches/lib/testbed_base.inc
+.include benches/lib/guide.inc
 .include benches/lib/loads_sinks.inc
 .include benches/lib/loads_sources.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

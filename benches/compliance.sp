@@ -9,7 +9,8 @@ rudbias compliance: each sink's change from its 2.0 V value over outputs from 1.
 * and each sink's pin current, for docs/plots/curves.py.
 .include benches/lib/harness.sp
 .include ip/rudbias.sp
-.include benches/lib/testbed.inc
+.include benches/lib/testbed_base.inc
+.include benches/lib/guide.inc
 .include benches/lib/loads_sources.inc
 .include benches/lib/idle_inputs.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -8,7 +8,8 @@ rudbias linereg: DC line regulation of each output current, package supply 3.0 t
 * prints pct_per_v.<out> = (hi - lo) / mid / (vhi - vlo) x 100 and worst_pct_per_v.
 .include benches/lib/harness.sp
 .include ip/rudbias.sp
-.include benches/lib/testbed.inc
+.include benches/lib/testbed_base.inc
+.include benches/lib/guide.inc
 .include benches/lib/loads_sinks.inc
 .include benches/lib/loads_sources.inc
 .include benches/lib/idle_inputs.inc

@@ -8,7 +8,8 @@ rudbias ripple: the whole circuit doing its job while the modem's logic switches
 * of the mean of the four 50 uA sinks) and the reported ripple, ripple_pp_pct_<out>, worst_ripple_pp_pct.
 .include benches/lib/harness.sp
 .include ip/rudbias.sp
-.include benches/lib/testbed.inc
+.include benches/lib/testbed_base.inc
+.include benches/lib/guide.inc
 .include benches/lib/loads_sinks.inc
 .include benches/lib/loads_sources.inc
 .include benches/lib/idle_inputs.inc
