@@ -9,7 +9,8 @@ rudbias atestmc: ATEST x 10 against the selected branch for every SEL code, over
 * error_pct_sel<code> and worst_error_pct (test-entry disturbance is the atest bench's).
 .include benches/lib/harness.sp
 .include ip/rudbias.sp
-.include benches/lib/testbed.inc
+.include benches/lib/testbed_base.inc
+.include benches/lib/guide.inc
 .include benches/lib/loads_sinks.inc
 .include benches/lib/loads_sources.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -26,14 +27,26 @@ Vs2 sel2_src 0 PULSE(0 {vddd} 60u 1n 1n 20u 40u 1)
 * bonds' 1 nH do not hold the step near 10 ps at every switching edge (see the ripple bench): a mismatch
 * sample ran in 41 s against 155 s. chgtol 1e-12 was faster still but stopped 7 of 30 mismatch samples
 * at a SEL edge with 'timestep too small'; with KLU as well it stopped the supply ramp at ss_cold.
-* Largest step 50 ns (in place of 200 ns): with the decoder typed from the flow's netlist, sample 18
-* stopped at 1.66 us ('timestep too small' at the VDD bond), as channel 0's level shifter flips while
-* VDDD and TEST_EN ramp; with 50 ns it runs through (docs/failures.md).
+* With the decoder typed from the flow's netlist, sample 18 stopped at 1.66 us ('timestep too small' at
+* the VDD bond) with a 200 ns largest step, as channel 0's level shifter flips while VDDD and TEST_EN
+* ramp (1 to 2 us); a 50 ns largest step over the whole run carried it through, at 1,600 steps a sample
+* (docs/failures.md). In its place (design review E5) a second step guide like benches/lib/guide.inc,
+* corners every 20 ns from 1.2 to 2.2 us, holds the steps to 20 ns over that ramp alone, and the largest
+* step is 200 ns again, as in the atest bench.
+Vguide2 guide2 0 PWL(0 0
++ 1200n 0 1220n 1m 1240n 0 1260n 1m 1280n 0 1300n 1m 1320n 0 1340n 1m
++ 1360n 0 1380n 1m 1400n 0 1420n 1m 1440n 0 1460n 1m 1480n 0 1500n 1m
++ 1520n 0 1540n 1m 1560n 0 1580n 1m 1600n 0 1620n 1m 1640n 0 1660n 1m
++ 1680n 0 1700n 1m 1720n 0 1740n 1m 1760n 0 1780n 1m 1800n 0 1820n 1m
++ 1840n 0 1860n 1m 1880n 0 1900n 1m 1920n 0 1940n 1m 1960n 0 1980n 1m
++ 2000n 0 2020n 1m 2040n 0 2060n 1m 2080n 0 2100n 1m 2120n 0 2140n 1m
++ 2160n 0 2180n 1m 2200n 0)
+Rguide2 guide2 0 1meg
 .options method=gear reltol=1e-4 chgtol=1e-13
 .control
 set num_threads=1
 save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1) i(vatest)
-tran 20n 80u 0 50n
+tran 20n 80u 0 200n
 echo "ratio 10" > meas.txt
 foreach c 0 1 2 3 4 5 6 7
   let t1 = 44u + $c * 5u
