@@ -1,12 +1,13 @@
 rudbias iq: quiescent supply current with test mode off, output currents excluded, from a transient
 * Whole circuit in transistors on its package, outputs into their bias-diode loads, test mode off,
 * replicas on their dump rails. The IP's own VDD and VDDD pin currents (i(vidd), i(viddd)) and the
-* three sourced output currents are averaged over 55 to 60 us after a 1 us supply ramp. The sinks' loads
+* three sourced output currents are averaged over 40 to 45 us after a 1 us supply ramp. The sinks' loads
 * are fed beside vidd, so only the sourced currents are taken off. Written to meas.txt: idd, iddd,
 * out.<source> in A. benches/post/figures.py iq prints iq_ua.
 .include benches/lib/harness.sp
 .include ip/rudbias.sp
-.include benches/lib/testbed.inc
+.include benches/lib/testbed_base.inc
+.include benches/lib/guide.inc
 .include benches/lib/loads_sinks.inc
 .include benches/lib/loads_sources.inc
 .include benches/lib/idle_inputs.inc
@@ -15,18 +16,21 @@ rudbias iq: quiescent supply current with test mode off, output currents exclude
 .param tvdd=1u
 Vdd vdd_pkg 0 PWL(0 0 1u {vdd})
 .options method=gear reltol=1e-4
+* The run ends at 45 us (it ran to 60 us; design review E5): the row is at typical only, where the
+* filters' time constant is 2.5 us, and 40 us leaves 9 of them after settle opens at the start-up
+* block's latest allowed 16 us after 3.0 V.
 .control
 set num_threads=1
 save i(vidd) i(viddd) i(visrc50) i(visrc20_0) i(visrc20_1)
-tran 20n 60u 0 200n
+tran 20n 45u 0 200n
 unlet m1 m2
-meas tran m1 avg i(vidd) from=55u to=60u > /dev/null
-meas tran m2 avg i(viddd) from=55u to=60u > /dev/null
+meas tran m1 avg i(vidd) from=40u to=45u > /dev/null
+meas tran m2 avg i(viddd) from=40u to=45u > /dev/null
 echo "idd $&m1" > meas.txt
 echo "iddd $&m2" >> meas.txt
 foreach o isrc50 isrc20_0 isrc20_1
   unlet m3
-  meas tran m3 avg i(v$o) from=55u to=60u > /dev/null
+  meas tran m3 avg i(v$o) from=40u to=45u > /dev/null
   echo "out.$o $&m3" >> meas.txt
 end
 .endc

@@ -1,6 +1,6 @@
 rudbias stability: phase margin of every regulated-cascode loop, and each M2's saturation margin
 * Whole circuit in transistors on its package, outputs into their bias-diode loads, test mode off. Run by
-* benches/twopass.py: a 60 us transient from a 1 us supply ramp, then .op and .ac from its end state.
+* benches/twopass.py: a 45 us transient from a 1 us supply ramp, then .op and .ac from its end state.
 * Saturation first (review R3): from the operating point, each bench copy's M2 vds - vdsat (PSP's vdss),
 * written as m2.<copy>; for the masters this is VGS(M1) - VGS(M3) - VDSAT(M2), since their M2 spans nb
 * (or pb) to X. The copies stand for the IP's cells (same cell, unit count, gate lines, M4 bias and load),
@@ -23,7 +23,8 @@ rudbias stability: phase margin of every regulated-cascode loop, and each M2's s
 * run's own netlist comes first, so this file's rudbias_mirrors is ignored there and only the two cells
 * are taken from it. The copies thus carry no wiring capacitance of their own.
 .include ip/rudbias_mirrors.sp
-.include benches/lib/testbed.inc
+.include benches/lib/testbed_base.inc
+.include benches/lib/guide.inc
 .include benches/lib/loads_sinks.inc
 .include benches/lib/loads_sources.inc
 .include benches/lib/idle_inputs.inc
@@ -101,14 +102,18 @@ Ipq2a 0 xs_q2a dc 0 ac 0
 Vpq2d xs_q2d x_q2d dc 0 ac 0
 Ipq2d 0 xs_q2d dc 0 ac 0
 .options method=gear reltol=1e-4
+* The transient ends at 45 us (it ran to 60 us; design review E5): the figures come from the operating
+* point that pass 2 solves, and the transient only has to leave the IP started, within the 1 % that the
+* state check asks; at 40 us the filters have had 23 us, 5 of their time constants at ss_cold (4 us),
+* after settle opens at the start-up block's latest allowed 16 us after 3.0 V.
 .control
 set num_threads=1
 save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1)
-tran 20n 60u 0 200n
+tran 20n 45u 0 200n
 echo "loops 14" > meas.txt
 foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
   unlet mt
-  meas tran mt avg i(v$o) from=55u to=60u > /dev/null
+  meas tran mt avg i(v$o) from=40u to=45u > /dev/null
   echo "tran.$o $&mt" >> meas.txt
 end
 * ==== pass 2: from the transient's end state ====
