@@ -8,8 +8,9 @@ rudbias atest: ATEST x 10 against the selected branch for every SEL code, and te
 * pre.<out>, atest.<code>, out.<code>.<out> in A.
 * benches/post/figures.py atest prints error_pct_sel<code>, worst_error_pct and worst_disturb_pct.
 * Cut for CI's time (design review E5): each code held 10 us and the run went on to 150 us to read the
-* outputs after test mode (exit.<out>), which no figure read; 5 us a code is the atestmc bench's dwell,
-* and each code's ATEST reading and every output settle within its first 4 us (docs/failures.md).
+* outputs after test mode (exit.<out>), which no figure read; 5 us a code is the atestmc bench's dwell.
+* Each code is read in its last 1 us as before; the figures at 5 us a code against those at 10 us a code
+* (commit d2cc07e) stand in the CI cost document, section 'Figures moved'.
 .include benches/lib/harness.sp
 .include ip/rudbias.sp
 .include benches/lib/testbed_base.inc

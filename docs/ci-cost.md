@@ -1,0 +1,251 @@
+# The sign-off's cost on CI (design review E5)
+
+What `make test` costs in CPU time, bench by bench, on the step guide of benches/lib/guide.inc and the
+shortened atest, atestmc, pair, iq and two-pass benches; what that means on CI's two cores; and the
+figures that those bench changes moved. Design review E5 asks for a two-core CI run under 100 minutes,
+named in the README: that run has not been made (see 'Not done').
+
+## What was run
+- Trees: this branch at commit acbe492 ('new'; the later commit only rewords two comments) and a
+  detached worktree at d2cc07e ('old', the benches before the step guide and the shortened runs). The
+  drawn core and array were built by `make layout` (layout/*.tcl unchanged between the two).
+- One bench at a time and one corner at a time, on three cores (5, 6 and 7), each ngspice run one
+  thread: `taskset -c 5,6,7 signoff sim signoff/rudbias.toml BENCH --corner CORNER -j 1 --out
+  build/cost/new/BENCH.CORNER` under `/usr/bin/time -v`, in each tree (old runs write to
+  build/cost/old/). Three such runs ran side by side; the mismatch samples ran as one invocation each
+  (`--samples 30 -j 3` new, `--samples 6 -j 3` and `--samples 5 -j 2` old). The start-up bench took
+  `--at ramp=R`. The two drawn blocks' configurations ran whole: `taskset -c 5,6,7 signoff run
+  signoff/rudbias_core.toml -j 1 --out build/cost/new/run_rudbias_core` (and rudbias_mirrors).
+- CPU seconds are user plus system time of the whole invocation: signoff's extraction of the two drawn
+  blocks (about 6 s a run), ngspice, and the bench's post script. A whole `signoff run` extracts once,
+  so the table is a little high for it.
+- Other work ran on the machine's other cores at the same time (load about 9 on 8 cores); for part of
+  the time more runs than cores shared 5, 6 and 7 (niced). That stretches wall time; CPU time much less.
+- Every figure below is the whole circuit in transistors with the drawn core and array as their C-only
+  extractions and the start-up block, filters, mux and decoder as schematics (signoff's own note on each
+  run); none is a sign-off run.
+
+## Cost table
+Runs in make test: what `signoff run` of the whole circuit runs for each bench, from the rows' corners,
+samples and `at` values and the faults (a fault simulates its row alone, at the row's corners:
+filter_cap_rail the model at three corners, mux_enable_swap the atest bench at three, dec_sel_swap the
+logic bench once); the start-up rows' ramps make four runs a corner (1 us, 10 us, 100 us, 10 ms),
+assuming signoff runs a bench once for each corner and `at` value whichever rows read it. Where a bench
+was measured at tt only, its other corners are scaled from tt by the largest ratio of the benches
+measured at all three (2.34 for ss_cold, 1.04 for ff_hot), and the source says so.
+
+| item | corner | runs in make test | CPU s a run | CPU s | source |
+|---|---|---|---|---|---|
+| linereg | tt | 1 | 62 | 62 | build/cost/new/linereg.tt |
+| linereg | ss_cold | 1 | 134 | 134 | build/cost/new/linereg.ss_cold |
+| linereg | ff_hot | 1 | 65 | 65 | build/cost/new/linereg.ff_hot |
+| psrr | tt | 1 | 67 | 67 | build/cost/new/psrr.tt |
+| psrr | ss_cold | 1 | 124 | 124 | build/cost/new/psrr.ss_cold |
+| psrr | ff_hot | 1 | 62 | 62 | build/cost/new/psrr.ff_hot |
+| compliance | tt | 1 | 57 | 57 | build/cost/new/compliance.tt |
+| compliance | ss_cold | 1 | 129 | 129 | build/cost/new/compliance.ss_cold |
+| compliance | ff_hot | 1 | 58 | 58 | build/cost/new/compliance.ff_hot |
+| atest (row runs + fault mux_enable_swap) | tt | 2 | 190 | 381 | build/cost/new/atest.tt |
+| atest (row runs + fault mux_enable_swap) | ss_cold | 2 | 445 | 891 | build/cost/new/atest.ss_cold |
+| atest (row runs + fault mux_enable_swap) | ff_hot | 2 | 197 | 394 | build/cost/new/atest.ff_hot |
+| noise | tt | 1 | 66 | 66 | build/cost/new/noise.tt |
+| noise | ss_cold | 1 | 154 | 154 | scaled from build/cost/new/noise.tt x 2.34 |
+| noise | ff_hot | 1 | 69 | 69 | scaled from build/cost/new/noise.tt x 1.04 |
+| stability | tt | 1 | 198 | 198 | build/cost/new/stability.tt |
+| stability | ss_cold | 1 | 464 | 464 | scaled from build/cost/new/stability.tt x 2.34 |
+| stability | ff_hot | 1 | 206 | 206 | scaled from build/cost/new/stability.tt x 1.04 |
+| ripple | tt | 1 | 599 | 599 | build/cost/new/ripple.tt |
+| ripple | ss_cold | 1 | 1402 | 1402 | scaled from build/cost/new/ripple.tt x 2.34 |
+| ripple | ff_hot | 1 | 623 | 623 | scaled from build/cost/new/ripple.tt x 1.04 |
+| atest_powerup | tt | 1 | 37 | 37 | build/cost/new/atest_powerup.tt |
+| atest_powerup | ss_cold | 1 | 86 | 86 | scaled from build/cost/new/atest_powerup.tt x 2.34 |
+| atest_powerup | ff_hot | 1 | 38 | 38 | scaled from build/cost/new/atest_powerup.tt x 1.04 |
+| iq | tt | 1 | 52 | 52 | build/cost/new/iq.tt |
+| model (row runs + fault filter_cap_rail) | tt | 2 | 100 | 199 | build/cost/new/model.tt |
+| model (row runs + fault filter_cap_rail) | ss_cold | 2 | 233 | 466 | scaled from build/cost/new/model.tt x 2.34 |
+| model (row runs + fault filter_cap_rail) | ff_hot | 2 | 104 | 207 | scaled from build/cost/new/model.tt x 1.04 |
+| startup ramp 1e-6 | tt | 1 | 100 | 100 | build/cost/new/startup.ttatramp_1e6 |
+| startup ramp 1e-6 | ss_cold | 1 | 233 | 233 | scaled from build/cost/new/startup.ttatramp_1e6 x 2.34 |
+| startup ramp 1e-6 | ff_hot | 1 | 104 | 104 | scaled from build/cost/new/startup.ttatramp_1e6 x 1.04 |
+| startup ramp 1e-5 | tt | 1 | 99 | 99 | build/cost/new/startup.ttatramp_1e5 |
+| startup ramp 1e-5 | ss_cold | 1 | 233 | 233 | scaled from build/cost/new/startup.ttatramp_1e5 x 2.34 |
+| startup ramp 1e-5 | ff_hot | 1 | 103 | 103 | scaled from build/cost/new/startup.ttatramp_1e5 x 1.04 |
+| startup ramp 1e-4 | tt | 1 | not measured | | not measured |
+| startup ramp 1e-4 | ss_cold | 1 | not measured | | not measured |
+| startup ramp 1e-4 | ff_hot | 1 | not measured | | not measured |
+| startup ramp 1e-2 | tt | 1 | not measured | | not measured |
+| startup ramp 1e-2 | ss_cold | 1 | not measured | | not measured |
+| startup ramp 1e-2 | ff_hot | 1 | not measured | | not measured |
+| pair (30 mismatch samples) | tt | 1 | 1392 | 1392 | build/cost/new/pair.ttsamples30 |
+| atestmc (one mismatch sample) | tt | 30 | 204 | 6120 | wall time of samples 4 to 6 of build/cost/new/atestmc.ttsamples30 (199, 203, 209 s), alone on the three cores |
+| logic (+ fault dec_sel_swap) | - | 2 | 1 | 2 | build/cost/new/logic.tt |
+| flow | - | 1 | 88 | 88 | build/cost/new/flow.tt |
+| signoff run of rudbias_core (DRC, LVS, extraction, its rows, its fault) | all | 1 | 33 | 33 | build/cost/new/run_rudbias_core |
+| signoff run of rudbias_mirrors (DRC, LVS, extraction, its rows, its fault) | all | 1 | 90 | 90 | build/cost/new/run_rudbias_mirrors |
+| DRC, LVS and extraction of the two drawn blocks in the whole circuit's own run | - | 1 | 123 | 123 | not measured: taken as the two configurations' whole runs above, which hold those checks and more |
+
+Outside signoff: unit tests (`python3 -m pytest -q tests`, 159 passed) 6.8 CPU s; `make -B layout`
+11.4 CPU s; `make rules` 3.4 CPU s.
+
+## Two cores
+- Sum of the table and the steps outside signoff: 16034 CPU s, without startup ramp 1e-4 tt, startup ramp 1e-4 ss_cold, startup ramp 1e-4 ff_hot, startup ramp 1e-2 tt, startup ramp 1e-2 ss_cold, startup ramp 1e-2 ff_hot, DRC, LVS and extraction of the two drawn blocks in the whole circuit's own run - (not measured).
+- On two cores with both always busy: 16034 / 2 = 8017 s, 134 minutes of wall time, against 100 minutes (12,000 CPU s) for everything and the 80 minutes that leave room for the start-up block's redesign. That is a lower bound: signoff's order of runs is not known here, and at the end of the run one long run may hold one core alone; CI's cores may be slower or faster than these.
+- Shares: the two mismatch rows 1392 CPU s (9 %), the atest and atestmc benches together 7786 CPU s (49 %), the start-up bench 872 CPU s (5 %).
+
+## Where the time goes
+- The atest bench spends its time at the code changes. A copy of its tt deck
+  (build/cost/new/atest.tt/spec/atest/tt/run.sp) with `wrdata` of its time points after the transient,
+  run with plain ngspice in build/cost/diag_atest (194 CPU s), has 3,933 time points: 740 in the 60 us
+  before test mode (the ramp under the guide 330, start-up and settling the rest), and 180 to 570 in the
+  first 0.5 us after each of the nine edges (TEST_EN and SEL), against about 22 in each code's other
+  4.5 us; after the 70 us edge the steps run 7 to 47 ps (10th to 90th percentile, median 11 ps). The ATEST switches
+  behind the 1 nH bonds and the 20 pF cable hold the step near 10 ps (the chgtol comment in the deck).
+  The atestmc bench has the same nine edges and reads about 4,000 time points a sample.
+- The settled stretches cost little: at the 200 ns largest step, 5 us of settled circuit is 25 points.
+  Ending runs earlier or dropping unmeasured settling (the means of design review E5) therefore saves
+  a few per cent of a bench at most; what costs is the start-up itself (the ramp and the start-up
+  block's switching) and every digital edge that moves ATEST.
+
+## Cuts beyond this branch
+The estimate, 134 minutes, is above the 80 minutes that the start-up block's redesign is to leave room for.
+
+On this branch's benches the means that design review E5 names are spent, and none was applied here:
+- Saved nodes: every deck saves only the currents and voltages its figures read; the two-pass benches
+  write every node's voltage once, at the end of pass 1, as pass 2's guesses (that is their method).
+- Transient ends: atest, atestmc, pair, iq and the two-pass benches end with their last read window.
+  linereg (120 us, first read at 55 us), compliance (first read at 58 us), ripple (aggressor from 60 us),
+  atest (test mode from 60 us) and atest_powerup (to 151 us, largest step 1 us: 629 time points and
+  36 CPU s at tt in all) carry 15 to 100 us of settled circuit before or after a read. A settled stretch
+  costs about 5 time points a us at the 200 ns largest step, about 0.25 CPU s a us at tt (linereg:
+  1,317 points in 62 s), so moving all of them to the 40 to 45 us reading of the other benches would save
+  a few seconds a run, well under 1 % of the total, each for a new reading window to recheck at three
+  corners. Not done.
+
+What costs, and what would cut it (each needs a decision beyond those means; none is done here):
+- The ATEST edges (7786 CPU s, 49 % of the total): atest (three corners, twice with the fault mux_enable_swap) and
+  atestmc (30 samples) each cross nine edges at about 10 ps steps. The replica ratio that both read is a
+  DC quantity: a pass-1 transient that starts the IP in test mode, then one operating point for each SEL
+  code from that state (as the two-pass benches do for .ac), would drop about three quarters of each run.
+  It needs each code's operating point checked against the transient's reading, as the two-pass
+  benches check theirs, because the mux's level shifters are latches.
+- The step guide: about 330 time points over the first 1.3 us of every whole-circuit run (the triangle's
+  corners every 20 ns, about 5 points a corner), a third of a pair sample's 925 points. A guide that held
+  the step to 20 ns at one or two points a corner would save most of that; not tried.
+- The stability bench's pass 2: 28 ac sweeps of 181 points on the whole circuit (14 loops, voltage and
+  current injection), about 130 of its 191 CPU s at tt.
+- The start-up bench (another worker's; not changed here): it still takes the 2 ns-edge guide of
+  benches/lib/testbed.inc, and its 1 us ramp run at tt has 2,843 time points (99 CPU s). Its ramp is
+  already written as 50 segments, a breakpoint every 20 ns on the 1 us ramp, so the guide adds only
+  breakpoints: taking benches/lib/testbed_base.inc (with benches/lib/guide.inc, or with no guide where
+  its own segments suffice) would drop about 1,000 of those points on each of its 12 runs (a pair
+  sample read 1,987 points on the old guide and 925 on the new, 75 of the difference from the 15 us no
+  longer run), to be checked at every ramp and corner by the bench's owner.
+
+
+## Figures moved
+Each row's figure, old (d2cc07e) against new (this branch), from the runs named in the last two columns;
+margin is the old figure's distance from its limit, and each moved by less than a tenth of it where the
+ratio is below 0.1. Figures are printed by the benches to 5 or 6 digits (meas.txt holds 6 significant
+digits), so 'moved 0' means equal to those digits.
+
+| bench | row (figure) | corner | old (d2cc07e) | new (this branch) | moved | limit | margin (old to limit) | moved / margin | old run | new run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| linereg | line_regulation (worst_pct_per_v) | tt |  | 0.017687 | not compared | <= 1.0 | | | not run | build/cost/new/linereg.tt |
+| linereg | line_regulation (worst_pct_per_v) | ss_cold |  | 0.028446 | not compared | <= 1.0 | | | not run | build/cost/new/linereg.ss_cold |
+| linereg | line_regulation (worst_pct_per_v) | ff_hot |  | 0.012953 | not compared | <= 1.0 | | | not run | build/cost/new/linereg.ff_hot |
+| psrr | supply_rejection (worst_db) | tt |  | -33.609 | not compared | <= -26 | | | not run | build/cost/new/psrr.tt |
+| psrr | supply_rejection (worst_db) | ss_cold |  | -33.089 | not compared | <= -26 | | | not run | build/cost/new/psrr.ss_cold |
+| psrr | supply_rejection (worst_db) | ff_hot |  | -34.338 | not compared | <= -26 | | | not run | build/cost/new/psrr.ff_hot |
+| compliance | sink_compliance (worst_pct) | tt |  | 0.038445 | not compared | <= 1.0 | | | not run | build/cost/new/compliance.tt |
+| compliance | sink_compliance (worst_pct) | ss_cold |  | 0.029673 | not compared | <= 1.0 | | | not run | build/cost/new/compliance.ss_cold |
+| compliance | sink_compliance (worst_pct) | ff_hot |  | 0.046487 | not compared | <= 1.0 | | | not run | build/cost/new/compliance.ff_hot |
+| atest | atest_ratio (worst_error_pct) | tt | 0.00020024 | 0.0010012 | 0.000801 | <= 1.0 | 0.9998 | 0.0008 | build/cost/old/atest.tt | build/cost/new/atest.tt |
+| atest | atest_ratio (worst_error_pct) | ss_cold |  | 0.001313 | not compared | <= 1.0 | | | not run | build/cost/new/atest.ss_cold |
+| atest | atest_ratio (worst_error_pct) | ff_hot | 0.0039562 | 0.0039562 | 0 | <= 1.0 | 0.996 | 0 | build/cost/old/atest.ff_hot | build/cost/new/atest.ff_hot |
+| atest | test_entry (worst_disturb_pct) | tt | 0 | 0.0025029 | 0.0025 | <= 0.2 | 0.2 | 0.013 | build/cost/old/atest.tt | build/cost/new/atest.tt |
+| atest | test_entry (worst_disturb_pct) | ss_cold |  | 0.0039389 | not compared | <= 0.2 | | | not run | build/cost/new/atest.ss_cold |
+| atest | test_entry (worst_disturb_pct) | ff_hot | 0 | 0.0010597 | 0.00106 | <= 0.2 | 0.2 | 0.0053 | build/cost/old/atest.ff_hot | build/cost/new/atest.ff_hot |
+| iq | quiescent_current (iq_ua) | tt |  | 97.655 | not compared | <= 160 | | | not run | build/cost/new/iq.tt |
+| noise | output_noise (worst_pa_rthz) | tt |  | 1.8422 | not compared | <= 10 | | | not run | build/cost/new/noise.tt |
+| ripple | function_typical (worst_error_pct) | tt |  | 0.1182 | not compared | <= 5.0 | | | not run | build/cost/new/ripple.tt |
+| ripple | function_corners (worst_share_error_pct) | tt |  | 0.0011514 | not compared | <= 3.0 | | | not run | build/cost/new/ripple.tt |
+| stability | loop_stability (worst_pm_deg) | tt |  | 77.6062 | not compared | >= 60 | | | not run | build/cost/new/stability.tt |
+| stability | m2_saturation_margin (goal) (min_m2_margin_mv) | tt |  | 217.877 | not compared | >= 50 | | | not run | build/cost/new/stability.tt |
+| atest_powerup | atest_powerup (worst_error_pct) | tt |  | 0.019523 | not compared | <= 1.0 | | | not run | build/cost/new/atest_powerup.tt |
+| model | model_agreement (psrr_error_db) | tt |  | 0.34943 | not compared | <= 3.0 | | | not run | build/cost/new/model.tt |
+| model | model_rejection (model_worst_db) | tt |  | -33.7 | not compared | <= -26 | | | not run | build/cost/new/model.tt |
+
+### Pair ratio, mismatch samples (row pair_ratio, tt)
+Seeds are the sample numbers (`.option seed=N` in each sample's deck). Old: `--samples 6`, new:
+`--samples 30`, runs build/cost/old/pair.ttsamples6 and build/cost/new/pair.ttsamples30. The row's figure
+is 3 sigma about the mean of the 30 samples, limits -2 to 2 %; 30 new samples ran (-0.497979 to 0.273894 %), of which the first 6 were compared with the old deck's same seeds; the largest move is 0 %.
+
+| seed | old (d2cc07e) | new (this branch) | moved |
+|---|---|---|---|
+| 1 | -0.0789548 | -0.0789548 | 0 |
+| 2 | 0.0485872 | 0.0485872 | 0 |
+| 3 | 0.273894 | 0.273894 | 0 |
+| 4 | 0.150628 | 0.150628 | 0 |
+| 5 | -0.134526 | -0.134526 | 0 |
+| 6 | -0.0847606 | -0.0847606 | 0 |
+| 7 |  | 0.0488934 | not compared |
+| 8 |  | 0.237753 | not compared |
+| 9 |  | 0.251824 | not compared |
+| 10 |  | -0.0645924 | not compared |
+| 11 |  | 0.0110931 | not compared |
+| 12 |  | -0.252532 | not compared |
+| 13 |  | -0.201416 | not compared |
+| 14 |  | 0.0636767 | not compared |
+| 15 |  | -0.221705 | not compared |
+| 16 |  | 0.156938 | not compared |
+| 17 |  | 0.111111 | not compared |
+| 18 |  | 0.209675 | not compared |
+| 19 |  | -0.0398439 | not compared |
+| 20 |  | 0.164939 | not compared |
+| 21 |  | 0.0589399 | not compared |
+| 22 |  | 0.0857167 | not compared |
+| 23 |  | -0.497979 | not compared |
+| 24 |  | -0.139886 | not compared |
+| 25 |  | -0.0178815 | not compared |
+| 26 |  | -0.105715 | not compared |
+| 27 |  | -0.00753642 | not compared |
+| 28 |  | -0.306813 | not compared |
+| 29 |  | -0.396026 | not compared |
+| 30 |  | 0.00221163 | not compared |
+
+### ATEST ratio, mismatch samples (row atest_ratio_mismatch, tt)
+Old: `--samples 5 -j 2`, run build/cost/old/atestmc.ttsamples5; new: `--samples 30 -j 3`, run
+build/cost/new/atestmc.ttsamples30. Every sample must hold 1.0 %; 12 new samples ran (0.193528 to 0.752044 %, the largest 0.752044 against the limit 1.0), of which 4 were compared with the old deck's same seeds; the largest move is 0 %.
+
+| seed | old (d2cc07e) | new (this branch) | moved |
+|---|---|---|---|
+| 1 | 0.752044 | 0.752044 | 0 |
+| 2 | 0.497354 | 0.497354 | 0 |
+| 3 | 0.3474 | 0.3474 | 0 |
+| 4 | 0.520747 | 0.520747 | 0 |
+| 5 |  | 0.58774 | not compared |
+| 6 |  | 0.598308 | not compared |
+| 7 |  | 0.193528 | not compared |
+| 8 |  | 0.312345 | not compared |
+| 9 |  | 0.627092 | not compared |
+| 10 |  | 0.57387 | not compared |
+| 11 |  | 0.674287 | not compared |
+| 12 |  | 0.474358 | not compared |
+
+## Not done
+- The two-core CI run that design review E5 asks for (`.ci/run` on a clean clone under `taskset -c 0,1`
+  with `/usr/bin/time -v`, named in the README): not made. The estimate above stands in for it.
+- Benches measured at tt only, the other corners scaled: noise, stability, ripple, atest_powerup, model
+  (iq is a tt row). Ripple is the largest of them (598 CPU s at tt, the aggressor's 2 us at 50 ps steps),
+  so its scaled ss_cold figure carries most of the scaling's doubt.
+- Start-up bench: measured at tt for the ramps named in the table; the other ramps and corners are
+  not measured (see the table's sources), and the bench is being redesigned elsewhere.
+- Figures moved, old against new: compared only where the table names both runs. Not compared:
+  linereg, compliance, noise, stability, ripple, atest_powerup and model at every corner, psrr, iq and
+  atest at the corners without an old run. Those benches' decks changed only in the step guide over the
+  first 1.2 us, or in the transient's end (psrr, noise, stability, model's whole-circuit pass, iq: 60 to
+  45 us, read 40 to 45 us); their figures on this branch are in the table, with the limits, so each
+  figure's margin is there, but its move is not shown.
+- The cuts of 'Cuts beyond this branch': none made; the bench decks of this branch are those of commit
+  acbe492, with two comments reworded.
+
