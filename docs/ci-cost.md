@@ -70,12 +70,12 @@ measured at all three (2.34 for ss_cold, 1.04 for ff_hot), and the source says s
 | startup ramp 1e-5 | tt | 1 | 99 | 99 | build/cost/new/startup.ttatramp_1e5 |
 | startup ramp 1e-5 | ss_cold | 1 | 233 | 233 | scaled from build/cost/new/startup.ttatramp_1e5 x 2.34 |
 | startup ramp 1e-5 | ff_hot | 1 | 103 | 103 | scaled from build/cost/new/startup.ttatramp_1e5 x 1.04 |
-| startup ramp 1e-4 | tt | 1 | not measured | | not measured |
-| startup ramp 1e-4 | ss_cold | 1 | not measured | | not measured |
-| startup ramp 1e-4 | ff_hot | 1 | not measured | | not measured |
-| startup ramp 1e-2 | tt | 1 | not measured | | not measured |
-| startup ramp 1e-2 | ss_cold | 1 | not measured | | not measured |
-| startup ramp 1e-2 | ff_hot | 1 | not measured | | not measured |
+| startup ramp 1e-4 | tt | 1 | 113 | 113 | build/cost/new/startup.ttatramp_1e4 |
+| startup ramp 1e-4 | ss_cold | 1 | 265 | 265 | scaled from build/cost/new/startup.ttatramp_1e4 x 2.34 |
+| startup ramp 1e-4 | ff_hot | 1 | 118 | 118 | scaled from build/cost/new/startup.ttatramp_1e4 x 1.04 |
+| startup ramp 1e-2 | tt | 1 | 104 | 104 | build/cost/new/startup.ttatramp_1e2 |
+| startup ramp 1e-2 | ss_cold | 1 | 244 | 244 | scaled from build/cost/new/startup.ttatramp_1e2 x 2.34 |
+| startup ramp 1e-2 | ff_hot | 1 | 109 | 109 | scaled from build/cost/new/startup.ttatramp_1e2 x 1.04 |
 | pair (30 mismatch samples) | tt | 1 | 1392 | 1392 | build/cost/new/pair.ttsamples30 |
 | atestmc (one mismatch sample) | tt | 30 | 204 | 6120 | wall time of samples 4 to 6 of build/cost/new/atestmc.ttsamples30 (199, 203, 209 s), alone on the three cores |
 | logic (+ fault dec_sel_swap) | - | 2 | 1 | 2 | build/cost/new/logic.tt |
@@ -88,26 +88,33 @@ Outside signoff: unit tests (`python3 -m pytest -q tests`, 159 passed) 6.8 CPU s
 11.4 CPU s; `make rules` 3.4 CPU s.
 
 ## Two cores
-- Sum of the table and the steps outside signoff: 16034 CPU s, without startup ramp 1e-4 tt, startup ramp 1e-4 ss_cold, startup ramp 1e-4 ff_hot, startup ramp 1e-2 tt, startup ramp 1e-2 ss_cold, startup ramp 1e-2 ff_hot, DRC, LVS and extraction of the two drawn blocks in the whole circuit's own run - (not measured).
-- On two cores with both always busy: 16034 / 2 = 8017 s, 134 minutes of wall time, against 100 minutes (12,000 CPU s) for everything and the 80 minutes that leave room for the start-up block's redesign. That is a lower bound: signoff's order of runs is not known here, and at the end of the run one long run may hold one core alone; CI's cores may be slower or faster than these.
-- Shares: the two mismatch rows 1392 CPU s (9 %), the atest and atestmc benches together 7786 CPU s (49 %), the start-up bench 872 CPU s (5 %).
+- Sum of the table and the steps outside signoff: 16988 CPU s.
+- On two cores with both always busy: 16988 / 2 = 8494 s, 142 minutes of wall time, against 100 minutes (12,000 CPU s) for everything and the 80 minutes that leave room for the start-up block's redesign. That is a lower bound: signoff's order of runs is not known here, and at the end of the run one long run may hold one core alone; CI's cores may be slower or faster than these.
+- Shares: the two mismatch rows 7512 CPU s (44 %), the atest and atestmc benches together 7786 CPU s (46 %), the start-up bench 1825 CPU s (11 %).
+- What this branch's bench changes saved, old against new on the same runs: linereg at tt 88 to 62 CPU s
+  (2,293 to 1,317 time points), psrr at tt 84 to 67, atest 263 to 190 at tt and 274 to 197 at ff_hot, a
+  pair sample 67 to 46 (6 old samples in 402 CPU s, 30 new in 1,392), an atestmc sample about 250 to 204
+  (5 old samples in 1,253 CPU s at two at a time).
 
 ## Where the time goes
 - The atest bench spends its time at the code changes. A copy of its tt deck
   (build/cost/new/atest.tt/spec/atest/tt/run.sp) with `wrdata` of its time points after the transient,
   run with plain ngspice in build/cost/diag_atest (194 CPU s), has 3,933 time points: 740 in the 60 us
   before test mode (the ramp under the guide 330, start-up and settling the rest), and 180 to 570 in the
-  first 0.5 us after each of the nine edges (TEST_EN and SEL), against about 22 in each code's other
-  4.5 us; after the 70 us edge the steps run 7 to 47 ps (10th to 90th percentile, median 11 ps). The ATEST switches
-  behind the 1 nH bonds and the 20 pF cable hold the step near 10 ps (the chgtol comment in the deck).
-  The atestmc bench has the same nine edges and reads about 4,000 time points a sample.
+  first 0.5 us after each of the eight edges (TEST_EN at 60 us, then the seven SEL changes), against about 22 in each code's other
+  4.5 us; after the 70 us edge the steps run 7 to 47 ps (10th to 90th percentile, median 11 ps). The
+  deck's chgtol comment puts such short steps at the 1 nH bonds; this run did not check which node
+  holds them.
+  The atestmc bench crosses the same seven SEL changes (its TEST_EN rises with VDDD at the start) and
+  reads about 4,000 time points a sample.
 - The settled stretches cost little: at the 200 ns largest step, 5 us of settled circuit is 25 points.
   Ending runs earlier or dropping unmeasured settling (the means of design review E5) therefore saves
-  a few per cent of a bench at most; what costs is the start-up itself (the ramp and the start-up
-  block's switching) and every digital edge that moves ATEST.
+  a few per cent of a bench at most. What costs is the start-up itself (the ramp and the start-up
+  block's switching), every digital edge that moves ATEST, the ripple bench's 2 us of aggressor at
+  100 MHz, and the stability bench's ac sweeps.
 
 ## Cuts beyond this branch
-The estimate, 134 minutes, is above the 80 minutes that the start-up block's redesign is to leave room for.
+The estimate, 142 minutes, is above the 80 minutes that the start-up block's redesign is to leave room for.
 
 On this branch's benches the means that design review E5 names are spent, and none was applied here:
 - Saved nodes: every deck saves only the currents and voltages its figures read; the two-pass benches
@@ -122,17 +129,22 @@ On this branch's benches the means that design review E5 names are spent, and no
   corners. Not done.
 
 What costs, and what would cut it (each needs a decision beyond those means; none is done here):
-- The ATEST edges (7786 CPU s, 49 % of the total): atest (three corners, twice with the fault mux_enable_swap) and
-  atestmc (30 samples) each cross nine edges at about 10 ps steps. The replica ratio that both read is a
+- The ATEST edges (7786 CPU s, 46 % of the total): atest (three corners, twice with the fault mux_enable_swap) and
+  atestmc (30 samples) cross eight and seven edges a run at about 10 ps steps. The replica ratio that both read is a
   DC quantity: a pass-1 transient that starts the IP in test mode, then one operating point for each SEL
-  code from that state (as the two-pass benches do for .ac), would drop about three quarters of each run.
+  code from that state (as the two-pass benches do for .ac), would drop the edges' time points, about
+  three quarters of each run's (about 3,000 of atest's 3,933 at tt).
   It needs each code's operating point checked against the transient's reading, as the two-pass
   benches check theirs, because the mux's level shifters are latches.
 - The step guide: about 330 time points over the first 1.3 us of every whole-circuit run (the triangle's
   corners every 20 ns, about 5 points a corner), a third of a pair sample's 925 points. A guide that held
   the step to 20 ns at one or two points a corner would save most of that; not tried.
 - The stability bench's pass 2: 28 ac sweeps of 181 points on the whole circuit (14 loops, voltage and
-  current injection), about 130 of its 191 CPU s at tt.
+  current injection), about 125 of its 198 CPU s at tt (pass 1 has 1,052 time points, about the iq
+  bench's 946 in 52 s).
+- The ripple bench: 598 CPU s at tt, nearly all in the 2 us that the aggressor switches (the run before
+  it is a start-up and 59 us of settled circuit at the 1 us largest step); its ss_cold cost is scaled,
+  not measured.
 - The start-up bench (another worker's; not changed here): it still takes the 2 ns-edge guide of
   benches/lib/testbed.inc, and its 1 us ramp run at tt has 2,843 time points (99 CPU s). Its ramp is
   already written as 50 segments, a breakpoint every 20 ns on the 1 us ramp, so the guide adds only
@@ -150,13 +162,13 @@ digits), so 'moved 0' means equal to those digits.
 
 | bench | row (figure) | corner | old (d2cc07e) | new (this branch) | moved | limit | margin (old to limit) | moved / margin | old run | new run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| linereg | line_regulation (worst_pct_per_v) | tt |  | 0.017687 | not compared | <= 1.0 | | | not run | build/cost/new/linereg.tt |
+| linereg | line_regulation (worst_pct_per_v) | tt | 0.017687 | 0.017687 | 0 | <= 1.0 | 0.9823 | 0 | build/cost/old/linereg.tt | build/cost/new/linereg.tt |
 | linereg | line_regulation (worst_pct_per_v) | ss_cold |  | 0.028446 | not compared | <= 1.0 | | | not run | build/cost/new/linereg.ss_cold |
 | linereg | line_regulation (worst_pct_per_v) | ff_hot |  | 0.012953 | not compared | <= 1.0 | | | not run | build/cost/new/linereg.ff_hot |
-| psrr | supply_rejection (worst_db) | tt |  | -33.609 | not compared | <= -26 | | | not run | build/cost/new/psrr.tt |
+| psrr | supply_rejection (worst_db) | tt | -33.609 | -33.609 | 0 | <= -26 | 7.609 | 0 | build/cost/old/psrr.tt | build/cost/new/psrr.tt |
 | psrr | supply_rejection (worst_db) | ss_cold |  | -33.089 | not compared | <= -26 | | | not run | build/cost/new/psrr.ss_cold |
 | psrr | supply_rejection (worst_db) | ff_hot |  | -34.338 | not compared | <= -26 | | | not run | build/cost/new/psrr.ff_hot |
-| compliance | sink_compliance (worst_pct) | tt |  | 0.038445 | not compared | <= 1.0 | | | not run | build/cost/new/compliance.tt |
+| compliance | sink_compliance (worst_pct) | tt | 0.038445 | 0.038445 | 0 | <= 1.0 | 0.9616 | 0 | build/cost/old/compliance.tt | build/cost/new/compliance.tt |
 | compliance | sink_compliance (worst_pct) | ss_cold |  | 0.029673 | not compared | <= 1.0 | | | not run | build/cost/new/compliance.ss_cold |
 | compliance | sink_compliance (worst_pct) | ff_hot |  | 0.046487 | not compared | <= 1.0 | | | not run | build/cost/new/compliance.ff_hot |
 | atest | atest_ratio (worst_error_pct) | tt | 0.00020024 | 0.0010012 | 0.000801 | <= 1.0 | 0.9998 | 0.0008 | build/cost/old/atest.tt | build/cost/new/atest.tt |
@@ -165,20 +177,21 @@ digits), so 'moved 0' means equal to those digits.
 | atest | test_entry (worst_disturb_pct) | tt | 0 | 0.0025029 | 0.0025 | <= 0.2 | 0.2 | 0.013 | build/cost/old/atest.tt | build/cost/new/atest.tt |
 | atest | test_entry (worst_disturb_pct) | ss_cold |  | 0.0039389 | not compared | <= 0.2 | | | not run | build/cost/new/atest.ss_cold |
 | atest | test_entry (worst_disturb_pct) | ff_hot | 0 | 0.0010597 | 0.00106 | <= 0.2 | 0.2 | 0.0053 | build/cost/old/atest.ff_hot | build/cost/new/atest.ff_hot |
-| iq | quiescent_current (iq_ua) | tt |  | 97.655 | not compared | <= 160 | | | not run | build/cost/new/iq.tt |
-| noise | output_noise (worst_pa_rthz) | tt |  | 1.8422 | not compared | <= 10 | | | not run | build/cost/new/noise.tt |
+| iq | quiescent_current (iq_ua) | tt | 97.655 | 97.655 | 0 | <= 160 | 62.34 | 0 | build/cost/old/iq.tt | build/cost/new/iq.tt |
+| noise | output_noise (worst_pa_rthz) | tt | 1.8422 | 1.8422 | 0 | <= 10 | 8.158 | 0 | build/cost/old/noise.tt | build/cost/new/noise.tt |
 | ripple | function_typical (worst_error_pct) | tt |  | 0.1182 | not compared | <= 5.0 | | | not run | build/cost/new/ripple.tt |
 | ripple | function_corners (worst_share_error_pct) | tt |  | 0.0011514 | not compared | <= 3.0 | | | not run | build/cost/new/ripple.tt |
-| stability | loop_stability (worst_pm_deg) | tt |  | 77.6062 | not compared | >= 60 | | | not run | build/cost/new/stability.tt |
-| stability | m2_saturation_margin (goal) (min_m2_margin_mv) | tt |  | 217.877 | not compared | >= 50 | | | not run | build/cost/new/stability.tt |
-| atest_powerup | atest_powerup (worst_error_pct) | tt |  | 0.019523 | not compared | <= 1.0 | | | not run | build/cost/new/atest_powerup.tt |
+| stability | loop_stability (worst_pm_deg) | tt | 77.6062 | 77.6062 | 0 | >= 60 | 17.61 | 0 | build/cost/old/stability.tt | build/cost/new/stability.tt |
+| stability | m2_saturation_margin (goal) (min_m2_margin_mv) | tt | 217.877 | 217.877 | 0 | >= 50 | 167.9 | 0 | build/cost/old/stability.tt | build/cost/new/stability.tt |
+| atest_powerup | atest_powerup (worst_error_pct) | tt | 0.019523 | 0.019523 | 0 | <= 1.0 | 0.9805 | 0 | build/cost/old/atest_powerup.tt | build/cost/new/atest_powerup.tt |
 | model | model_agreement (psrr_error_db) | tt |  | 0.34943 | not compared | <= 3.0 | | | not run | build/cost/new/model.tt |
 | model | model_rejection (model_worst_db) | tt |  | -33.7 | not compared | <= -26 | | | not run | build/cost/new/model.tt |
 
 ### Pair ratio, mismatch samples (row pair_ratio, tt)
 Seeds are the sample numbers (`.option seed=N` in each sample's deck). Old: `--samples 6`, new:
 `--samples 30`, runs build/cost/old/pair.ttsamples6 and build/cost/new/pair.ttsamples30. The row's figure
-is 3 sigma about the mean of the 30 samples, limits -2 to 2 %; 30 new samples ran (-0.497979 to 0.273894 %), of which the first 6 were compared with the old deck's same seeds; the largest move is 0 %.
+is 3 sigma about the mean of the 30 samples, limits -2 to 2 %; over the 30 new samples it reads
+-0.594 and 0.549 % (mean less and plus 3 sigma). 30 new samples ran (-0.497979 to 0.273894 %), of which the first 6 were compared with the old deck's same seeds: every one equal to the printed digits.
 
 | seed | old (d2cc07e) | new (this branch) | moved |
 |---|---|---|---|
@@ -215,7 +228,10 @@ is 3 sigma about the mean of the 30 samples, limits -2 to 2 %; 30 new samples ra
 
 ### ATEST ratio, mismatch samples (row atest_ratio_mismatch, tt)
 Old: `--samples 5 -j 2`, run build/cost/old/atestmc.ttsamples5; new: `--samples 30 -j 3`, run
-build/cost/new/atestmc.ttsamples30. Every sample must hold 1.0 %; 12 new samples ran (0.193528 to 0.752044 %, the largest 0.752044 against the limit 1.0), of which 4 were compared with the old deck's same seeds; the largest move is 0 %.
+build/cost/new/atestmc.ttsamples30. Every sample must hold 1.0 %; 21 new samples ran (0.193528 to 0.752044 %, the largest 0.752044 against the limit 1.0), of which 5 were compared with the old deck's same seeds: every one equal to the printed digits. Sample 18, which had
+stopped at 1.66 us on a 200 ns largest step before the second step guide (failure note 'One atestmc
+mismatch sample stopped after the decoder was typed from the flow's netlist'), ran through on this
+branch's guide and 200 ns step and reads 0.195494 %.
 
 | seed | old (d2cc07e) | new (this branch) | moved |
 |---|---|---|---|
@@ -223,7 +239,7 @@ build/cost/new/atestmc.ttsamples30. Every sample must hold 1.0 %; 12 new samples
 | 2 | 0.497354 | 0.497354 | 0 |
 | 3 | 0.3474 | 0.3474 | 0 |
 | 4 | 0.520747 | 0.520747 | 0 |
-| 5 |  | 0.58774 | not compared |
+| 5 | 0.58774 | 0.58774 | 0 |
 | 6 |  | 0.598308 | not compared |
 | 7 |  | 0.193528 | not compared |
 | 8 |  | 0.312345 | not compared |
@@ -231,21 +247,31 @@ build/cost/new/atestmc.ttsamples30. Every sample must hold 1.0 %; 12 new samples
 | 10 |  | 0.57387 | not compared |
 | 11 |  | 0.674287 | not compared |
 | 12 |  | 0.474358 | not compared |
+| 13 |  | 0.343518 | not compared |
+| 14 |  | 0.333618 | not compared |
+| 15 |  | 0.225963 | not compared |
+| 16 |  | 0.296547 | not compared |
+| 17 |  | 0.624773 | not compared |
+| 18 |  | 0.195494 | not compared |
+| 19 |  | 0.555347 | not compared |
+| 20 |  | 0.400838 | not compared |
+| 21 |  | 0.407415 | not compared |
 
 ## Not done
 - The two-core CI run that design review E5 asks for (`.ci/run` on a clean clone under `taskset -c 0,1`
   with `/usr/bin/time -v`, named in the README): not made. The estimate above stands in for it.
 - Benches measured at tt only, the other corners scaled: noise, stability, ripple, atest_powerup, model
-  (iq is a tt row). Ripple is the largest of them (598 CPU s at tt, the aggressor's 2 us at 50 ps steps),
+  (iq is a tt row). Ripple is the largest of them (598 CPU s at tt, nearly all in the aggressor's 2 us),
   so its scaled ss_cold figure carries most of the scaling's doubt.
-- Start-up bench: measured at tt for the ramps named in the table; the other ramps and corners are
-  not measured (see the table's sources), and the bench is being redesigned elsewhere.
-- Figures moved, old against new: compared only where the table names both runs. Not compared:
-  linereg, compliance, noise, stability, ripple, atest_powerup and model at every corner, psrr, iq and
-  atest at the corners without an old run. Those benches' decks changed only in the step guide over the
-  first 1.2 us, or in the transient's end (psrr, noise, stability, model's whole-circuit pass, iq: 60 to
-  45 us, read 40 to 45 us); their figures on this branch are in the table, with the limits, so each
-  figure's margin is there, but its move is not shown.
+- Start-up bench: measured at tt for each of its four ramps; ss_cold and ff_hot are scaled, and the
+  bench is being redesigned elsewhere.
+- Figures moved, old against new: compared only where the figures table names both runs: linereg at tt; psrr at tt; compliance at tt; atest at tt, ff_hot; iq at tt; noise at tt; stability at tt; atest_powerup at tt.
+  Not compared: linereg at ss_cold, ff_hot; psrr at ss_cold, ff_hot; compliance at ss_cold, ff_hot; atest at ss_cold; ripple at tt, ss_cold, ff_hot; model at tt, ss_cold, ff_hot; noise at ss_cold, ff_hot; stability at ss_cold, ff_hot; atest_powerup at ss_cold, ff_hot. Those benches' decks changed only in the step guide over the first 1.2 us,
+  or in the transient's end (psrr, noise, stability, the model's whole-circuit pass, iq: 60 to 45 us,
+  read 40 to 45 us), or in atest's dwell (5 us a code in place of 10), as at the corners that were
+  compared; their figures on this branch are in the
+  table with their limits, but their moves are not shown.
+- atestmc: 21 of the 30 new samples ran by the deadline (seeds 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21); the run was then stopped, so the row's figure over all 30 samples is not shown, and the cost per sample in the table comes from samples 4 to 6 (the stopped run used 4,344 CPU s for those 21 samples and three cut short, which agrees).
 - The cuts of 'Cuts beyond this branch': none made; the bench decks of this branch are those of commit
   acbe492, with two comments reworded.
 
