@@ -71,9 +71,12 @@ block: $(SPICEINIT)
 blocks:
 	for b in $(basename $(notdir $(wildcard benches/blocks/*.sp))); do $(MAKE) --no-print-directory block B=$$b || exit 1; done
 
-# Start-up on the review's longer and shorter ramps, outside CI (10 us, 1 ms, 10 ms) at every corner.
+# Start-up on the 1 us, 10 us, 100 us and 10 ms ramps at tt, ss_cold and ff_hot, outside CI: the rows'
+# table, then each run's overshoot and time to 1 % (no row holds the latter) from its post-processor's log.
 startup-ramps:
-	for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) startup --corner $$c --at ramp=1e-5,1e-3,1e-2 --out build/ramps_$$c || exit 1; cat build/ramps_$$c/spec/table.md; done
+	-signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot --at ramp=1e-6,1e-5,1e-4,1e-2 -j $(CORES) --out build/ramps
+	@cat build/ramps/spec/table.md
+	@grep -H -E '^(worst_overshoot_pct|time_to_1pct_us) =' build/ramps/spec/startup/*/post.log
 
 # The datasheet's curves, outside CI: at each of tt, ss_cold and ff_hot, the start-up bench on the 1 us
 # and 10 ms ramps and the compliance bench (the whole circuit, core and array extracted), each corner into

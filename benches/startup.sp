@@ -8,6 +8,8 @@ rudbias startup: each output 20 us after the supply reaches 3.0 V, settle's open
 * meas.txt (A, s, V):
 *   at20.<out>, final.<out>  each output's pin current at tcross + 20 us, and averaged over the last 10 us
 *   peak.<out>               its largest value over the whole run (start-up overshoot, review D2)
+*   t1pct.<out>              the last time it lay outside 1 % of final.<out> (its last crossing of the
+*                            band's edge; a failed measure leaves text that the post-processor refuses)
 *   tcross, tend             tcross and the end of the run
 *   settle_fall              the time of settle's last fall through VDD/2 (-1: still high at the end)
 *   settle_end               settle's level at the end of the run as a share of the die's VDD
@@ -26,8 +28,10 @@ rudbias startup: each output 20 us after the supply reaches 3.0 V, settle's open
 * the detector must exceed to read current, at this corner, supply and temperature.
 * benches/post/figures.py startup prints error_pct_<out>, worst_error_pct, overshoot_pct_<out>,
 * worst_overshoot_pct, settle_opened (1 or 0), settle_open_us (after tcross; negative: settle opened
-* before the supply reached 3.0 V, as on slow ramps), ratio_<det> and least_copy_ratio, and, for the
-* datasheet only (no row), final_ua_<out> and gm_us_<out>.
+* before the supply reached 3.0 V, as on slow ramps), ratio_<det> and least_copy_ratio,
+* time_to_1pct_us (the last time any output lay outside 1 % of its final value, after tcross; 0 when
+* every output was inside by then; no row holds it), and, for the datasheet only (no row),
+* final_ua_<out> and gm_us_<out>.
 .include benches/lib/harness.sp
 .include ip/rudbias.sp
 .include benches/lib/testbed.inc
@@ -116,13 +120,17 @@ wrdata startup_curve.txt v(vdd_ip) v(vss_d) v(xdut.settle) i(visnk50_0) i(visnk5
 echo "tcross $tcrosss" > meas.txt
 echo "tend $tends" >> meas.txt
 foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
-  unlet m1 m2 m3
+  unlet m1 m2 m3 m4 band
   meas tran m1 find i(v$o) at=$t20s > /dev/null
   meas tran m2 avg i(v$o) from=$tfins to=$tends > /dev/null
   meas tran m3 max i(v$o) from=0 to=$tends > /dev/null
+* the last time the output lay outside 1 % of its final value: the last crossing of the band's edge
+  let band = abs(i(v$o) - m2) - 0.01 * abs(m2)
+  meas tran m4 when band=0 cross=last > /dev/null
   echo "at20.$o $&m1" >> meas.txt
   echo "final.$o $&m2" >> meas.txt
   echo "peak.$o $&m3" >> meas.txt
+  echo "t1pct.$o $&m4" >> meas.txt
 end
 * settle: its level at the end as a share of VDD, and its last fall through half the die's VDD; -1 is
 * written when it is still high at the end (no fall is then looked for, so no measure fails), 0 when it

@@ -11,14 +11,15 @@
 *   settle  high (settle_b low) from the kick until both masters flow plus a hold: filter bypass closed
 *   rep0..7 one-tenth replicas in SEL order (0..3 ISNK50_0..3, 4 ISNK100, 5 ISRC50, 6..7 ISRC20_0..1)
 *   en0..7  one-hot enables on VDDD from the decoder; the mux level-shifts them to VDD
+*   settle_b also holds every mux channel deselected until the start-up block releases the IP
 .subckt rudbias VDD VSS VDDD TEST_EN SEL0 SEL1 SEL2 ATEST ISNK50_0 ISNK50_1 ISNK50_2 ISNK50_3 ISNK100
 + ISRC50 ISRC20_0 ISRC20_1
-Xstart VDD VSS sense kick msn msp pb settle settle_b rudbias_startup
+Xstart VDD VSS sense kick nb msn msp pb settle settle_b rudbias_startup
 Xcore VDD VSS nb kick sense rudbias_core
 Xfn nb nbf VSS VDD VSS settle settle_b rudbias_filter
 Xfp pb pbf VDD VDD VSS settle settle_b rudbias_filter
 Xmir VDD VSS nb pb nbf pbf msn msp ISNK50_0 ISNK50_1 ISNK50_2 ISNK50_3 ISNK100 ISRC50 ISRC20_0 ISRC20_1
 + rep0 rep1 rep2 rep3 rep4 rep5 rep6 rep7 rudbias_mirrors
-Xmux VDD VSS VDDD en0 en1 en2 en3 en4 en5 en6 en7 rep0 rep1 rep2 rep3 rep4 rep5 rep6 rep7 ATEST rudbias_mux
+Xmux VDD VSS VDDD settle_b en0 en1 en2 en3 en4 en5 en6 en7 rep0 rep1 rep2 rep3 rep4 rep5 rep6 rep7 ATEST rudbias_mux
 Xdec VDDD VSS TEST_EN SEL0 SEL1 SEL2 en0 en1 en2 en3 en4 en5 en6 en7 rudbias_dec
 .ends rudbias

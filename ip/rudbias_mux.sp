@@ -10,6 +10,11 @@
 * enforced: ATEST may carry no replica for about a nanosecond of a code change (the tester holds it), or
 * two at once, which only sums two currents into the forced pad.
 *
+* Power-up hold: settle_b, the start-up block's release (low from the supply ramp until the core and both
+* masters run plus its hold, then high), holds every channel's latch deselected through a PMOS on selb,
+* so no latch is left to resolve on its own while VDD ramps with VDDD off, and no channel can be selected
+* before the start-up block releases the IP (the datasheet's power-up order: VDD, then VDDD, then the
+* force). After the release the hold is off and draws nothing.
 * VDDD off: en_k and its local complement both fall to VSS; a weak long PMOS (gate on VDDD) then lifts
 * the shifter's selb node and the latch regenerates to "deselected" (MX pulls sel down), whatever state it
 * held. With VDDD up that leaker carries current only in the one selected channel (selb held low by MA),
@@ -21,7 +26,7 @@
 * Control of one channel: level shifter plus break-before-make sequencer, all outputs on VDD.
 *   AN, AP  ATEST transmission gate (AN high, AP low: rep to ATEST)
 *   DP      sink dump PMOS gate (low: rep to VDD);  DPB  source dump NMOS gate (high: rep to VSS)
-.subckt rudbias_mux_ctl VDD VSS VDDD en AN AP DP DPB
+.subckt rudbias_mux_ctl VDD VSS VDDD settle_b en AN AP DP DPB
 * local complement of en on VDDD; low with VDDD off, like en itself
 Xib enb en VDDD VSS sg13g2_inv_1
 * level shifter: MA/MB see only 1.08 V of gate at the low corner, so they are wide and short (W/L 4.4)
@@ -45,6 +50,13 @@ XMLK selb VDDD VDD VDD sg13_hv_pmos w=0.15u l=40u
 * several times the nodes' own gate load, and small against what MA and MPA drive
 XCPB selb VDD cap_cmim w=2.5u l=2.5u
 XCPS sel  VSS cap_cmim w=2.5u l=2.5u
+* power-up hold: lifts selb to VDD while settle_b is low (MX then holds sel at VSS), from the point on the
+* ramp where VDD passes a threshold, so the latch is driven to "deselected", not left to regenerate. W/L
+* 1/0.45 with its gate a whole VDD below its source: several times MA's pull at VDDD's 1.08 to 1.32 V of
+* gate, so it also holds a channel whose en rose before the release (not the datasheet's order), and
+* several times the cross-coupled MPB (0.3/2), so selb sits within millivolts of VDD. Off once settle_b
+* is high.
+XHLD selb settle_b VDD VDD sg13_hv_pmos w=1u l=0.45u
 * DP = NAND(selb, APD): dump switch closes only once the ATEST gate is open (APD high). Gates here and
 * below are near-minimum hv devices: each drives one or two small gates and needs no speed below a ns
 XMDP1 DP   selb VDD VDD sg13_hv_pmos w=0.6u l=0.4u
@@ -76,8 +88,8 @@ XMIA4 APD  a1   VSS VSS sg13_hv_nmos w=0.3u l=2u
 .ends rudbias_mux_ctl
 
 * Sink channel (replica sinks current from rep): dump to VDD through a PMOS.
-.subckt rudbias_mux_snk VDD VSS VDDD en rep ATEST
-Xc VDD VSS VDDD en AN AP DP DPB rudbias_mux_ctl
+.subckt rudbias_mux_snk VDD VSS VDDD settle_b en rep ATEST
+Xc VDD VSS VDDD settle_b en AN AP DP DPB rudbias_mux_ctl
 * ATEST gate: 1 um / 0.5 um each: a few kohm on at 1.5 V (tens of mV at 10 uA), small charge and
 * off leakage (7 off paths must stay well under 2 nA at ff, 105 C)
 XMSN rep AN ATEST VSS sg13_hv_nmos w=1u l=0.5u
@@ -87,8 +99,8 @@ XMDU rep DP VDD VDD sg13_hv_pmos w=1u l=0.5u
 .ends rudbias_mux_snk
 
 * Source channel (replica sources current into rep): dump to VSS through an NMOS.
-.subckt rudbias_mux_src VDD VSS VDDD en rep ATEST
-Xc VDD VSS VDDD en AN AP DP DPB rudbias_mux_ctl
+.subckt rudbias_mux_src VDD VSS VDDD settle_b en rep ATEST
+Xc VDD VSS VDDD settle_b en AN AP DP DPB rudbias_mux_ctl
 * ATEST gate: 1 um / 0.5 um each, as in the sink channel (a few kohm on at 1.5 V, small charge and leakage)
 XMSN rep AN ATEST VSS sg13_hv_nmos w=1u l=0.5u
 XMSP rep AP ATEST VDD sg13_hv_pmos w=1u l=0.5u
@@ -96,14 +108,14 @@ XMSP rep AP ATEST VDD sg13_hv_pmos w=1u l=0.5u
 XMDU rep DPB VSS VSS sg13_hv_nmos w=1u l=0.5u
 .ends rudbias_mux_src
 
-.subckt rudbias_mux VDD VSS VDDD en0 en1 en2 en3 en4 en5 en6 en7 rep0 rep1 rep2 rep3 rep4 rep5 rep6 rep7
+.subckt rudbias_mux VDD VSS VDDD settle_b en0 en1 en2 en3 en4 en5 en6 en7 rep0 rep1 rep2 rep3 rep4 rep5 rep6 rep7
 + ATEST
-X0 VDD VSS VDDD en0 rep0 ATEST rudbias_mux_snk
-X1 VDD VSS VDDD en1 rep1 ATEST rudbias_mux_snk
-X2 VDD VSS VDDD en2 rep2 ATEST rudbias_mux_snk
-X3 VDD VSS VDDD en3 rep3 ATEST rudbias_mux_snk
-X4 VDD VSS VDDD en4 rep4 ATEST rudbias_mux_snk
-X5 VDD VSS VDDD en5 rep5 ATEST rudbias_mux_src
-X6 VDD VSS VDDD en6 rep6 ATEST rudbias_mux_src
-X7 VDD VSS VDDD en7 rep7 ATEST rudbias_mux_src
+X0 VDD VSS VDDD settle_b en0 rep0 ATEST rudbias_mux_snk
+X1 VDD VSS VDDD settle_b en1 rep1 ATEST rudbias_mux_snk
+X2 VDD VSS VDDD settle_b en2 rep2 ATEST rudbias_mux_snk
+X3 VDD VSS VDDD settle_b en3 rep3 ATEST rudbias_mux_snk
+X4 VDD VSS VDDD settle_b en4 rep4 ATEST rudbias_mux_snk
+X5 VDD VSS VDDD settle_b en5 rep5 ATEST rudbias_mux_src
+X6 VDD VSS VDDD settle_b en6 rep6 ATEST rudbias_mux_src
+X7 VDD VSS VDDD settle_b en7 rep7 ATEST rudbias_mux_src
 .ends rudbias_mux

@@ -255,6 +255,8 @@ def startup_meas():
     # the loads' gm: 235 uS on each 50 uA sink's, 470 uS on ISNK100's, 400, 170, 170 uS on the sources'
     m.update({f"gm.{name}": 235e-6 for name in figures.SINKS50})
     m.update({"gm.isnk100": 470e-6, "gm.isrc50": 400e-6, "gm.isrc20_0": 170e-6, "gm.isrc20_1": 170e-6})
+    # each output's last exit from its 1 % band: 9 us, so 8 us after tcross
+    m.update({f"t1pct.{name}": 9e-6 for name in figures.NAMES})
     return m
 
 
@@ -375,6 +377,47 @@ def test_startup_refuses_missing_or_reversed_gm():
     m["gm.isnk50_3"] = -235e-6
     with pytest.raises(figures.MeasError):
         figures.startup(m)
+
+
+def test_startup_time_to_1pct_known_answer():
+    out = figures.startup(startup_meas())
+    assert out["time_to_1pct_us"] == pytest.approx(8, rel=1e-9)
+    out = figures.startup(case("startup_known.meas"))
+    assert out["time_to_1pct_us"] == pytest.approx(14, rel=1e-9)  # isrc50 at 15 us, tcross 1 us
+
+
+def test_startup_time_to_1pct_latest_in_both_orders():
+    m = startup_meas()
+    m["t1pct.isnk50_0"] = 17e-6
+    m["t1pct.isrc20_1"] = 13e-6
+    assert figures.startup(m)["time_to_1pct_us"] == pytest.approx(16, rel=1e-9)
+    m["t1pct.isnk50_0"] = 10e-6
+    assert figures.startup(m)["time_to_1pct_us"] == pytest.approx(12, rel=1e-9)
+
+
+def test_startup_time_to_1pct_before_the_crossing_is_zero():
+    m = startup_meas()
+    m["tcross"] = 9.09e-3
+    m["tend"] = 10.15e-3
+    m.update({f"t1pct.{name}": 5e-3 for name in figures.NAMES})
+    m["settle_fall"] = 5e-3
+    assert figures.startup(m)["time_to_1pct_us"] == 0
+    m["t1pct.isrc50"] = 9.10e-3
+    assert figures.startup(m)["time_to_1pct_us"] == pytest.approx(10, rel=1e-6)
+
+
+def test_startup_time_to_1pct_refuses_missing_garbled_and_outside():
+    m = startup_meas()
+    del m["t1pct.isnk100"]
+    with pytest.raises(figures.MeasError):
+        figures.startup(m)
+    with pytest.raises(figures.MeasError):
+        case("startup_t1pct_garbled.meas")
+    for bad in (-1e-6, 0.0, 200e-6):  # a negative or zero time, a time past the run's end
+        m = startup_meas()
+        m["t1pct.isrc20_0"] = bad
+        with pytest.raises(figures.MeasError):
+            figures.startup(m)
 
 
 # ---- ATEST forced during the supply ramp (review D4) ----

@@ -30,7 +30,8 @@ RS1  SEL1 0 1k
 RS2  SEL2 0 1k
 
 Xdec VDDD 0 TEST_EN SEL0 SEL1 SEL2 en0 en1 en2 en3 en4 en5 en6 en7 rudbias_dec
-Xmux VDD 0 VDDD en0 en1 en2 en3 en4 en5 en6 en7 rep0 rep1 rep2 rep3 rep4 rep5 rep6 rep7 ATEST
+* settle_b on VDD, at 0 V like every start-up node of the unpowered IP
+Xmux VDD 0 VDDD VDD en0 en1 en2 en3 en4 en5 en6 en7 rep0 rep1 rep2 rep3 rep4 rep5 rep6 rep7 ATEST
 + rudbias_mux
 
 * replica stand-ins (mirror output devices with their gates at 0 V)

@@ -44,7 +44,8 @@ VS2  s2_s 0 PWL(0 0 4.5u 0 4.501u {vddd})
 RS2  s2_s SEL2 1k
 
 Xdec VDDD vssm TEST_EN SEL0 SEL1 SEL2 en0 en1 en2 en3 en4 en5 en6 en7 rudbias_dec
-Xmux vddm vssm VDDD en0 en1 en2 en3 en4 en5 en6 en7 rep0 rep1 rep2 rep3 rep4 rep5 rep6 rep7 ATEST
+* settle_b on the mux's VDD: the start-up block's release has come (the IP runs), so the power-up hold is off
+Xmux vddm vssm VDDD vddm en0 en1 en2 en3 en4 en5 en6 en7 rep0 rep1 rep2 rep3 rep4 rep5 rep6 rep7 ATEST
 + rudbias_mux
 
 * replica stand-ins; VRk reads the current the stand-in actually carries (positive: into a sink)

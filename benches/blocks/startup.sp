@@ -1,17 +1,21 @@
 * Block bench of rudbias_startup with rudbias_core, at the corner of the included corner file (tt here).
 * Stand-ins outside the two blocks (bench elements, not IP):
-*   master_n  diode-connected sg13_hv_nmos w=12u l=10u on nb
-*   msn copy  sg13_hv_nmos w=1.2u l=10u, gate gn, sinks ~1 uA out of msn
-*   master_p  diode-connected sg13_hv_pmos w=20u l=10u ng=2 on pb (~10 uA at VSG ~1.3 V)
+*   master_n  diode-connected sg13_hv_nmos w=15u l=19u on nb: master_n's two NMOS units' M1 as drawn, so
+*             that nb sits at master_n's level, which the block's master_p window reads against pb
+*   msn copy  sg13_hv_nmos w=1.5u l=19u, gate gn, sinks ~1 uA out of msn (as the array's XMsn)
+*   master_p  diode-connected sg13_hv_pmos w=25u l=12u on pb: master_p's ten PMOS units' M1 as drawn
+*             (~10 uA at VSG ~1.3 V), so pb sits at master_p's level for the block's master_p window
 *   feeder    a regulated-cascode NMOS unit on nb into pb whose aux load M4 is a PMOS gated by pb
 *             (the deadlock case: nothing flows into pb until pb is pulled below VDD)
-*   msp copy  sg13_hv_pmos w=2u l=10u, gate gp, sources ~1 uA into msp
+*   msp copy  sg13_hv_pmos w=2.5u l=12u, gate gp, sources ~1 uA into msp (as the array's XMsp)
 * Parameter stuck = 1 ties gn to VSS and gp to VDD through bench sources: the masters' copies read no
 * current, and settle must stay high and pb must keep being pulled.
 * VDD ramps from 0 V to vdd in tramp (1 us, 100 us, 10 ms, then 1 us with stuck = 1); figures are taken
 * against the time tc when VDD crosses 3.0 V. Idle currents are averaged over the last 20 us of each run; the
 * stand-ins of master_p, the feeder's aux load and the msp copy draw from VDD through their own meter Vbe,
-* so iq_core_plus_startup is the two blocks' own supply current (copies included).
+* so iq_core_plus_startup is the two blocks' own supply current (copies included). The start-up block's
+* own current (its pin less the msn copy's) must stay under 2 uA: its master_p window branch (XWP into
+* XWN, about 1 uA in the IP) is the one branch that stands after start-up.
 .include ../lib/corner_tt.inc
 .include ../../ip/rudbias_core.sp
 .include ../../ip/rudbias_startup.sp
@@ -21,24 +25,24 @@ Vdd VDD 0 pwl(0 0 {tramp} {vdd})
 Vsu VDD VDDs 0
 Vbe VDD VDDb 0
 Xc VDD 0 nb kick sense rudbias_core
-Xs VDDs 0 sense kick msn msp pbs settle settle_b rudbias_startup
+Xs VDDs 0 sense kick nb msn msp pbs settle settle_b rudbias_startup
 * master_n and its small copy
 Vnb nb nbm 0
-Xmn nbm nbm 0 0 sg13_hv_nmos w=12u l=10u
+Xmn nbm nbm 0 0 sg13_hv_nmos w=15u l=19u
 Bgn gn 0 v=v(nb)*(1-{stuck})
 Vmsn msn msnm 0
-Xcn msnm gn 0 0 sg13_hv_nmos w=1.2u l=10u
+Xcn msnm gn 0 0 sg13_hv_nmos w=1.5u l=19u
 * master_p, the feeder with its pb-gated aux load, and master_p's small copy
 Vpbs pb pbs 0
-Xmp pb pb VDDb VDDb sg13_hv_pmos w=20u l=10u ng=2
-Xf1 f1 nb 0 0 sg13_hv_nmos w=12u l=10u
+Xmp pb pb VDDb VDDb sg13_hv_pmos w=25u l=12u
+Xf1 f1 nb 0 0 sg13_hv_nmos w=15u l=19u
 Xf2 pbf fy f1 0 sg13_hv_nmos w=12u l=3u
 Xf3 fy f1 0 0 sg13_hv_nmos w=6u l=10u
 Xf4 fy pb VDDb VDDb sg13_hv_pmos w=2u l=10u
 Vfd pb pbf 0
 Bgp gp 0 v=v(pb)+{stuck}*(v(VDD)-v(pb))
 Vmsp msp mspm 0
-Xcp mspm gp VDDb VDDb sg13_hv_pmos w=2u l=10u
+Xcp mspm gp VDDb VDDb sg13_hv_pmos w=2.5u l=12u
 Xsettle_load settle 0 cap_cmim w=10u l=10u
 Xsettleb_load settle_b 0 cap_cmim w=10u l=10u
 .control
@@ -139,8 +143,13 @@ foreach case 1 2 3 4
       set ok = 0
     end
   end
-  if iq_su - imsn > 1e-6
-    set ok = 0
+* the block's own static current: its one standing branch is the master_p window pair XWP/XWN (one PMOS
+* unit on pb, 1 to 1.5 uA), every other node at a rail. Not with stuck = 1: pb is then held low on purpose
+* and the block's floor on pb (XCLP) carries the pb pull's current, as it must
+  if $st = 0
+    if iq_su - imsn > 2e-6
+      set ok = 0
+    end
   end
   echo "inb_final_ua_$case = $&ifin_ua"
   echo "inb_err_at_20us_pct_$case = $&err20_pct"

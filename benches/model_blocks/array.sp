@@ -87,7 +87,7 @@ Vr4 r4 VDD 0
 Vr5 r5 0 0
 Vr6 r6 0 0
 Vr7 r7 0 0
-Xst VDD 0 sense kick msn msp pb settle settle_b rudbias_startup
+Xst VDD 0 sense kick nb msn msp pb settle settle_b rudbias_startup
 Vsense sense VDD dc @USENSE@
 Vkick kick VDD dc @UKICK@
 * ---- schematic copies on VCVS copies of the live lines (no load on the array) ----

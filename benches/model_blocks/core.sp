@@ -15,7 +15,7 @@ Vdd VDD 0 dc {vdd} ac 0
 Xc VDD 0 nb kick sense rudbias_core
 Vnb dnb 0 dc @VNB@ ac 0
 Vm nb dnb 0
-Xst VDD 0 sense kick msn msp pbs settle settle_b rudbias_startup
+Xst VDD 0 sense kick nb msn msp pbs settle settle_b rudbias_startup
 Vmsn msn 0 dc 0.06
 Vmsp msp VDD dc -0.06
 Vpbs pbs VDD dc -1.25

@@ -172,6 +172,8 @@ def startup(m):
     settle_end, settle's level at the end as a share of VDD, must agree with settle_fall.
     copy.<d> and load.<d> are the currents of a bench copy of each detector's copy device and of all
     that opposes it while it reads no current; ratio_<d> is their quotient.
+    time_to_1pct_us: the last time any output lay outside 1 % of its final value, after tcross (0 when
+    all were inside by then), from t1pct.<out>.
     For the datasheet (no row holds them): final_ua_<out>, each output's final current in uA, and
     gm_us_<out>, the gm of the bias-diode load on that output in uS (gm.<out> in S).
     """
@@ -216,6 +218,11 @@ def startup(m):
         ratios[det] = copy / load
         out[f"ratio_{det}"] = ratios[det]
     out["least_copy_ratio"] = min(ratios.values())
+    # time to 1 %: t1pct.<out> is the last time that output lay outside 1 % of its final value (its last
+    # crossing of the band's edge); the figure is the latest of them after tcross, in us, 0 when every
+    # output was already inside the band by tcross (slow ramps)
+    last = max(t1pct(m, name, tcross) for name in NAMES)
+    out["time_to_1pct_us"] = max(0.0, last - tcross) * 1e6
     for name in NAMES:
         out[f"final_ua_{name}"] = need(m, f"final.{name}") * 1e6
     for name in NAMES:
@@ -224,6 +231,15 @@ def startup(m):
             raise MeasError(f"gm.{name} = {gm}: a conducting diode load has a positive gm")
         out[f"gm_us_{name}"] = gm * 1e6
     return out
+
+
+def t1pct(m, name, tcross):
+    """The last time output name lay outside 1 % of its final value; it must fall inside the run."""
+    t = need(m, f"t1pct.{name}")
+    tend = need(m, "tend")
+    if not 0 < t <= tend:
+        raise MeasError(f"t1pct.{name} = {t}: the last exit from the 1 % band must lie inside the run (0, {tend}]")
+    return t
 
 
 def atest_powerup(m):

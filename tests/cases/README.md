@@ -18,7 +18,10 @@ hand for the tests of benches/post/figures.py:
   final value at its peak (60 of 50 uA), ISNK100 10 % over at its peak, every other output exact; settle
   falls at 12 us (11 us after tcross) and ends low; detector copies against loads 4:1 (sense), 5:1 (msp),
   4:1 (msn); the loads' gm 235 uS on each 50 uA sink, 470 uS on ISNK100, 400 uS on ISRC50, 170 uS on
-  each 20 uA source. startup_garbled.meas: the same with a unit after copy.n's value.
+  each 20 uA source; each output's last exit from its 1 % band at 5 us, ISRC50's at 15 us (14 us after
+  tcross). startup_garbled.meas: the same with a unit after copy.n's value; startup_t1pct_garbled.meas:
+  the same with ISNK100's exit time left as the unexpanded text that ngspice writes when its measure
+  failed.
 
 For the decoder's logic bench (benches/logic.py, tests/test_logic.py), typed for the tests:
 - dec_known.sp: the hand-instanced decoder of the first cut (3 sg13g2_inv_1, 8 sg13g2_and4_1), with a
