@@ -1,5 +1,5 @@
 * rudbias_startup: start-up and fast-settle control of rudbias, IHP SG13G2 sg13_hv MOS, VDD-level logic.
-* Fourth design of the block (design review D2; docs/failures.md, the new start-up block, attempt 4).
+* Fourth design of the block (design review D2; Design failures met, "A new start-up block", attempt 4).
 * Ports:
 *   VDD, VSS  supply
 *   sense     input: the core's cascoded 1/10 copy (about 1 uA) is sourced into it
@@ -99,7 +99,7 @@ XCNS  cn    h2   nb   nb  sg13_hv_pmos w=40u l=1u     ; the ceiling's switch, a 
 *                                                       triode with cn at VSS: no current.
 * --- master_p window: master_p's level against master_n's, read before the bypass opens. XWP is one
 * PMOS unit on pb, as the array's msp copy: about 1 uA at master_p's level (up to about 1.5 uA with its
-* drain some 2 V further from VDD than master_p's M1: this bench's block run reads 1.47 uA), several
+* drain some 2 V further from VDD than master_p's M1: the block bench read 1.47 uA), several
 * times that while pb sits low. XWN is 0.4 of an NMOS unit on nb: about 2 uA, set by Iref through
 * master_n, so the ratio holds at every corner. Node w rises only while XWP sources more than XWN sinks
 * plus XLW's pull (0.07 to 0.16 uA at the inverter's threshold): w high = master_p's copy above about

@@ -168,10 +168,53 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   worst); it still stops on the 10 ms ramp at every corner (the master_n detector's regenerative flip
   crossed with 5 us steps) and on the 10 us ramp at tt (the mux's level-shifter latches flipping at
   0.88 V of VDD with VDDD off).
-- Outcome: the committed block is the first cut's, with the D3 mends above (resistor loads, which also
-  meet D1's 3:1 at the three corners); the redesign stays out of the product until every bench completes
-  with it. The row startup_overshoot stays in signoff/pending with the committed block's figures and
-  these three attempts.
+- Outcome of attempts 1 to 3: the committed block stayed the first cut's, with the D3 mends above
+  (resistor loads, which also meet D1's 3:1 at the three corners); the redesign stayed out of the product
+  until every bench would complete with it.
+- Attempt 4 (this worktree's helper, schematic runs, in the product): the first cut's detectors and pb
+  pull kept as they were, and three additions, none of them regenerative.
+  - Failed first: a master_p window alone (a PMOS unit on pb against 0.25 of an NMOS unit on nb, holding
+    the hold back while pb sat low) still read 166 % at ss_cold on the 1 us ramp (`signoff sim
+    signoff/rudbias.toml startup --corner ss_cold --at ramp=1e-6`, build/s1), with settle opening at
+    17.8 us. Cause: the overshoot was not at the release at all. The outputs' cascodes come on on the
+    same slew as master_p's (each M2's gate driven from VDD by its M4 at 0.03 uA a unit into 115 fF a
+    unit, several us), and until then the feeder's 10 uA drags pb, and pbf through the closed bypass,
+    down to about 1.0 V; ISRC50 peaked at 101 uA at 12 us with settle still high.
+  - Fix: a floor on pb, a copy of master_p's M1 (10 PMOS units) fed into pb through a switch gated by
+    the hold line h, so it takes the feeder's current at pb's own level until master_p's cascode
+    conducts and fades on h's slope (about 0.5 V/us, a 10 uA change over microseconds). ss_cold, 1 us:
+    0 % (build/s3).
+  - Failed next: the 100 us ramp, 147 % at tt and 282 % at ss_cold on the sinks, at VDD near 1.7 V
+    (`make startup-ramps`, build/ramps_A). Cause: the same on nb: Iref charges nb and nbf above their
+    level while master_n's cascode is still off. Fix: a ceiling on nb, a copy of master_n's M1 (2 NMOS
+    units) sinking from nb through a PMOS switch in its own n-well on nb (it conducts at any VDD on the
+    ramp). Gated by h it let go 3.5 us after h started, before master_n regulated (44 % at ss_cold,
+    100 us, scratch run); with 3 units it held nb 0.16 V low, the sources' M4 (gated by nb) slewed
+    late and met the released floor (25 %, error at 20 us 1.13 %, ss_cold 1 us, scratch run); 2 units
+    gated by the second hold line h2 read 0.92 % (ss_cold, 100 us) and 13.7 % (ss_cold, 1 us).
+  - The window (XWP against XWN) now holds only h2 back, so settle opens with master_p carrying the
+    feeder's current alone. First sized at 0.25 of an NMOS unit, it never let go on the block bench:
+    a PMOS unit with its drain 2 V from master_p's M1's level reads 1.47 uA, not 1.0 (benches/blocks/
+    startup.sp, which also got the masters' stand-ins at the array's sizes); now 0.4 of a unit.
+  - Figures (schematic start-up block, drawn core and array extracted; `taskset -c 0,2 make
+    startup-ramps CORES=2` at commit c8f0c23, build/ramps; worst overshoot, error at 20 us, settle's
+    opening after 3.0 V, time to 1 %): tt 1 us 0.000 %, 0.249 %, 10.26 us, 17.6 us; tt 10 us 0.000 %;
+    tt 100 us 0.14 %; tt 10 ms 0.002 %; ss_cold 1 us 13.72 % (ISRC50), 0.837 %, 11.78 us, 19.07 us;
+    ss_cold 10 us 13.94 %, 0.212 %. ss_cold 10 ms 0.0013 % (`signoff sim signoff/rudbias.toml startup
+    --corner ss_cold --at ramp=1e-2`, build/s10ms, same block); ss_cold 100 us 0.92 % (a scratch rerun
+    of that corner's deck with the committed block's devices, build/V5). Least detector ratio 5.30 (tt),
+    6.35 (ss_cold), unchanged. The block bench (`make block B=startup`) passes (bench_ok 1); the block's
+    own standing current 1.03 uA there.
+  - What is weak: at ss_cold on the 1 us ramp the row startup (1 % at 20 us) is met by 0.16 % only
+    (time to 1 % 19.07 us after 3.0 V): the ceiling on h2 holds nb, so the sources' cascodes come on
+    later than with the first cut, and the floor's release still leaves a 14 % overshoot on ISRC50. A
+    ceiling released between the two (an NMOS switch on hb, the inverted h) was tried on scratch decks
+    and not finished.
+  - A new stop, not understood: an intermediate version (ceiling gated by h) stopped the 10 ms ramp at
+    ss_cold with 'timestep too small' at 1.88 ms (VDD 0.56 V, node xbvdd.mid, none of the block's nodes
+    moving); deleting either the floor's switch or the window's reset of h2 let the same deck run past
+    it, so it is the solver's history, not a flip. The committed block runs that case through.
+- The row startup_overshoot: see signoff/pending.
 
 ## The stability bench lost its cells on the extracted array
 - Failed: with the array's layout key, `stability` stopped at every corner: "unknown subckt ...
