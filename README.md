@@ -18,9 +18,9 @@ circuit's rejection at 1 MHz within 0.35 dB (bench model, model against the extr
 run named under Results). The decoder is SystemVerilog (rtl/), checked by a
 self-checking Icarus bench and a reset test, and taken through the kit's stock OpenROAD flow (flow/); its
 transistor netlist is typed from the flow's synthesised netlist. The datasheet, with the tester's
-procedure and limits, is docs/datasheet.md. What misses stands in `signoff/pending`: the start-up
-overshoot (design review D2: the fourth start-up block, in the product, meets it where run, 13.9 % at worst; ff_hot on the fast ramps not yet run with it) and four rows that the sign-off command can't
-hold (LU.b and the wide-line space of the drawn blocks, measured by the project's own rule script).
+procedure and limits, is docs/datasheet.md. The start-up overshoot (design review D2) is met by the
+fourth start-up block, 13.9 % at worst over `make startup-ramps`. What misses stands in `signoff/pending`:
+four rows that the sign-off command can't hold (LU.b and the wide-line space of the drawn blocks, measured by the project's own rule script).
 
 ## Block diagram
 

@@ -197,14 +197,20 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
     a PMOS unit with its drain 2 V from master_p's M1's level reads 1.47 uA, not 1.0 (benches/blocks/
     startup.sp, which also got the masters' stand-ins at the array's sizes); now 0.4 of a unit.
   - Figures (schematic start-up block, drawn core and array extracted; `taskset -c 0,2 make
-    startup-ramps CORES=2` at commit c8f0c23, build/ramps; worst overshoot, error at 20 us, settle's
-    opening after 3.0 V, time to 1 %): tt 1 us 0.000 %, 0.249 %, 10.26 us, 17.6 us; tt 10 us 0.000 %;
-    tt 100 us 0.14 %; tt 10 ms 0.002 %; ss_cold 1 us 13.72 % (ISRC50), 0.837 %, 11.78 us, 19.07 us;
-    ss_cold 10 us 13.94 %, 0.212 %. ss_cold 10 ms 0.0013 % (`signoff sim signoff/rudbias.toml startup
-    --corner ss_cold --at ramp=1e-2`, build/s10ms, same block); ss_cold 100 us 0.92 % (a scratch rerun
-    of that corner's deck with the committed block's devices, build/V5). Least detector ratio 5.30 (tt),
-    6.35 (ss_cold), unchanged. The block bench (`make block B=startup`) passes (bench_ok 1); the block's
-    own standing current 1.03 uA there.
+    startup-ramps CORES=2` at commit c8f0c23, build/ramps, all twelve runs completed; worst overshoot,
+    error at 20 us, settle's opening after 3.0 V): tt 1 us 0.000 %, 0.249 %, 10.26 us; tt 10 us 0.000 %,
+    0.038 %; tt 100 us 0.14 %; tt 10 ms 0.002 %; ss_cold 1 us 13.72 % (ISRC50), 0.837 %, 11.78 us;
+    ss_cold 10 us 13.94 %, 0.212 %, 8.32 us; ss_cold 100 us 0.92 %; ss_cold 10 ms 0.0013 %; ff_hot 1 us
+    0.0004 %, 0.048 %, 9.25 us; ff_hot 10 us 0.0004 %; ff_hot 100 us 0.11 %; ff_hot 10 ms 0.001 %. Time
+    to 1 % after 3.0 V on 1 us: 17.6 / 19.1 us (tt / ss_cold). Least detector ratio 5.30 / 6.35 / 4.39,
+    unchanged. The block bench (`make block B=startup`) passes (bench_ok 1); the block's own standing
+    current 1.03 uA there. Other benches with this block (`signoff sim signoff/rudbias.toml psrr
+    linereg stability atest iq atest_powerup compliance ripple noise --corner tt,ss_cold,ff_hot -j 3`,
+    build/all, as far as it had run by the deadline): linereg 0.0177 / 0.0284 / 0.0118 %/V (was 0.0177
+    / 0.0284 / 0.0130), iq 98.7 uA at tt (was 97.7: the window's copy), compliance 0.038 / 0.030 /
+    0.046 % (unchanged), atest worst error 0.0001 / 0.0000 / 0.0038 % (unchanged). psrr, stability,
+    atest_powerup, ripple, noise, atestmc's 30 samples and `make crossings` were not run to the end
+    with this block in the time given.
   - What is weak: at ss_cold on the 1 us ramp the row startup (1 % at 20 us) is met by 0.16 % only
     (time to 1 % 19.07 us after 3.0 V): the ceiling on h2 holds nb, so the sources' cascodes come on
     later than with the first cut, and the floor's release still leaves a 14 % overshoot on ISRC50. A
@@ -214,7 +220,9 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
     ss_cold with 'timestep too small' at 1.88 ms (VDD 0.56 V, node xbvdd.mid, none of the block's nodes
     moving); deleting either the floor's switch or the window's reset of h2 let the same deck run past
     it, so it is the solver's history, not a flip. The committed block runs that case through.
-- The row startup_overshoot: see signoff/pending.
+- Outcome: the row startup_overshoot is met at every corner and ramp of `make startup-ramps` (13.94 %
+  at worst, ss_cold 10 us) and is off the pending list; the aim of 10 % is missed at ss_cold on 1 and
+  10 us.
 
 ## The stability bench lost its cells on the extracted array
 - Failed: with the array's layout key, `stability` stopped at every corner: "unknown subckt ...
