@@ -32,7 +32,10 @@ Vs2 sel2_src 0 PULSE(0 {vddd} 80u 1n 1n 20u 40u 1)
 * figures equal those with the default to the digits printed; at ss_cold the default took over 11 minutes.
 * chgtol 1e-12 was faster still but stopped 7 of 30 mismatch samples of the atestmc deck at a SEL edge
 * with 'timestep too small'; with KLU as well it stopped the supply ramp at ss_cold.
-.options method=gear reltol=1e-4 chgtol=1e-13
+* KLU: the sparse solver that ngspice offers for large matrices (the extracted core and array); on the
+* atest deck at tt it read every figure to the digits printed with 17 % less CPU (docs/ci-cost.md).
+* Transient only: KLU stops the two-pass benches' .op from the transient's end state, and .noise.
+.options method=gear reltol=1e-4 chgtol=1e-13 klu
 .control
 set num_threads=1
 save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1) i(vatest)

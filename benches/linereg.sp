@@ -17,7 +17,10 @@ rudbias linereg: DC line regulation of each output current, package supply 3.0 t
 * tvdd: the end of the VDD ramp, after which benches/lib/idle_inputs.inc ramps VDDD, then the ATEST force
 .param tvdd=1u
 Vdd vdd_pkg 0 PWL(0 0 1u 3.0 60u 3.0 60.5u 3.3 90u 3.3 90.5u 3.6 120u 3.6)
-.options method=gear reltol=1e-4
+* KLU: the sparse solver that ngspice offers for large matrices (the extracted core and array); on the
+* atest deck at tt it read every figure to the digits printed with 17 % less CPU (docs/ci-cost.md).
+* Transient only: KLU stops the two-pass benches' .op from the transient's end state, and .noise.
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1)

@@ -14,7 +14,10 @@ rudbias pair: error of the 100 uA sink against twice the 50 uA source (the Gilbe
 * tvdd: the end of the VDD ramp, after which benches/lib/idle_inputs.inc ramps VDDD, then the ATEST force
 .param tvdd=1u
 Vdd vdd_pkg 0 PWL(0 0 1u {vdd})
-.options method=gear reltol=1e-4
+* KLU: the sparse solver that ngspice offers for large matrices (the extracted core and array); on the
+* atest deck at tt it read every figure to the digits printed with 17 % less CPU (docs/ci-cost.md).
+* Transient only: KLU stops the two-pass benches' .op from the transient's end state, and .noise.
+.options method=gear reltol=1e-4 klu
 * The run ends at 45 us (it ran to 60 us; design review E5): the pair is read at typical only, where the
 * filters' time constant is 2.5 us, and 40 us leaves 9 of them after settle opens at the start-up
 * block's latest allowed 16 us after 3.0 V.

@@ -34,7 +34,10 @@ rudbias startup: each output 20 us after the supply reaches 3.0 V, settle's open
 * final_ua_<out> and gm_us_<out>.
 .include benches/lib/harness.sp
 .include ip/rudbias.sp
-.include benches/lib/testbed.inc
+* the test bed without a step guide: this deck's own ramp (50 breakpoint segments, below) guides the steps
+* across the supply's rise on every ramp, where the 2 ns-edge guide of testbed.inc (first 1.2 us only) cost
+* about 1,000 time points a run and guided nothing on the slower ramps (design review E5; docs/ci-cost.md)
+.include benches/lib/testbed_base.inc
 .include benches/lib/loads_sinks.inc
 .include benches/lib/loads_sources.inc
 .include benches/lib/idle_inputs.inc
@@ -85,7 +88,9 @@ XBn2 vdd_ip bnl vdd_ip rhigh w=0.5u l=2940u
 Vbln bnl bmid 0
 * gear and reltol 1e-4 as in every whole-circuit bench; chgtol 1e-13 C (in place of 1e-14): with the
 * default the 100 us ramp stopped at tt at 15.8 us (VDD near 0.5 V) with 'timestep too small'.
-.options method=gear reltol=1e-4 chgtol=1e-13
+* KLU as in the other transient benches (docs/ci-cost.md); the op at t = 0 (supplies at 0 V) only reads
+* the bench's parameters.
+.options method=gear reltol=1e-4 chgtol=1e-13 klu
 .control
 set num_threads=1
 save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1) v(ramp_val) v(vdd_val)

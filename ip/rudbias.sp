@@ -1,6 +1,7 @@
 * rudbias: bias-current generator of the 2 GHz receive front end, IHP SG13G2, sg13_hv MOS, 3.0 to 3.6 V.
 * Top cell: wiring only. Blocks, one a file: rudbias_startup, rudbias_core, rudbias_filter (twice),
-* rudbias_mirrors (masters, feeder, outputs, replicas in one array), rudbias_mux, rudbias_dec.
+* rudbias_mirrors (masters, feeder, outputs, replicas in one array), rudbias_mux, rudbias_dec, and
+* rudbias_decap (the damped decoupling of VDD and VDDD against their bonds).
 * Signal conventions between blocks:
 *   nb      master_n's gate and drain node; the core's cascoded copy of Iref is sourced into it
 *   pb      master_p's gate and drain node; the feeder (NMOS, on nb) sinks its current from it
@@ -21,5 +22,6 @@ Xfp pb pbf VDD VDD VSS settle settle_b rudbias_filter
 Xmir VDD VSS nb pb nbf pbf msn msp ISNK50_0 ISNK50_1 ISNK50_2 ISNK50_3 ISNK100 ISRC50 ISRC20_0 ISRC20_1
 + rep0 rep1 rep2 rep3 rep4 rep5 rep6 rep7 rudbias_mirrors
 Xmux VDD VSS VDDD settle_b en0 en1 en2 en3 en4 en5 en6 en7 rep0 rep1 rep2 rep3 rep4 rep5 rep6 rep7 ATEST rudbias_mux
+Xcap VDD VSS VDDD rudbias_decap
 Xdec VDDD VSS TEST_EN SEL0 SEL1 SEL2 en0 en1 en2 en3 en4 en5 en6 en7 rudbias_dec
 .ends rudbias
