@@ -35,7 +35,7 @@ rudbias startup: each output 20 us after the supply reaches 3.0 V, settle's open
 .include benches/lib/harness.sp
 .include ip/rudbias.sp
 * the test bed without a step guide: this deck's own ramp (50 breakpoint segments, below) guides the steps
-* across the supply's rise on every ramp, where the 2 ns-edge guide of testbed.inc (first 1.2 us only) cost
+* across the supply's rise on every ramp, where the 2 ns-edge guide that it had (first 1.2 us only) cost
 * about 1,000 time points a run and guided nothing on the slower ramps (design review E5; docs/ci-cost.md)
 .include benches/lib/testbed_base.inc
 .include benches/lib/loads_sinks.inc

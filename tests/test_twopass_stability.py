@@ -45,10 +45,10 @@ def test_split_deck_needs_the_marker_and_one_control():
 def test_rewrite_includes(monkeypatch):
     monkeypatch.setenv("RUDBIAS_TEST_ROOT", ROOT)
     out = twopass.rewrite_includes([".include benches/lib/harness.sp", "R1 a 0 1k",
-                                    ".include $RUDBIAS_TEST_ROOT/benches/lib/testbed.inc"], ROOT)
+                                    ".include $RUDBIAS_TEST_ROOT/benches/lib/testbed_base.inc"], ROOT)
     assert out[0] == f".include {os.path.join(ROOT, 'benches/lib/harness.sp')}"
     assert out[1] == "R1 a 0 1k"
-    assert out[2] == f".include {ROOT}/benches/lib/testbed.inc"
+    assert out[2] == f".include {ROOT}/benches/lib/testbed_base.inc"
     with pytest.raises(twopass.TwoPassError):
         twopass.rewrite_includes([".include benches/lib/no_such_file.sp"], ROOT)
     monkeypatch.delenv("RUDBIAS_UNSET_VARIABLE", raising=False)

@@ -4,7 +4,7 @@
 * benches' own largest steps (200 ns to 1 us) the ramp was crossed in a few steps, and at tt and ss_cold
 * ripple, atest, pair and atestmc stopped there with 'timestep too small' at the VDD bond though no node
 * left the rails in 1 ns-step reruns (docs/failures.md).
-* The guide was first a pulse train with 2 ns edges (kept for the start-up bench in testbed.inc): after
+* The guide was first a pulse train with 2 ns edges (removed; the start-up bench has its own ramp): after
 * each breakpoint ngspice cuts the step to a tenth of the gap to the next one, so its four corners per
 * 20 ns (two of them 2 ns apart) held the step near 0.2 ns and cost about 23 steps a period, 1,390 of the
 * 2,290 time points of a 120 us line-regulation run and about 110 s of its 160 s (tt). A triangle has one
