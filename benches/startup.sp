@@ -88,9 +88,10 @@ XBn2 vdd_ip bnl vdd_ip rhigh w=0.5u l=2940u
 Vbln bnl bmid 0
 * gear and reltol 1e-4 as in every whole-circuit bench; chgtol 1e-13 C (in place of 1e-14): with the
 * default the 100 us ramp stopped at tt at 15.8 us (VDD near 0.5 V) with 'timestep too small'.
-* KLU as in the other transient benches (docs/ci-cost.md); the op at t = 0 (supplies at 0 V) only reads
-* the bench's parameters.
-.options method=gear reltol=1e-4 chgtol=1e-13 klu
+* No KLU here, unlike the other transient benches: with it the 10 ms ramp at ff_hot stopped with 'timestep
+* too small' at the VDD bond at 6.05 ms (VDD 2.2 V), and the 10 ms runs at tt and ss_cold ran over 7 minutes
+* (docs/failures.md); with the default solver all three complete in about 2 minutes.
+.options method=gear reltol=1e-4 chgtol=1e-13
 .control
 set num_threads=1
 save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1) v(ramp_val) v(vdd_val)
