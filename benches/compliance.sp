@@ -23,10 +23,9 @@ Vf1 ld_isnk50_1 vforce 0
 Vf2 ld_isnk50_2 vforce 0
 Vf3 ld_isnk50_3 vforce 0
 Vf4 ld_isnk100 vforce 0
-* KLU: the sparse solver that ngspice offers for large matrices (the extracted core and array); on the
-* atest deck at tt it read every figure to the digits printed with 17 % less CPU (docs/ci-cost.md).
-* Transient only: KLU stops the two-pass benches' .op from the transient's end state, and .noise.
-.options method=gear reltol=1e-4 klu
+* No KLU here, unlike the other transient-only benches: with it this deck ran over 11 minutes at ss_cold
+* and ff_hot, against about 2 minutes with the default solver (docs/failures.md).
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) v(vforce)

@@ -42,6 +42,7 @@ four rows that the sign-off command can't hold (LU.b and the wide-line space of 
                                            transmission-gate pairs: ATEST or dump rail] ── ATEST
  VDDD ── [rudbias_dec: sg13g2 cells, TEST_EN & SEL[2:0] -> en0..en7, all low with TEST_EN low] ──^
  VSS  (one bond, shared with the modem's 1.2 V logic)
+ VDD, VDDD ── [rudbias_decap: 20 pF + 6 ohm and 10 pF + 12 ohm to VSS, damping each bond's ring] ── VSS
 ```
 
 Ports of the top cell (`ip/rudbias.sp`): `VDD VSS VDDD TEST_EN SEL0 SEL1 SEL2 ATEST ISNK50_0 ISNK50_1

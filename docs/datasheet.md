@@ -43,6 +43,8 @@ others rest on simulation only.
   ATEST pad, where a production tester forces 1.5 V and reads the current. Entering test mode moves no
   output by more than 0.0002 % (ext, RUN_CI).
 - 3.0 to 3.6 V, -40 to 105 C; sg13_hv MOS only; decoder in sg13g2 standard cells on a 1.2 V rail.
+- On-die decoupling of VDD (20 pF) and VDDD (10 pF), each in series with a few ohms of rsil so that
+  the bond's ring at each switching edge dies within a cycle or two (cmim, about 0.02 mm2 together).
 
 ## Pinout
 
@@ -79,6 +81,7 @@ others rest on simulation only.
                                            transmission-gate pairs: ATEST or dump rail] ── ATEST
  VDDD ── [rudbias_dec: sg13g2 cells, TEST_EN & SEL[2:0] -> en0..en7, all low with TEST_EN low] ──^
  VSS  (one bond, shared with the modem's 1.2 V logic)
+ VDD, VDDD ── [rudbias_decap: 20 pF + 6 ohm and 10 pF + 12 ohm to VSS, damping each bond's ring] ── VSS
 ```
 
 ## Electrical characteristics

@@ -149,7 +149,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   IP). Runs: `signoff sim extracted/extracted.toml ripple atest --corner tt,ss_cold`, scratch tree.
 
 ## A new start-up block (review cases D1, D2): met its rows where it ran, stopped where it switched
-- Attempt 1 (a helper's redesign, scratch runs under build/): each detector's load a ratioed copy of
+- Attempt 1 (a redesign, scratch runs under build/): each detector's load a ratioed copy of
   the same current from another branch (sense against 1/6 of a kick copy; copies of the masters' M3 on
   their X nodes against copies of the cells' M4), hysteresis by a switched second load, 3 nA floors,
   a 20 uA precharge and a 6-unit diode clamp on nb, a 10 uA pull and a 10-unit diode clamp on pb. Figures
@@ -161,7 +161,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 - Attempt 2 (bench step control): the start-up ramp as 50 breakpoint segments and a 100 ns largest step
   (kept: it serves the old block too); with the new block tt then stopped at 7.9 us, at the master_n
   detector's flip; with a 20 ns largest step everywhere it passed but one ss_cold run took 8.5 minutes.
-- Attempt 3 (a second helper): the clamps, precharge and pb pull released in a fixed order on one slowly
+- Attempt 3 (a second redesign): the clamps, precharge and pb pull released in a fixed order on one slowly
   rising line, the pb clamp fading over 0.3 us, the hold counted from the clamps' release. It completes
   1 us (tt 0.094 %, ss_cold 0.649 %, overshoot 11 to 19 %, ratio 3.50 to 3.72, also at ff -40 C 3.6 V
   wcs), 100 us at every corner, psrr, linereg, atest and stability at the three corners (psrr -36.9 dB
@@ -171,7 +171,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 - Outcome of attempts 1 to 3: the committed block stayed the first cut's, with the D3 mends above
   (resistor loads, which also meet D1's 3:1 at the three corners); the redesign stayed out of the product
   until every bench would complete with it.
-- Attempt 4 (this worktree's helper, schematic runs, in the product): the first cut's detectors and pb
+- Attempt 4 (the block now in the product; schematic start-up block in the whole circuit): the first cut's detectors and pb
   pull kept as they were, and three additions, none of them regenerative.
   - Failed first: a master_p window alone (a PMOS unit on pb against 0.25 of an NMOS unit on nb, holding
     the hold back while pb sat low) still read 166 % at ss_cold on the 1 us ramp (`signoff sim
@@ -328,3 +328,31 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   replica's mismatch) kept in one limits file; `make tester-limits` runs the pairs and fails on a reading
   outside, on a guard band not held, or on a datasheet table that differs from the limits file or the
   run (datasheet, "Production test through ATEST").
+
+## The sign-off did not fit CI's two cores (design review E5)
+- Failed: `.ci/run` held to two cores was still in the whole-circuit configuration after 71 minutes (the
+  review's run); the cost table of docs/ci-cost.md (CPU time of every bench a corner and a sample, after
+  the step guide and the shorter runs) put `make test` at 16,990 CPU s, 142 minutes on two cores.
+- Cause: most of the time was not settling but the package. Each supply comes through a bond of 1 nH and
+  0.1 ohm onto a 0.3 pF pad: a tank near 9 GHz with a Q of some hundreds. Every switching edge (a SEL
+  change, the decoder's cells, a replica moving onto ATEST) rang it, and the solver followed the ring in
+  7 to 47 ps steps for about 0.5 us: 3,000 of the 3,933 time points of the atest bench at tt. A settled
+  microsecond costs about 5 points.
+- Fix: the die's supplies decoupled and damped (ip/rudbias_decap.sp: 20 pF with about 6 ohm from VDD,
+  10 pF with about 12 ohm from VDDD, to VSS), which a die would carry anyway; the KLU solver in the
+  benches that run only a transient; the start-up bench on its own 50-segment ramp without the 2 ns
+  step guide. Each alone, old against new on the atest bench at tt (`signoff sim ... atest --corner tt
+  -j 1`, one core each): 187 CPU s; KLU 156 s; KLU and the VDDD damping 147 s; KLU and both 112 to 114 s;
+  every figure the same to the digits printed. At ss_cold the atest bench fell from 445 to 106 s, a
+  mismatch sample of atestmc from 204 to 128 s at tt.
+- Not a fix: a 0.1 ohm short in place of ATEST's own bond changed nothing (158 s).
+
+## KLU stopped what its .op or a slow ramp needed
+- Failed: with KLU the two-pass benches' second pass stopped ("op simulation(s) aborted", psrr and
+  stability at tt), and the start-up bench's 10 ms ramp at ff_hot stopped with 'timestep too small' at
+  the VDD bond at 6.05 ms (VDD 2.2 V), while the same ramp at tt and ss_cold ran past 7 minutes.
+- Cause: not found; the same decks complete with ngspice's default sparse solver (and kit-notes already
+  keep .noise off KLU).
+- Fix: KLU only in the decks that run a transient alone (atest, atestmc, compliance, iq, linereg, pair,
+  ripple); the two-pass benches, the noise bench and the start-up bench keep the default solver. The
+  start-up bench's 10 ms ramp then completes at tt, ss_cold and ff_hot in 125, 204 and 119 s.
