@@ -88,9 +88,10 @@ XBn2 vdd_ip bnl vdd_ip rhigh w=0.5u l=2940u
 Vbln bnl bmid 0
 * gear and reltol 1e-4 as in every whole-circuit bench; chgtol 1e-13 C (in place of 1e-14): with the
 * default the 100 us ramp stopped at tt at 15.8 us (VDD near 0.5 V) with 'timestep too small'.
-* No KLU here, unlike the other transient benches: with it the 10 ms ramp at ff_hot stopped with 'timestep
-* too small' at the VDD bond at 6.05 ms (VDD 2.2 V), and the 10 ms runs at tt and ss_cold ran over 7 minutes
-* (docs/failures.md); with the default solver all three complete in about 2 minutes.
+* No KLU here, unlike the other transient benches: it runs the 1 us, 10 us and 100 us ramps in 45 to 70 s
+* against 73 to 268 s, but on the 10 ms ramp it stopped with 'timestep too small' at the VDD bond at
+* 6.05 ms at ff_hot (VDD 2.2 V) and ran over 7 minutes at tt and ss_cold, and one deck serves every ramp
+* (an .if on the ramp does not gate .options; docs/failures.md).
 .options method=gear reltol=1e-4 chgtol=1e-13
 .control
 set num_threads=1

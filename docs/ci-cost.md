@@ -6,7 +6,7 @@ figures that those bench changes moved. Design review E5 asks for a two-core CI 
 named in the README: that run has not been made (see 'Not done').
 
 ## What was run
-- Trees: this branch at commit acbe492 ('new'; the later commit only rewords two comments) and a
+- Trees: commit acbe492 ('new'; the later commit only rewords two comments) and a
   detached worktree at d2cc07e ('old', the benches before the step guide and the shortened runs). The
   drawn core and array were built by `make layout` (layout/*.tcl unchanged between the two).
 - One bench at a time and one corner at a time, on three cores (5, 6 and 7), each ngspice run one
@@ -91,7 +91,7 @@ Outside signoff: unit tests (`python3 -m pytest -q tests`, 159 passed) 6.8 CPU s
 - Sum of the table and the steps outside signoff: 16988 CPU s.
 - On two cores with both always busy: 16988 / 2 = 8494 s, 142 minutes of wall time, against 100 minutes (12,000 CPU s) for everything and the 80 minutes that leave room for the start-up block's redesign. That is a lower bound: signoff's order of runs is not known here, and at the end of the run one long run may hold one core alone; CI's cores may be slower or faster than these.
 - Shares: the two mismatch rows 7512 CPU s (44 %), the atest and atestmc benches together 7786 CPU s (46 %), the start-up bench 1825 CPU s (11 %).
-- What this branch's bench changes saved, old against new on the same runs: linereg at tt 88 to 62 CPU s
+- What the bench changes of acbe492 saved, old against new on the same runs: linereg at tt 88 to 62 CPU s
   (2,293 to 1,317 time points), psrr at tt 84 to 67, atest 263 to 190 at tt and 274 to 197 at ff_hot, a
   pair sample 67 to 46 (6 old samples in 402 CPU s, 30 new in 1,392), an atestmc sample about 250 to 204
   (5 old samples in 1,253 CPU s at two at a time).
@@ -113,10 +113,10 @@ Outside signoff: unit tests (`python3 -m pytest -q tests`, 159 passed) 6.8 CPU s
   block's switching), every digital edge that moves ATEST, the ripple bench's 2 us of aggressor at
   100 MHz, and the stability bench's ac sweeps.
 
-## Cuts beyond this branch
+## Cuts beyond acbe492 (as seen at acbe492)
 The estimate, 142 minutes, is above the 80 minutes that the start-up block's redesign is to leave room for.
 
-On this branch's benches the means that design review E5 names are spent, and none was applied here:
+On the benches of acbe492 the means that design review E5 names are spent, and none was applied here:
 - Saved nodes: every deck saves only the currents and voltages its figures read; the two-pass benches
   write every node's voltage once, at the end of pass 1, as pass 2's guesses (that is their method).
 - Transient ends: atest, atestmc, pair, iq and the two-pass benches end with their last read window.
@@ -145,22 +145,22 @@ What costs, and what would cut it (each needs a decision beyond those means; non
 - The ripple bench: 598 CPU s at tt, nearly all in the 2 us that the aggressor switches (the run before
   it is a start-up and 59 us of settled circuit at the 1 us largest step); its ss_cold cost is scaled,
   not measured.
-- The start-up bench (another worker's; not changed here): it still takes the 2 ns-edge guide of
+- The start-up bench (then changed in the start-up block's own work, not in acbe492): it still took the 2 ns-edge guide of
   benches/lib/testbed.inc, and its 1 us ramp run at tt has 2,843 time points (99 CPU s). Its ramp is
   already written as 50 segments, a breakpoint every 20 ns on the 1 us ramp, so the guide adds only
   breakpoints: taking benches/lib/testbed_base.inc (with benches/lib/guide.inc, or with no guide where
   its own segments suffice) would drop about 1,000 of those points on each of its 12 runs (a pair
   sample read 1,987 points on the old guide and 925 on the new, 75 of the difference from the 15 us no
-  longer run), to be checked at every ramp and corner by the bench's owner.
+  longer run), to be checked at every ramp and corner. Done since: see 'After the cuts'.
 
 
 ## Figures moved
-Each row's figure, old (d2cc07e) against new (this branch), from the runs named in the last two columns;
+Each row's figure, old (d2cc07e) against new (acbe492), from the runs named in the last two columns;
 margin is the old figure's distance from its limit, and each moved by less than a tenth of it where the
 ratio is below 0.1. Figures are printed by the benches to 5 or 6 digits (meas.txt holds 6 significant
 digits), so 'moved 0' means equal to those digits.
 
-| bench | row (figure) | corner | old (d2cc07e) | new (this branch) | moved | limit | margin (old to limit) | moved / margin | old run | new run |
+| bench | row (figure) | corner | old (d2cc07e) | new (acbe492) | moved | limit | margin (old to limit) | moved / margin | old run | new run |
 |---|---|---|---|---|---|---|---|---|---|---|
 | linereg | line_regulation (worst_pct_per_v) | tt | 0.017687 | 0.017687 | 0 | <= 1.0 | 0.9823 | 0 | build/cost/old/linereg.tt | build/cost/new/linereg.tt |
 | linereg | line_regulation (worst_pct_per_v) | ss_cold |  | 0.028446 | not compared | <= 1.0 | | | not run | build/cost/new/linereg.ss_cold |
@@ -193,7 +193,7 @@ Seeds are the sample numbers (`.option seed=N` in each sample's deck). Old: `--s
 is 3 sigma about the mean of the 30 samples, limits -2 to 2 %; over the 30 new samples it reads
 -0.594 and 0.549 % (mean less and plus 3 sigma). 30 new samples ran (-0.497979 to 0.273894 %), of which the first 6 were compared with the old deck's same seeds: every one equal to the printed digits.
 
-| seed | old (d2cc07e) | new (this branch) | moved |
+| seed | old (d2cc07e) | new (acbe492) | moved |
 |---|---|---|---|
 | 1 | -0.0789548 | -0.0789548 | 0 |
 | 2 | 0.0485872 | 0.0485872 | 0 |
@@ -233,7 +233,7 @@ stopped at 1.66 us on a 200 ns largest step before the second step guide (failur
 mismatch sample stopped after the decoder was typed from the flow's netlist'), ran through on this
 branch's guide and 200 ns step and reads 0.195494 %.
 
-| seed | old (d2cc07e) | new (this branch) | moved |
+| seed | old (d2cc07e) | new (acbe492) | moved |
 |---|---|---|---|
 | 1 | 0.752044 | 0.752044 | 0 |
 | 2 | 0.497354 | 0.497354 | 0 |
@@ -264,14 +264,14 @@ branch's guide and 200 ns step and reads 0.195494 %.
   (iq is a tt row). Ripple is the largest of them (598 CPU s at tt, nearly all in the aggressor's 2 us),
   so its scaled ss_cold figure carries most of the scaling's doubt.
 - Start-up bench: measured at tt for each of its four ramps; ss_cold and ff_hot are scaled, and the
-  bench is being redesigned elsewhere.
+  start-up block was redesigned after these runs.
 - Figures moved, old against new: compared only where the figures table names both runs: linereg at tt; psrr at tt; compliance at tt; atest at tt, ff_hot; iq at tt; noise at tt; stability at tt; atest_powerup at tt.
   Not compared: linereg at ss_cold, ff_hot; psrr at ss_cold, ff_hot; compliance at ss_cold, ff_hot; atest at ss_cold; ripple at tt, ss_cold, ff_hot; model at tt, ss_cold, ff_hot; noise at ss_cold, ff_hot; stability at ss_cold, ff_hot; atest_powerup at ss_cold, ff_hot. Those benches' decks changed only in the step guide over the first 1.2 us,
   or in the transient's end (psrr, noise, stability, the model's whole-circuit pass, iq: 60 to 45 us,
   read 40 to 45 us), or in atest's dwell (5 us a code in place of 10), as at the corners that were
-  compared; their figures on this branch are in the
+  compared; their figures at acbe492 are in the
   table with their limits, but their moves are not shown.
 - atestmc: 21 of the 30 new samples ran by the deadline (seeds 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21); the run was then stopped, so the row's figure over all 30 samples is not shown, and the cost per sample in the table comes from samples 4 to 6 (the stopped run used 4,344 CPU s for those 21 samples and three cut short, which agrees).
-- The cuts of 'Cuts beyond this branch': none made; the bench decks of this branch are those of commit
+- The cuts of 'Cuts beyond acbe492': none made there; the bench decks of acbe492 are those of commit
   acbe492, with two comments reworded.
 

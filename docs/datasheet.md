@@ -15,7 +15,8 @@ Runs:
   deck with its largest step cut to 50 ns (30 fixed-seed mismatch samples, the core and array extracted);
 - RUN_SWEEPS: `make sweeps` at commit e244362 (the model bench at the three corners; docs/model.md);
 - RUN_CURVES: `make curves` at commit 12f3092 (the start-up and compliance benches at the three corners);
-- RUN_TESTER: `taskset -c 3,4 make tester-limits CORES=2` at commit 82e227d (clean tree), into
+- RUN_TESTER: `taskset -c 2,3 make tester-limits CORES=2` on a clean clone of commit e9278d3 (the fourth start-up
+  block and the on-die decoupling in; readings moved by at most 0.0002 uA from the run at 82e227d), into
   build/tester: the atest bench (`signoff sim crossings/tester.toml atest`) at 27 C, VDDD 1.2 V, at tt
   (3.3 V) and at each pair of MOS corner (ss, ff) and passives corner (wcs, bcs: rppd, cmim and HBT
   together), each at 3.0, 3.3 and 3.6 V: 13 corners, ext (the decoder typed from the flow's netlist);
@@ -261,7 +262,7 @@ lies closer to the least or the most reading than the guard band.
 |---|---|---|---|---|---|---|
 | 0..3 | ISNK50_0..3 | 4.9941 | 4.1335, ff_27_3v0_wcs | 6.1420, ss_27_3v6_bcs | 3.96 | 6.40 |
 | 4 | ISNK100 | 9.9882 | 8.2669, ff_27_3v0_wcs | 12.2841, ss_27_3v6_bcs | 7.92 | 12.79 |
-| 5 | ISRC50 | -4.9941 | -4.1335, ff_27_3v0_wcs | -6.1420, ss_27_3v6_bcs | -6.40 | -3.96 |
+| 5 | ISRC50 | -4.9940 | -4.1333, ff_27_3v0_wcs | -6.1420, ss_27_3v6_bcs | -6.40 | -3.96 |
 | 6, 7 | ISRC20_0, ISRC20_1 | -1.9976 | -1.6534, ff_27_3v0_wcs | -2.4568, ss_27_3v6_bcs | -2.56 | -1.58 |
 
 **Spread per pair**: the reading of code 0 (ISNK50_0's replica, one tenth of the output) at tt and at each
@@ -278,7 +279,7 @@ below hold to the five digits printed at every corner):
 | ss_27_3v0_wcs | slow | wcs (high R) | 3.0 | 4.4169 | -11.56 |
 | ss_27_3v0_bcs | slow | bcs (low R) | 3.0 | 6.1417 | +22.98 |
 | ff_27_3v0_wcs | fast | wcs (high R) | 3.0 | 4.1335 | -17.23 |
-| ff_27_3v0_bcs | fast | bcs (low R) | 3.0 | 5.7241 | +14.62 |
+| ff_27_3v0_bcs | fast | bcs (low R) | 3.0 | 5.7240 | +14.62 |
 | ss_27_3v6_wcs | slow | wcs (high R) | 3.6 | 4.4172 | -11.55 |
 | ss_27_3v6_bcs | slow | bcs (low R) | 3.6 | 6.1420 | +22.99 |
 | ff_27_3v6_wcs | fast | wcs (high R) | 3.6 | 4.1342 | -17.22 |

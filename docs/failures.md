@@ -349,10 +349,15 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 
 ## KLU stopped what its .op or a slow ramp needed
 - Failed: with KLU the two-pass benches' second pass stopped ("op simulation(s) aborted", psrr and
-  stability at tt), and the start-up bench's 10 ms ramp at ff_hot stopped with 'timestep too small' at
-  the VDD bond at 6.05 ms (VDD 2.2 V), while the same ramp at tt and ss_cold ran past 7 minutes.
+  stability at tt), the start-up bench's 10 ms ramp at ff_hot stopped with 'timestep too small' at
+  the VDD bond at 6.05 ms (VDD 2.2 V) while the same ramp at tt and ss_cold ran past 7 minutes, and the
+  compliance bench ran past 11 CPU minutes at ss_cold and ff_hot (about 2 without KLU). A 1 us largest
+  step on the 10 ms ramp with KLU ran slower than the default solver with 5 us steps.
 - Cause: not found; the same decks complete with ngspice's default sparse solver (and kit-notes already
   keep .noise off KLU).
-- Fix: KLU only in the decks that run a transient alone (atest, atestmc, compliance, iq, linereg, pair,
-  ripple); the two-pass benches, the noise bench and the start-up bench keep the default solver. The
-  start-up bench's 10 ms ramp then completes at tt, ss_cold and ff_hot in 125, 204 and 119 s.
+- Fix: KLU only where it was run at the corners and found faster (atest, atestmc, iq, linereg, pair,
+  ripple); the two-pass benches and the noise, compliance and start-up benches keep the default
+  solver. The start-up bench's 10 ms ramp then completes at tt, ss_cold and ff_hot in 125, 204 and 119 s
+  of wall time (five runs on four shared cores). KLU would run the start-up bench's faster ramps in 45 to
+  70 s against 73 to 268 s, but one deck serves every ramp, and an .if on the ramp parameter around
+  `.options klu` did not keep KLU off the 10 ms ramp (its run stopped the same way).
