@@ -20,18 +20,19 @@ Vdd vdd_pkg 0 PWL(0 0 1u {vdd})
 Vmod vddm_pkg 0 {vddd}
 Vagg agg_in 0 PULSE(0 {vddd} 60u 100p 100p 4.9n 10n)
 Xagg vddm_pkg vss_d agg_in rb_aggressor
-* Step control: gear; the KLU solver; chgtol 1e-13 C (the floor of the truncation-error tolerance, on
+* Step control: gear; the KLU solver; chgtol 1e-12 C (the floor of the truncation-error tolerance, on
 * capacitor charge and on inductor flux) in place of 1e-14, so that the bonds' 1 nH do not hold the step
-* near 10 ps at every edge. chgtol 1e-12 was faster still, but with the fourth start-up block and the
-* on-die decoupling it stopped the ss_cold run with 'timestep too small' at the VDD bond at 10.5 us and
-* 12.5 us (largest step 1 us and 200 ns), in the start-up, before the aggressor (docs/failures.md).
-* reltol 1e-3 (ngspice's default) here, not the other benches' 1e-4, so that the sign-off fits CI's two
-* cores (design review E5): the 2 us of 100 MHz edges are this bench's whole cost. With chgtol 1e-12, at
-* tt: 293 CPU s against about 600 at 1e-4; mean against nominal 0.124 % against 0.120 % (limit 5), share
-* of the sinks' mean 0.0069 % against 0.0012 % (limit 3), both moved by under a hundredth of their
+* near 10 ps at every edge. reltol 1e-3 (ngspice's default) here, not the other benches' 1e-4, so that the
+* sign-off fits CI's two cores (design review E5): the 2 us of 100 MHz edges are this bench's whole cost.
+* At tt: 293 CPU s against about 600 at 1e-4; mean against nominal 0.124 % against 0.120 % (limit 5),
+* share of the sinks' mean 0.0069 % against 0.0012 % (limit 3), both moved by under a hundredth of their
 * margins; the reported peak-to-peak reads 2.9 % against 2.2 %, so it is an upper bound here, and the
 * datasheet takes it from runs at 1e-4 (docs/ci-cost.md).
-.options method=gear reltol=1e-3 chgtol=1e-13 klu
+* With the fourth start-up block and the on-die decoupling the start-up before the aggressor is fragile
+* in this deck (docs/failures.md): 'timestep too small' at the VDD bond at ss_cold with reltol 1e-4 and a
+* 1 us largest step (10.46 us), with reltol 1e-3 and 200 ns (12.5 us), and at tt with chgtol 1e-13 (8.67
+* us); these options are the ones that ran tt through and ss_cold past 16 us.
+.options method=gear reltol=1e-3 chgtol=1e-12 klu
 .control
 set num_threads=1
 save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1)

@@ -21,7 +21,40 @@ psrr, stability and atest there, and startup on the 1 us ramp. VDDD is 1.08 V at
 | sf_m40_3v0 | sf | 3.0 V | -40 C | typ |
 | fs_105_3v6 | fs | 3.6 V | 105 C | typ |
 
-## What was run on the committed design (extracted core and array, start-up with hysteresis, mux preset)
+## With the fourth start-up block and the on-die decoupling (the committed design)
+
+Run: `taskset -c 5,6,7 make crossings CORES=3` on a clean clone of commit e9278d3 (the circuit of the CI
+run named in the README; later commits change only the ripple bench and the docs), about 50 minutes
+beside other runs: linereg, psrr, stability and atest at every crossing, then startup on the 1 us ramp.
+Every run completed at every crossing. The core and the output mirror array are their C-only
+extractions; start-up, filters, mux, decoder and decoupling are schematic. Limits as in the section
+below; time to 1 % is the last time any output lay outside 1 % of its final value, after 3.0 V (no row).
+
+| corner | linereg %/V | psrr dB | PM deg | M2 margin mV | atest % | test entry % | start-up error % | overshoot % | time to 1 %, us | settle opens after 3.0 V, us | least detector ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_m40_3v0 | 0.0229 | -34.5 | 77.0 | 199 | 0.0011 | 0.0023 | 0.301 | 9.08 | 17.3 | 10.63 | 5.93 |
+| ss_m40_3v6 | 0.0229 | -33.1 | 76.9 | 199 | 0.0007 | 0.0034 | 0.284 | 0.42 | 17.5 | 10.02 | 4.94 |
+| ff_105_3v0 | 0.0172 | -36.4 | 78.1 | 263 | 0.0013 | 0.0019 | 0.347 | 0.00 | 18.3 | 10.85 | 5.87 |
+| ff_m40_3v6_bcs | 0.0344 | -33.1 | 76.8 | 193 | 0.0039 | 0.0020 | 0.069 | 0.00 | 15.7 | 8.82 | 4.08 |
+| ff_m40_3v6_wcs | 0.0715 | -32.3 | 77.3 | 164 | 0.0073 | 0.0070 | 1.006 | 0.00 | 20.0 | 10.64 | 4.93 |
+| tt_m40_3v6 | 0.0315 | -33.0 | 77.0 | 188 | 0.0021 | 0.0033 | 0.298 | 0.00 | 17.6 | 9.81 | 4.77 |
+| tt_105_3v0 | 0.0111 | -36.6 | 78.0 | 280 | 0.0008 | 0.0016 | 0.396 | 0.00 | 18.5 | 11.37 | 6.10 |
+| ss_m40_3v0_bcs | 0.0175 | -34.6 | 76.8 | 217 | 0.0005 | 0.0010 | 0.056 | 2.94 | 15.5 | 9.58 | 5.28 |
+| ff_105_3v6_wcs | 0.0254 | -34.6 | 78.4 | 242 | 0.0103 | 0.0045 | 0.946 | 0.00 | 19.9 | 11.06 | 5.19 |
+| sf_m40_3v0 | 0.0325 | -34.5 | 77.0 | 194 | 0.0011 | 0.0023 | 0.282 | 0.08 | 17.5 | 10.16 | 5.83 |
+| fs_105_3v6 | 0.0116 | -35.1 | 78.0 | 271 | 0.0025 | 0.0022 | 0.268 | 0.00 | 17.9 | 10.49 | 4.97 |
+
+Met at every crossing: line regulation (0.0715 %/V at worst), rejection (-32.3 dB at worst, ff -40 C
+3.6 V wcs, 1.0 dB better than the earlier run there), phase margin, ATEST and test entry, settle's
+opening (11.37 us at worst), the detector ratio (4.08 at least), and the overshoot: 9.08 % at worst
+(ss -40 C 3.0 V), every crossing within the aim of 10 % (before: 56 to 187 %).
+Missed at one crossing: the start-up error 20 us after 3.0 V reads 1.006 % at ff -40 C 3.6 V wcs against
+1 % (the project's row startup at the crossings; the CI corners read 0.25 / 0.84 / 0.05 %), and 0.946 %
+at ff 105 C 3.6 V wcs: the fourth block's ceiling on nb holds the source outputs back longer than the first
+cut did (time to 1 % 20.0 us there). A listed miss, outside CI ("Design failures", attempt 4, and the
+entry on this crossing); `make crossings` therefore ends with make's error 1 on its start-up command.
+
+## Before the fourth start-up block (extracted core and array, start-up with hysteresis, mux preset)
 
 Run: `make crossings CORES=4` on commit a37865c (82 min, sharing the machine with a CI run): linereg,
 psrr, stability and atest at every crossing, then startup on the 1 us ramp. Every run completed at every

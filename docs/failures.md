@@ -361,3 +361,24 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   of wall time (five runs on four shared cores). KLU would run the start-up bench's faster ramps in 45 to
   70 s against 73 to 268 s, but one deck serves every ramp, and an .if on the ramp parameter around
   `.options klu` did not keep KLU off the 10 ms ramp (its run stopped the same way).
+
+## The ripple bench stopped at ss_cold in the start-up
+- Failed: with the fourth start-up block and the on-die decoupling, the ripple bench at ss_cold stopped
+  with 'timestep too small' at the VDD bond at 10.46 us (chgtol 1e-12, reltol 1e-4, largest step 1 us:
+  the two-core CI run of e9278d3 and a single run), at 12.5 us with a 200 ns largest step and reltol 1e-3;
+  a run to 16 us with reltol 1e-3 and a 1 us step went through. All before the aggressor starts at 60 us.
+- Cause: not pinned to a node; the stop moves with the step history, and only this bench ran the
+  start-up at chgtol 1e-12 (every other whole-circuit bench that crosses it takes 1e-13 or 1e-14).
+- Fix: chgtol 1e-13 as in the atest benches; runs to 16 us at ss_cold then went through with reltol
+  1e-3 and 1e-4 and with largest steps of 200 ns and 1 us (plain ngspice on the signoff run's deck).
+
+## The start-up error at 20 us misses 1 % at one crossing (open, outside CI)
+- Failed: `make crossings` on e9278d3: 1.006 % at ff -40 C 3.6 V wcs on the 1 us ramp (limit 1 %), and
+  0.946 % at ff 105 C 3.6 V wcs; the CI corners read 0.25 / 0.84 / 0.05 %. With the first cut it was
+  0.090 % there.
+- Cause: the fourth start-up block's ceiling on nb, released on the second hold line h2, holds nb until
+  master_p regulates, so the sources' M4 (gated by nb) and then the source outputs come on later; time
+  to 1 % there is 20.0 us after 3.0 V.
+- State: open. The crossings are outside CI and the row holds at the CI corners; a ceiling released
+  between the two hold lines (on hb) was begun and not finished (attempt 4 above). Listed in
+  docs/crossings.md.
