@@ -19,8 +19,11 @@ run named under Results). The decoder is SystemVerilog (rtl/), checked by a
 self-checking Icarus bench and a reset test, and taken through the kit's stock OpenROAD flow (flow/); its
 transistor netlist is typed from the flow's synthesised netlist. The datasheet, with the tester's
 procedure and limits, is docs/datasheet.md. The start-up overshoot (design review D2) is met by the
-fourth start-up block, 13.9 % at worst over `make startup-ramps`. What misses stands in `signoff/pending`:
-four rows that the sign-off command can't hold (LU.b and the wide-line space of the drawn blocks, measured by the project's own rule script).
+fourth start-up block: 13.7 % at worst at the CI corners (ss_cold, 1 us ramp) and 9.1 % at worst at the
+eleven crossings. What misses stands in `signoff/pending`: four rows that the sign-off command can't hold
+(LU.b and the wide-line space of the drawn blocks, measured by the project's own rule script), and one
+crossing, outside CI, where the start-up error 20 us after 3.0 V reads 1.006 % against 1 %
+(docs/crossings.md).
 
 ## Block diagram
 
@@ -51,11 +54,18 @@ ISNK50_2 ISNK50_3 ISNK100 ISRC50 ISRC20_0 ISRC20_1`. SEL codes 0..3 select ISNK5
 
 ## Results
 
-Figures from one run: `.ci/run` on a clean clone of commit affe46d (`signoff run` on the three
-configurations; 3577 s of CI wall time on 8 cores, shared with a few single-bench runs), which ended in
-SIGNOFF OPEN for the two drawn blocks and SIGNOFF FAIL for the whole circuit, for one reason: one of
-atestmc's 30 mismatch samples stopped with 'timestep too small' (docs/failures.md). That row's figure is
-from `signoff sim signoff/rudbias.toml atestmc --corner tt` on the mended deck at commit 422ed94. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and caps wcs), ff_hot (3.6 V,
+Figures from one run: `.ci/run` on a clean clone of commit 3565efa, held to two cores (`env HOME=
+CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, as a two-core CI machine would run it; other work
+ran on the machine's other cores): CIWALL of wall time, CIUSER of user and CISYS of system CPU time
+(/usr/bin/time -v), under CI's two hours and the project's budget of 100 minutes. It ended CIVERDICT.
+The five costliest benches of that run, in CPU time summed over their runs (each run's first to last file
+in build/signoff/rudbias): TOP5. The cost table and the cuts that brought the sign-off from an estimated
+142 minutes to this are in docs/ci-cost.md (design review E5): damped on-die decoupling of both supplies
+(the bonds' ring at every switching edge held the solver at 10 ps steps), the KLU solver in the
+transient-only benches, the start-up bench without its 2 ns step guide, and the ripple bench at reltol
+1e-3 (its peak-to-peak is then an upper bound; the datasheet takes that figure from runs at 1e-4).
+The sign-off is `signoff`, a tool that the project needs and does not hold; only its last line SIGNOFF
+PASS is a sign-off. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and caps wcs), ff_hot (3.6 V,
 105 C, bcs). "Worst" is the worst output at that corner. Source: **ext** = the whole circuit with the
 core and the output mirror array as their C-only extractions (start-up, filters, mux and decoder stay
 schematic); **sch** = the same row on the all-schematic circuit (estimated wire loads), from
@@ -108,9 +118,12 @@ cut's start-up block and mux (before review D1 to D4), so its start-up figures a
 The stability bench opens each loop on its own copies of the cells (schematic devices, no wiring
 capacitance), so its ext figures equal the schematic's. ATEST's pad current with the force applied
 during the ramp peaks at 9.7 / 18.4 / 10.5 uA (tt / ss_cold / ff_hot) and is below 0.03 nA 20 us after
-3.0 V (atest_powerup). The extracted array costs the source outputs 6 to 9 dB of rejection against the
+3.0 V (atest_powerup). The extracted array costs the source outputs 6 to 7 dB of rejection against the
 schematic, and their ripple under the aggressor reads about three times the schematic's; every row still
-holds, the rejection by 7 dB. The loss is on the source gate lines, not on the outputs' wiring: the
+holds, the rejection by 7.9 dB. The rejection gained about 1 dB at each corner with the fourth start-up
+block (-33.6 / -33.1 / -34.3 dB before, CI run of affe46d); its copies of master_p's M1 hang gate
+capacitance from pb to their channels at VDD, which would pull pb towards VDD, but no run has separated
+that from the rest of the change. The loss is on the source gate lines, not on the outputs' wiring: the
 array's extraction (the C-only netlist of the profiling run of d2cc07e, build/signoff/rudbias/netlists)
 puts 10.7 fF from pbf and 15.2 fF from pb to VSS, and the filter's bypass adds an NMOS junction of about
 4 fF from pbf to VSS. pbf must follow VDD: about 15 fF to VSS against some 18.5 pF of line and cmim

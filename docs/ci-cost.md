@@ -3,7 +3,40 @@
 What `make test` costs in CPU time, bench by bench, on the step guide of benches/lib/guide.inc and the
 shortened atest, atestmc, pair, iq and two-pass benches; what that means on CI's two cores; and the
 figures that those bench changes moved. Design review E5 asks for a two-core CI run under 100 minutes,
-named in the README: that run has not been made (see 'Not done').
+named in the README: the first section gives it and the cuts made after the estimate; the sections after
+it are the estimate at commit acbe492 (its 'Not done' is of that estimate).
+
+## After the cuts: the two-core run
+
+- Run: `.ci/run` on a clean clone of commit 3565efa under `env HOME= CI=true taskset -c 0,1 /usr/bin/time
+  -v bash .ci/run` (other runs on the machine's other six cores): CIWALL wall, CIUSER user and CISYS
+  system CPU time; it ended CIVERDICT. Costliest benches (CPU s summed over their runs, each run's first to
+  last file in build/signoff/rudbias): TOPCOST.
+- Cuts since the estimate below (142 minutes), each with the single runs that measured it (`signoff sim
+  ... -j 1` on one core each, or a plain ngspice run of the signoff run's deck; CPU s where /usr/bin/time
+  read it, else wall time of one run on its own core, "wall"):
+
+| cut | bench, corner | before | after | figures |
+|---|---|---|---|---|
+| KLU (`.options ... klu`) | atest, tt | 187 CPU s | 156 CPU s | equal to the digits printed (meas.txt identical) |
+| KLU and damped decoupling of VDD and VDDD (ip/rudbias_decap.sp) | atest, tt | 187 CPU s | 112 CPU s (decoupling in the bench), 121 s wall in the CI run of e9278d3 | equal to the digits printed except test entry, 0.0025 to 0.0022 % (limit 0.2) |
+| the same | atest, ss_cold | 445 CPU s | 106 s wall (single run), 123 s wall (CI run of e9278d3) | atest ratio 0.0013 %, test entry 0.0042 % |
+| the same | atestmc, one sample, tt | 204 s | 128 s wall; 103 CPU s (plain ngspice) | sample 1 0.40 % |
+| the same | linereg, tt / ss_cold / ff_hot | 62 / 134 / 65 CPU s | 48 / 55 / 41 s wall (CI run of e9278d3) | see the README's table |
+| no 2 ns step guide (its own 50-segment ramp guides the steps) | startup, tt, 1 us / 100 us | 100 / 113 CPU s | 65 / 78 s wall (CI run of e9278d3) | as the fourth start-up block's runs with the guide: 0.249 % and 0.002 % at 20 us |
+| the same | startup, ss_cold, 1 us / 100 us | 233 / 265 (scaled) | 172 / 208 s wall | 0.838 % and 0.000 % |
+| reltol 1e-3 | ripple, tt / ss_cold / ff_hot | 599 CPU s (tt); 647 / stopped / 648 s wall at 1e-4 (CI run of e9278d3) | 259 / 277 / 288 s wall (three at once) | mean against nominal 0.124 against 0.120 %, share 0.0069 against 0.0012 %, peak-to-peak 2.9 against 2.2 % at tt |
+
+- Tried and left out: KLU in the two-pass benches (their second pass's .op aborted), in the compliance
+  bench (over 11 CPU minutes at ss_cold and ff_hot against about 2), and in the start-up bench (the 10 ms
+  ramp stopped at ff_hot); chgtol 1e-11 and 1e-13 in the ripple bench (both stopped the start-up), a
+  0.1 ohm short in place of ATEST's own bond (no gain). docs/failures.md has each.
+- The pair bench's 30 samples read -0.76 to +0.83 % (mean -/+ 3 sigma) against -0.59 to +0.55 % before.
+  It moved with the circuit (the fourth start-up block and the decoupling), not with the cost cuts: on
+  the same circuit the cuts left every compared seed's figure unchanged ('Figures moved' below). The
+  likely cause, not checked device by device: the new devices come before the array in the netlist and
+  take their own draws of the mismatch generator, so the 30 fixed seeds now give other samples of the
+  array. The limit is 2 %.
 
 ## What was run
 - Trees: commit acbe492 ('new'; the later commit only rewords two comments) and a

@@ -362,15 +362,19 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   70 s against 73 to 268 s, but one deck serves every ramp, and an .if on the ramp parameter around
   `.options klu` did not keep KLU off the 10 ms ramp (its run stopped the same way).
 
-## The ripple bench stopped at ss_cold in the start-up
-- Failed: with the fourth start-up block and the on-die decoupling, the ripple bench at ss_cold stopped
-  with 'timestep too small' at the VDD bond at 10.46 us (chgtol 1e-12, reltol 1e-4, largest step 1 us:
-  the two-core CI run of e9278d3 and a single run), at 12.5 us with a 200 ns largest step and reltol 1e-3;
-  a run to 16 us with reltol 1e-3 and a 1 us step went through. All before the aggressor starts at 60 us.
-- Cause: not pinned to a node; the stop moves with the step history, and only this bench ran the
-  start-up at chgtol 1e-12 (every other whole-circuit bench that crosses it takes 1e-13 or 1e-14).
-- Fix: chgtol 1e-13 as in the atest benches; runs to 16 us at ss_cold then went through with reltol
-  1e-3 and 1e-4 and with largest steps of 200 ns and 1 us (plain ngspice on the signoff run's deck).
+## The ripple bench stopped in the start-up
+- Failed: with the fourth start-up block and the on-die decoupling, the ripple bench stopped with
+  'timestep too small' at the VDD bond (node xbvdd.mid) before its aggressor starts at 60 us: at ss_cold
+  at 10.46 us (reltol 1e-4, chgtol 1e-12, largest step 1 us: the two-core CI run of e9278d3 and a single
+  run), at ss_cold at 12.5 us (reltol 1e-3, 200 ns), and at tt at 8.67 us (reltol 1e-3, chgtol 1e-13, 1 us).
+  Runs that went through: tt whole and ss_cold to 16 us with reltol 1e-3, chgtol 1e-12 and 1 us; tt and
+  ff_hot whole with reltol 1e-3 and 200 ns; ss_cold to 16 us with reltol 1e-4, chgtol 1e-13 and 200 ns.
+- Cause: not found. The stop moves with the step history rather than with one setting, and falls in
+  the start-up block's release at each corner (settle opens 10 to 12 us after the ramp at ss_cold). Only
+  this bench crosses the start-up with a 1 us largest step and chgtol 1e-12.
+- State: the bench takes reltol 1e-3, chgtol 1e-12 and the 1 us step, which ran tt and ss_cold's start-up
+  through; the CI run named in the README is what shows all three corners. A start-up block whose release
+  the solver crosses at any step is the real fix, with attempt 4's ceiling (below).
 
 ## The start-up error at 20 us misses 1 % at one crossing (open, outside CI)
 - Failed: `make crossings` on e9278d3: 1.006 % at ff -40 C 3.6 V wcs on the 1 us ramp (limit 1 %), and
