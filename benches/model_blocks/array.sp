@@ -87,7 +87,12 @@ Vr4 r4 VDD 0
 Vr5 r5 0 0
 Vr6 r6 0 0
 Vr7 r7 0 0
-Xst VDD 0 sense kick nb msn msp pb settle settle_b rudbias_startup
+* the start-up block's nb input (its ceiling and window devices) on a VCVS copy of nb, so that it reads
+* nb's level but loads nothing here: the core's block run carries those devices on nb, and with them here
+* as well the model counted their coupling from VDD into nb twice (model_agreement 4.9 dB at tt on the
+* sinks; docs/failures.md)
+Enbc nbc 0 nb 0 1
+Xst VDD 0 sense kick nbc msn msp pb settle settle_b rudbias_startup
 Vsense sense VDD dc @USENSE@
 Vkick kick VDD dc @UKICK@
 * ---- schematic copies on VCVS copies of the live lines (no load on the array) ----

@@ -74,43 +74,43 @@ cut's start-up block and mux (before review D1 to D4), so its start-up figures a
 
 | row | limit | source | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| DC line regulation, 3.0 to 3.6 V (%/V) | at most 1 | ext | 0.0177 | 0.0284 | 0.0130 | linereg |
+| DC line regulation, 3.0 to 3.6 V (%/V) | at most 1 | ext | 0.0177 | 0.0311 | 0.0118 | linereg |
 | | | sch | 0.018 | 0.028 | 0.013 | |
-| supply rejection at 1 MHz (dB) | at most -26 | ext | -33.6 | -33.1 | -34.3 | psrr (two-pass, .ac) |
+| supply rejection at 1 MHz (dB) | at most -26 | ext | -34.6 | -33.9 | -35.3 | psrr (two-pass, .ac) |
 | | | sch | -42.0 | -40.0 | -41.7 | |
 | sink compliance, 1.5 to 3.0 V against 2.0 V (%) | at most 1 | ext | 0.038 | 0.030 | 0.046 | compliance |
 | | | sch | 0.038 | 0.030 | 0.046 | |
-| 2:1 pair ratio error, mean -/+ 3 sigma, 30 samples (%) | within 2 | ext | -0.59 to +0.55 | | | pair (tt only) |
+| 2:1 pair ratio error, mean -/+ 3 sigma, 30 samples (%) | within 2 | ext | -0.76 to +0.83 | | | pair (tt only) |
 | | | sch | -0.78 to +0.80 | | | |
-| ATEST x 10 against the branch, every SEL code (%) | within 1 | ext | 0.0002 | 0.0000 | 0.0040 | atest |
+| ATEST x 10 against the branch, every SEL code (%) | within 1 | ext | 0.0010 | 0.0013 | 0.0038 | atest |
 | | | sch | 0.0002 | 0.0000 | 0.0038 | |
 | ATEST x 10, every code, worst of 30 mismatch samples (%) | within 1 | ext | 0.75 | | | atestmc (project's row) |
 | | | sch | 0.73 | | | |
-| test entry, other outputs against pre-test (%) | within 0.2 | ext | 0.000 | 0.000 | 0.000 | atest |
-| start-up, 20 us after 3.0 V, 1 us / 100 us ramps (%) | within 1 | ext | 0.017 / 0.000 | 0.127 / 0.000 | 0.005 / 0.007 | startup |
+| test entry, other outputs against pre-test (%) | within 0.2 | ext | 0.003 | 0.004 | 0.001 | atest |
+| start-up, 20 us after 3.0 V, 1 us / 100 us ramps (%) | within 1 | ext | 0.250 / 0.002 | 0.838 / 0.000 | 0.048 / 0.034 | startup |
 | | | sch | 0.022 / 0.000 | 0.063 / 0.000 | 0.001 / 0.004 | |
-| start-up on a 10 us ramp (%) | within 1 | ext | 0.004 | 0.017 | 0.0004 | startup (project's row, review D3) |
-| start-up on a 10 ms ramp (%) | within 1 | ext | 0.003 | 0.000 | 0.007 | startup (project's row) |
-| settle opens after 3.0 V, 1 us ramp (us) | at most 16 | ext | 7.57 | 8.95 | 6.56 | startup (project's rows, review D1) |
+| start-up on a 10 us ramp (%) | within 1 | ext | ? | ? | ? | startup (project's row, review D3) |
+| start-up on a 10 ms ramp (%) | within 1 | ext | ? | ? | ? | startup (project's row) |
+| settle opens after 3.0 V, 1 us ramp (us) | at most 16 | ext | 10.26 | 11.78 | 9.25 | startup (project's rows, review D1) |
 | least start-up detector ratio, copy to load | at least 3 | ext | 5.30 | 6.35 | 4.39 | startup (project's row, review D1) |
-| start-up overshoot, worst of 1 us, 100 us, 10 ms ramps (%) | at most 25 | ext | 125 (missed) | 211 (missed) | 64 (missed) | startup (project's row, review D2; pending) |
-| ATEST forced during the ramp: outputs 20 us after 3.0 V (%) | within 1 | ext | 0.020 | 0.138 | 0.001 | atest_powerup (project's row, review D4) |
-| quiescent current, test mode off (uA) | at most 160 | ext | 97.7 | | | iq (tt only) |
+| start-up overshoot, worst of 1 us, 100 us, 10 ms ramps (%) | at most 25 | ext | ? | ? | ? | startup (project's row, review D2) |
+| ATEST forced during the ramp: outputs 20 us after 3.0 V (%) | within 1 | ext | ? | ? | ? | atest_powerup (project's row, review D4) |
+| quiescent current, test mode off (uA) | at most 160 | ext | 98.7 | | | iq (tt only) |
 | | | sch | 98.6 | | | |
-| output noise of a 50 uA sink at 1 MHz (stretch, pA/rtHz) | at most 10 | ext | 1.84 | 1.50 | 2.28 | noise (estimate from .noise) |
+| output noise of a 50 uA sink at 1 MHz (stretch, pA/rtHz) | at most 10 | ext | 1.84 | 1.49 | 2.27 | noise (estimate from .noise) |
 | | | sch | 1.86 | 1.50 | 2.31 | |
-| function, mean against nominal, aggressor on (%) | within 5 (tt) | ext | 0.12 | (-23.8) | (+41.6) | ripple |
+| function, mean against nominal, aggressor on (%) | within 5 (tt) | ext | 0.12 | (-23.8) | (+41.5) | ripple |
 | | | sch | 0.29 | (-23.6) | (+42.2) | |
-| function, share of the 50 uA sinks' mean (%) | within 3 | ext | 0.0012 | 0.0081 | 0.0024 | ripple |
+| function, share of the 50 uA sinks' mean (%) | within 3 | ext | 0.0069 | 0.0046 | 0.0130 | ripple |
 | | | sch | 0.0002 | 0.0005 | 0.0026 | |
-| output ripple, peak-to-peak, aggressor on (reported, %) | none | ext | 2.5 | 1.8 | 2.9 | ripple |
+| output ripple, peak-to-peak, aggressor on (reported, %) | none | ext | 2.9 | 2.4 | 2.8 | ripple (reltol 1e-3, an upper bound; at 1e-4: 2.2 at tt, 2.7 at ff_hot, two-core CI run of e9278d3) |
 | | | sch | 0.84 | 0.69 | 0.96 | |
 | loop phase margin, every regulated cascode (deg) | at least 60 | ext | 77.6 | 77.2 | 77.7 | stability (two-pass, .ac) |
 | least M2 saturation margin (review R3, goal, mV) | at least 50 | ext | 218 | 185 | 289 | stability |
 | core's own line regulation (%/V) | at most 1 | ext (core alone) | 0.0140 | 0.0266 | 0.0073 | core_linereg (signoff/rudbias_core.toml) |
 | array's own sink compliance, nb fed by 10 uA (%) | at most 1 | ext (array alone) | 0.039 | 0.025 | 0.065 | mirrors_compliance (signoff/rudbias_mirrors.toml) |
-| model agreement: model against transistors, rejection at 1 MHz, worst output (dB) | at most 3 | model / ext | 0.35 | 0.19 | 0.15 | model (block runs and the whole circuit) |
-| the model's own worst rejection at 1 MHz (dB) | at most -26 | model | -33.7 | -33.1 | -34.5 | model (project's row) |
+| model agreement: model against transistors, rejection at 1 MHz, worst output (dB) | at most 3 | model / ext | 0.80 | 0.23 | 0.15 | model (block runs and the whole circuit): a `signoff sim` of the mended block decks; the CI run read 4.87 / 1.17 / 4.43 (docs/failures.md) |
+| the model's own worst rejection at 1 MHz (dB) | at most -26 | model | -34.7 | -34.0 | -35.4 | model (project's row; the same run) |
 | | | model / sch | 0.07 (-38.0) | (stopped) | 0.16 (-39.1) | `signoff sim ... model --schematic` at ebb283d (docs/failures.md) |
 | decoder: self-checking bench failures; enables not 0 in the reset test | 0; 0 | RTL and its transistor netlist's cells | 0; 0 | | | logic (Icarus, no corners; 608 vectors each) |
 | decoder after the stock flow: setup slack, hold slack (ns); route violations | at least 0; at least 0; 0 | routed, slow and fast Liberty, 5 % derate | 6.13; 0.24; 0 | | | flow (no corners) |

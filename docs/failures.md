@@ -386,3 +386,17 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 - State: open. The crossings are outside CI and the row holds at the CI corners; a ceiling released
   between the two hold lines (on hb) was begun and not finished (attempt 4 above). Listed in
   docs/crossings.md.
+
+## The model's rejection fell 4.9 dB off the transistors' on the sinks
+- Failed: model_agreement 4.87 dB at tt and 4.43 dB at ff_hot (limit 3; 1.17 dB at ss_cold), in the
+  two-core CI run of 3565efa: the model read the sinks -48.3 to -50.6 dB at tt where the transistors read
+  -51.9 to -55.4 dB; the sources agreed within 0.7 dB.
+- Cause: the fourth start-up block has an nb input (its ceiling and window devices). Both model block
+  runs wired it to nb: the core's (benches/model_blocks/core.sp, on the metered nb) and the array's
+  (benches/model_blocks/array.sp): the model counted the block's coupling from VDD into nb twice.
+- Fix: the array's block run feeds the start-up block's nb input from a VCVS copy of nb, so it reads
+  nb's level and loads nothing there; the core's block run keeps it on nb. (Moving it off the core's
+  nb instead read 0.74 and 0.21 dB at tt and ss_cold, but left the core's nb admittance near zero and the
+  model's ff_hot solution ran away, 104 dB.) Model bench at the three corners after the fix (`signoff sim
+  signoff/rudbias.toml model --corner tt,ss_cold,ff_hot` on commit 3565efa with the mended block deck):
+  model_agreement 0.80 / 0.23 / 0.15 dB, the model's worst rejection -34.7 / -34.0 / -35.4 dB.
