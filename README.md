@@ -19,7 +19,7 @@ run named under Results). The decoder is SystemVerilog (rtl/), checked by a
 self-checking Icarus bench and a reset test, and taken through the kit's stock OpenROAD flow (flow/); its
 transistor netlist is typed from the flow's synthesised netlist. The datasheet, with the tester's
 procedure and limits, is docs/datasheet.md. The start-up overshoot (design review D2) is met by the
-fourth start-up block: 13.7 % at worst at the CI corners (ss_cold, 1 us ramp) and 9.1 % at worst at the
+fourth start-up block: 13.9 % at worst at the CI corners (ss_cold, 10 us ramp) and 9.1 % at worst at the
 eleven crossings. What misses stands in `signoff/pending`: four rows that the sign-off command can't hold
 (LU.b and the wide-line space of the drawn blocks, measured by the project's own rule script), and one
 crossing, outside CI, where the start-up error 20 us after 3.0 V reads 1.006 % against 1 %
@@ -56,10 +56,10 @@ ISNK50_2 ISNK50_3 ISNK100 ISRC50 ISRC20_0 ISRC20_1`. SEL codes 0..3 select ISNK5
 
 Figures from one run: `.ci/run` on a clean clone of commit 3565efa, held to two cores (`env HOME=
 CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, as a two-core CI machine would run it; other work
-ran on the machine's other cores): CIWALL of wall time, CIUSER of user and CISYS of system CPU time
-(/usr/bin/time -v), under CI's two hours and the project's budget of 100 minutes. It ended CIVERDICT.
+ran on the machine's other cores): 5,182 s (86.4 minutes) of wall time, 10,112 s of user and 66 s of system CPU time
+(/usr/bin/time -v), under CI's two hours and the project's budget of 100 minutes. It ended SIGNOFF OPEN on the two drawn blocks (their tool rows) and SIGNOFF FAIL on the whole circuit, on two rows: model_agreement (4.87 dB at tt; mended after the run, docs/failures.md, 0.80 / 0.23 / 0.15 dB in a model-bench run of the mended decks) and atest_ratio_mismatch (mismatch samples 9 and 18 of 30 stopped at the start-up block's release; open, docs/failures.md); every other row was met and all three faults were caught.
 The five costliest benches of that run, in CPU time summed over their runs (each run's first to last file
-in build/signoff/rudbias): TOP5. The cost table and the cuts that brought the sign-off from an estimated
+in build/signoff/rudbias): atestmc 3,335 s (30 mismatch samples), the model bench 1,614 s (three corners, and three more for the filter_cap_rail fault), pair 1,177 s (30 samples), startup 1,143 s (twelve runs: four ramps at three corners) and atest 949 s (three corners, and three more for the mux_enable_swap fault). The cost table and the cuts that brought the sign-off from an estimated
 142 minutes to this are in docs/ci-cost.md (design review E5): damped on-die decoupling of both supplies
 (the bonds' ring at every switching edge held the solver at 10 ps steps), the KLU solver in the
 transient-only benches, the start-up bench without its 2 ns step guide, and the ripple bench at reltol
@@ -84,17 +84,17 @@ cut's start-up block and mux (before review D1 to D4), so its start-up figures a
 | | | sch | -0.78 to +0.80 | | | |
 | ATEST x 10 against the branch, every SEL code (%) | within 1 | ext | 0.0010 | 0.0013 | 0.0038 | atest |
 | | | sch | 0.0002 | 0.0000 | 0.0038 | |
-| ATEST x 10, every code, worst of 30 mismatch samples (%) | within 1 | ext | 0.75 | | | atestmc (project's row) |
+| ATEST x 10, every code, worst of 30 mismatch samples (%) | within 1 | ext | 0.83 of 28 (2 stopped: failed) | | | atestmc (project's row; samples 9 and 18 stopped at the start-up release, docs/failures.md) |
 | | | sch | 0.73 | | | |
 | test entry, other outputs against pre-test (%) | within 0.2 | ext | 0.003 | 0.004 | 0.001 | atest |
 | start-up, 20 us after 3.0 V, 1 us / 100 us ramps (%) | within 1 | ext | 0.250 / 0.002 | 0.838 / 0.000 | 0.048 / 0.034 | startup |
 | | | sch | 0.022 / 0.000 | 0.063 / 0.000 | 0.001 / 0.004 | |
-| start-up on a 10 us ramp (%) | within 1 | ext | ? | ? | ? | startup (project's row, review D3) |
-| start-up on a 10 ms ramp (%) | within 1 | ext | ? | ? | ? | startup (project's row) |
+| start-up on a 10 us ramp (%) | within 1 | ext | 0.038 | 0.212 | 0.003 | startup (project's row, review D3) |
+| start-up on a 10 ms ramp (%) | within 1 | ext | 0.003 | 0.000 | 0.006 | startup (project's row) |
 | settle opens after 3.0 V, 1 us ramp (us) | at most 16 | ext | 10.26 | 11.78 | 9.25 | startup (project's rows, review D1) |
 | least start-up detector ratio, copy to load | at least 3 | ext | 5.30 | 6.35 | 4.39 | startup (project's row, review D1) |
-| start-up overshoot, worst of 1 us, 100 us, 10 ms ramps (%) | at most 25 | ext | ? | ? | ? | startup (project's row, review D2) |
-| ATEST forced during the ramp: outputs 20 us after 3.0 V (%) | within 1 | ext | ? | ? | ? | atest_powerup (project's row, review D4) |
+| start-up overshoot, worst of 1 us, 100 us, 10 ms ramps (%) | at most 25 | ext | 0.1 | 13.7 | 0.1 | startup (project's row, review D2) |
+| ATEST forced during the ramp: outputs 20 us after 3.0 V (%) | within 1 | ext | 0.129 | 0.873 | 0.023 | atest_powerup (project's row, review D4) |
 | quiescent current, test mode off (uA) | at most 160 | ext | 98.7 | | | iq (tt only) |
 | | | sch | 98.6 | | | |
 | output noise of a 50 uA sink at 1 MHz (stretch, pA/rtHz) | at most 10 | ext | 1.84 | 1.49 | 2.27 | noise (estimate from .noise) |
@@ -117,7 +117,7 @@ cut's start-up block and mux (before review D1 to D4), so its start-up figures a
 
 The stability bench opens each loop on its own copies of the cells (schematic devices, no wiring
 capacitance), so its ext figures equal the schematic's. ATEST's pad current with the force applied
-during the ramp peaks at 9.7 / 18.4 / 10.5 uA (tt / ss_cold / ff_hot) and is below 0.03 nA 20 us after
+during the ramp peaks at 9.7 / 18.3 / 10.5 uA (tt / ss_cold / ff_hot) and is below 0.03 nA 20 us after
 3.0 V (atest_powerup). The extracted array costs the source outputs 6 to 7 dB of rejection against the
 schematic, and their ripple under the aggressor reads about three times the schematic's; every row still
 holds, the rejection by 7.9 dB. The rejection gained about 1 dB at each corner with the fourth start-up

@@ -9,9 +9,9 @@ it are the estimate at commit acbe492 (its 'Not done' is of that estimate).
 ## After the cuts: the two-core run
 
 - Run: `.ci/run` on a clean clone of commit 3565efa under `env HOME= CI=true taskset -c 0,1 /usr/bin/time
-  -v bash .ci/run` (other runs on the machine's other six cores): CIWALL wall, CIUSER user and CISYS
-  system CPU time; it ended CIVERDICT. Costliest benches (CPU s summed over their runs, each run's first to
-  last file in build/signoff/rudbias): TOPCOST.
+  -v bash .ci/run` (other runs on the machine's other six cores): 5,182 s (86.4 minutes) wall, 10,112 s user and 66 s
+  system CPU time; it ended SIGNOFF OPEN on the two drawn blocks (their tool rows) and SIGNOFF FAIL on the whole circuit, on two rows: model_agreement (4.87 dB at tt; mended after the run, docs/failures.md, 0.80 / 0.23 / 0.15 dB in a model-bench run of the mended decks) and atest_ratio_mismatch (mismatch samples 9 and 18 of 30 stopped at the start-up block's release; open, docs/failures.md); every other row was met and all three faults were caught. Costliest benches (CPU s summed over their runs, each run's first to
+  last file in build/signoff/rudbias): atestmc 3,335 s (30 mismatch samples), the model bench 1,614 s (three corners, and three more for the filter_cap_rail fault), pair 1,177 s (30 samples), startup 1,143 s (twelve runs: four ramps at three corners) and atest 949 s (three corners, and three more for the mux_enable_swap fault).
 - Cuts since the estimate below (142 minutes), each with the single runs that measured it (`signoff sim
   ... -j 1` on one core each, or a plain ngspice run of the signoff run's deck; CPU s where /usr/bin/time
   read it, else wall time of one run on its own core, "wall"):

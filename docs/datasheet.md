@@ -7,8 +7,8 @@ C-only extractions from the drawn layout (start-up block, filters, mux and decod
 at the same corner; **block** = a block bench on schematics (benches/blocks/, plain ngspice at tt unless
 its run says otherwise).
 Runs:
-- RUN_CI: `.ci/run` on a clean clone of commit 3565efa held to two cores (`taskset -c 0,1`), CIWALL of
-  wall time; it ended CIVERDICT (README, Results); every ext figure below is from it unless its row names
+- RUN_CI: `.ci/run` on a clean clone of commit 3565efa held to two cores (`taskset -c 0,1`), 5,182 s (86.4 minutes) of
+  wall time; it ended SIGNOFF OPEN on the two drawn blocks (their tool rows) and SIGNOFF FAIL on the whole circuit, on two rows: model_agreement (4.87 dB at tt; mended after the run, docs/failures.md, 0.80 / 0.23 / 0.15 dB in a model-bench run of the mended decks) and atest_ratio_mismatch (mismatch samples 9 and 18 of 30 stopped at the start-up block's release; open, docs/failures.md); every other row was met and all three faults were caught (README, Results); every ext figure below is from it unless its row names
   another run;
 - RUN_RIPPLE: the ripple bench at reltol 1e-4 at tt and ff_hot, in a two-core `.ci/run` of commit e9278d3
   (the same circuit; that run stopped later in the ripple bench at ss_cold, docs/failures.md), for the
@@ -117,14 +117,14 @@ figure it stands beside the transistors', not in place of them.
 | | model | 1.49 (ss_cold) | 1.83 | 2.26 (ff_hot) | pA/rtHz | | model, RUN_SWEEPS | |
 | output ripple, peak to peak | modem's inverter bank at 100 MHz on the shared VSS bond | 2.4 (ss_cold) | 2.2 | 2.7 (ff_hot) | % | reported | ext, RUN_RIPPLE (tt, ff_hot at reltol 1e-4); ss_cold from RUN_CI at reltol 1e-3, an upper bound | no |
 | start-up: every output against its final value 20 us after VDD passes 3.0 V | 1 us ramp | 0.048 (ff_hot) | 0.250 | 0.838 (ss_cold) | % | within 1 | ext, RUN_CI (startup) | no |
-| | 10 us, 100 us, 10 ms ramps | | | 0.017 | % | within 1 | ext, RUN_CI (startup) | no |
+| | 10 us, 100 us, 10 ms ramps | | | 0.212 (ss_cold, 10 us) | % | within 1 | ext, RUN_CI (startup) | no |
 | start-up: time until every output stays within 1 % | 1 us ramp, after VDD passes 3.0 V | 15.8 (ff_hot) | 17.6 | 19.1 (ss_cold) | us | 20 | ext, RUN_CI (startup, time_to_1pct_us) | no |
-| start-up overshoot, worst output | peak against final value, 1 us to 10 ms ramps | 64 (ff_hot) | 125 | 211 (ss_cold) | % | at most 25 (design review D2; missed, open) | ext, RUN_CI (startup) | no |
+| start-up overshoot, worst output | peak against final value, 1 us to 10 ms ramps | 0.11 (ff_hot) | 0.14 | 13.9 (ss_cold, 10 us) | % | at most 25 (design review D2) | ext, RUN_CI (startup) | no |
 | filter bypass (settle) opens | after VDD passes 3.0 V, 1 us ramp | 9.25 (ff_hot) | 10.26 | 11.78 (ss_cold) | us | at most 16 | ext, RUN_CI (startup) | no |
 | quiescent current | test mode off, outputs excluded | | 98.7 | | uA | at most 160 at tt | ext, RUN_CI (iq) | yes (IDD) |
 | loop phase margin, every regulated cascode | with its load | 77.2 (ss_cold) | 77.6 | 77.7 (ff_hot) | deg | at least 60 | schematic copies of the cells, RUN_CI (stability) | no |
 | ATEST x 10 against the selected output | every SEL code, nominal devices | 0.0010 (tt) | 0.0010 | 0.0038 (ff_hot) | % | within 1 | ext, RUN_CI (atest) | it is the test |
-| | every code, worst of 30 mismatch samples, tt | | | 0.75 | % | within 1 | ext, RUN_MC (atestmc) | |
+| | every code, worst of 30 mismatch samples, tt | | | 0.75 | % | within 1 | ext, RUN_MC (atestmc; first cut's start-up block). RUN_CI: 0.83 % over 28 samples, 2 stopped (open, docs/failures.md) | |
 | | replica against its branch: sigma, worst code | 0.194 (ff_hot) | 0.258 | 0.317 (ss_cold) | % | | model, RUN_SWEEPS | |
 | | yield with every code within 1 %, 1000 model samples | 99.5 (ss_cold) | 99.9 | 100 (ff_hot) | % | | model, RUN_SWEEPS | |
 | other outputs on entering test mode | against their values before | 0.001 (ff_hot) | 0.003 | 0.004 (ss_cold) | % | within 0.2 | ext, RUN_CI (atest) | no |

@@ -400,3 +400,14 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   model's ff_hot solution ran away, 104 dB.) Model bench at the three corners after the fix (`signoff sim
   signoff/rudbias.toml model --corner tt,ss_cold,ff_hot` on commit 3565efa with the mended block deck):
   model_agreement 0.80 / 0.23 / 0.15 dB, the model's worst rejection -34.7 / -34.0 / -35.4 dB.
+
+## Two atestmc mismatch samples stopped at the start-up block's release (open)
+- Failed: in the two-core CI run of 3565efa, atestmc samples 9 and 18 of 30 stopped with 'timestep too
+  small' at the VDD bond (node xbvdd.mid) at 11.17 and 11.00 us, at tt, where the fourth start-up block
+  releases (settle opens about 10.3 us after the ramp); the other 28 read 0.834 % at worst (limit 1 %).
+  The row atest_ratio_mismatch therefore fails CI.
+- Cause: the same fragility as the ripple bench's stops above: some step histories cannot cross the
+  release of the fourth block, with the on-die decoupling on the supply. Not found further in this work.
+- State: open. The next step is the release itself (the floor's and the ceiling's fade and the window
+  moving together near 11 us), made smooth enough that any step crosses it, or the decoupling's damping
+  resistor checked against it; no step or tolerance setting in the bench is taken as the fix.
