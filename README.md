@@ -14,8 +14,9 @@ core and the output mirror array are drawn (short Magic Tcl scripts over the kit
 common centroid with dummies), pass DRC and LVS, and every row of the whole circuit simulates their C-only
 extractions. A Python model of errors and noise (model/), fed by block runs at each corner, predicts
 the rejection against frequency, line regulation, ratio yield and noise, and agrees with the whole
-circuit's rejection at 1 MHz within 0.35 dB (bench model, model against the extracted core and array, CI
-run named under Results). The decoder is SystemVerilog (rtl/), checked by a
+circuit's rejection at 1 MHz within 0.80 dB (bench model, model against the extracted core and array: a
+`signoff sim` of the mended block decks on 3565efa; the CI run named under Results read 4.87 dB before
+the mend, docs/failures.md). The decoder is SystemVerilog (rtl/), checked by a
 self-checking Icarus bench and a reset test, and taken through the kit's stock OpenROAD flow (flow/); its
 transistor netlist is typed from the flow's synthesised netlist. The datasheet, with the tester's
 procedure and limits, is docs/datasheet.md. The start-up overshoot (design review D2) is met by the
@@ -23,7 +24,8 @@ fourth start-up block: 13.9 % at worst at the CI corners (ss_cold, 10 us ramp) a
 eleven crossings. What misses stands in `signoff/pending`: four rows that the sign-off command can't hold
 (LU.b and the wide-line space of the drawn blocks, measured by the project's own rule script), and one
 crossing, outside CI, where the start-up error 20 us after 3.0 V reads 1.006 % against 1 %
-(docs/crossings.md).
+(docs/crossings.md). The last two-core CI run failed on two rows: the model's agreement, mended since, and
+two of atestmc's 30 mismatch samples, which stop at the fourth start-up block's release (open; Results).
 
 ## Block diagram
 
