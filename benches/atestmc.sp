@@ -42,10 +42,10 @@ Vguide2 guide2 0 PWL(0 0
 + 2000n 0 2020n 1m 2040n 0 2060n 1m 2080n 0 2100n 1m 2120n 0 2140n 1m
 + 2160n 0 2180n 1m 2200n 0)
 Rguide2 guide2 0 1meg
-* KLU: the sparse solver that ngspice offers for large matrices (the extracted core and array); on the
-* atest deck at tt it read every figure to the digits printed with 17 % less CPU (docs/ci-cost.md).
-* Transient only: KLU stops the two-pass benches' .op from the transient's end state, and .noise.
-.options method=gear reltol=1e-4 chgtol=1e-13 klu
+* No KLU here, unlike the atest bench: with it mismatch samples 9 and 18 stopped with 'timestep too small'
+* at the VDD bond at 11.0 to 11.2 us, at the start-up block's release (two-core CI run of 3565efa); the
+* same two decks on the default solver run through (docs/failures.md). It costs about a fifth more CPU.
+.options method=gear reltol=1e-4 chgtol=1e-13
 .control
 set num_threads=1
 save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1) i(vatest)

@@ -25,7 +25,8 @@ eleven crossings. What misses stands in `signoff/pending`: four rows that the si
 (LU.b and the wide-line space of the drawn blocks, measured by the project's own rule script), and one
 crossing, outside CI, where the start-up error 20 us after 3.0 V reads 1.006 % against 1 %
 (docs/crossings.md). The last two-core CI run failed on two rows: the model's agreement, mended since, and
-two of atestmc's 30 mismatch samples, which stop at the fourth start-up block's release (open; Results).
+two of atestmc's 30 mismatch samples, which stopped at the fourth start-up block's release on the KLU
+solver; the deck is back on the default solver, with which both run through (not yet seen in a CI run).
 
 ## Block diagram
 

@@ -21,7 +21,7 @@ it are the estimate at commit acbe492 (its 'Not done' is of that estimate).
 | KLU (`.options ... klu`) | atest, tt | 187 CPU s | 156 CPU s | equal to the digits printed (meas.txt identical) |
 | KLU and damped decoupling of VDD and VDDD (ip/rudbias_decap.sp) | atest, tt | 187 CPU s | 112 CPU s (decoupling in the bench), 121 s wall in the CI run of e9278d3 | equal to the digits printed except test entry, 0.0025 to 0.0022 % (limit 0.2) |
 | the same | atest, ss_cold | 445 CPU s | 106 s wall (single run), 123 s wall (CI run of e9278d3) | atest ratio 0.0013 %, test entry 0.0042 % |
-| the same | atestmc, one sample, tt | 204 s | 128 s wall; 103 CPU s (plain ngspice) | sample 1 0.40 % |
+| the same | atestmc, one sample, tt | 204 s | 128 s wall; 103 CPU s (plain ngspice); KLU since taken out again (two samples stopped, docs/failures.md), about a fifth more | sample 1 0.40 % |
 | the same | linereg, tt / ss_cold / ff_hot | 62 / 134 / 65 CPU s | 48 / 55 / 41 s wall (CI run of e9278d3) | see the README's table |
 | no 2 ns step guide (its own 50-segment ramp guides the steps) | startup, tt, 1 us / 100 us | 100 / 113 CPU s | 65 / 78 s wall (CI run of e9278d3) | as the fourth start-up block's runs with the guide: 0.249 % and 0.002 % at 20 us |
 | the same | startup, ss_cold, 1 us / 100 us | 233 / 265 (scaled) | 172 / 208 s wall | 0.838 % and 0.000 % |

@@ -355,8 +355,8 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   step on the 10 ms ramp with KLU ran slower than the default solver with 5 us steps.
 - Cause: not found; the same decks complete with ngspice's default sparse solver (and kit-notes already
   keep .noise off KLU).
-- Fix: KLU only where it was run at the corners and found faster (atest, atestmc, iq, linereg, pair,
-  ripple); the two-pass benches and the noise, compliance and start-up benches keep the default
+- Fix: KLU only where it was run at the corners and found faster (atest, iq, linereg, pair, ripple;
+  atestmc had it too until two of its samples stopped, below); the two-pass benches and the noise, compliance and start-up benches keep the default
   solver. The start-up bench's 10 ms ramp then completes at tt, ss_cold and ff_hot in 125, 204 and 119 s
   of wall time (five runs on four shared cores). KLU would run the start-up bench's faster ramps in 45 to
   70 s against 73 to 268 s, but one deck serves every ramp, and an .if on the ramp parameter around
@@ -406,8 +406,10 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   small' at the VDD bond (node xbvdd.mid) at 11.17 and 11.00 us, at tt, where the fourth start-up block
   releases (settle opens about 10.3 us after the ramp); the other 28 read 0.834 % at worst (limit 1 %).
   The row atest_ratio_mismatch therefore fails CI.
-- Cause: the same fragility as the ripple bench's stops above: some step histories cannot cross the
-  release of the fourth block, with the on-die decoupling on the supply. Not found further in this work.
-- State: open. The next step is the release itself (the floor's and the ceiling's fade and the window
-  moving together near 11 us), made smooth enough that any step crosses it, or the decoupling's damping
-  resistor checked against it; no step or tolerance setting in the bench is taken as the fix.
+- Cause, as far as found: the KLU solver at the fourth block's release. The two samples' decks from that
+  run, on plain ngspice: without the decoupling, sample 9 stops the same way (11.17 us); on the default
+  solver, samples 9 and 18 both run through (2,912 time points each).
+- Fix: the atestmc deck back on the default solver (about a fifth more CPU: some 700 CPU s over the 30
+  samples, so about 92 minutes for CI on two cores by the cost of that run; not yet measured in a CI
+  run). Still open: the release itself, which the ripple bench also found fragile (above), should be
+  crossable by any solver and step.
