@@ -59,7 +59,7 @@ XLP   msp   hp   VSS  rhigh w=0.5u l=2940u            ; msp load, ~8 Mohm as XLS
 XLPH  hp    VSS  VSS  rhigh w=0.5u l=735u             ; hysteresis: +25 % once msp reads current
 XSHP  hp    mspn VSS  VSS sg13_hv_nmos w=0.45u l=8u   ; shorts XLPH while mspn is high; L=8u as XSHS
 XIP1P mspn  msp  VDD  VDD sg13_hv_pmos w=0.45u l=2u   ; mspn = NOT(msp reads current)
-XIP1N mspn  msp  VSS  VSS sg13_hv_nmos w=0.45u l=2u
+XIP1N mspn  msp  VSS  VSS sg13_hv_nmos w=0.45u l=2u    ; its NMOS half, L=2u as XIS1N
 * --- pb pull: breaks the feeder deadlock (every sink cell's M4, master_n's and the feeder's too, is gated
 * by pb): it must bring pb (with pbf through the closed bypass, about 25 pF) down to where those M4 conduct
 * before Iref has charged nb to its final VGS (about 4 us after the kick), and must exceed master_p's
@@ -115,7 +115,7 @@ XLW   w     VSS  VSS  rhigh w=0.5u l=5880u            ; ~16 Mohm: defines w with
 XIW1P wb    w    VDD  VDD sg13_hv_pmos w=0.45u l=2u   ; wb = NOT(w): low while pb sits low;
 XIW1N wb    w    VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; L=2u limits crowbar on w's slow edge
 XIW2P wr    wb   VDD  VDD sg13_hv_pmos w=0.45u l=2u   ; wr: high while master_p's copy is above the window
-XIW2N wr    wb   VSS  VSS sg13_hv_nmos w=0.45u l=2u
+XIW2N wr    wb   VSS  VSS sg13_hv_nmos w=0.45u l=2u    ; its NMOS half, minimum width: drives XHD4's gate only
 * --- floor line h: held at VSS while any detector reads no current, then charged by ~0.4 uA. It gates
 * only the floor's switch, so the floor fades on a fixed slope (no loop through pb): by the time h passes
 * about 1 V master_p's cascode has had the detectors' time plus about 2 us to come on.
@@ -128,16 +128,16 @@ XHD3  h     mspn VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while master_p's c
 * while pb lies below the window, so the bypass opens only with master_p regulating (review D2): it
 * carries the feeder's current alone and pb sits at its level, which pbf then keeps
 XHBP  hb    h    VDD  VDD sg13_hv_pmos w=0.45u l=10u  ; hb = NOT(h); L=10u: low crowbar while h ramps
-XHBN  hb    h    VSS  VSS sg13_hv_nmos w=0.45u l=10u
+XHBN  hb    h    VSS  VSS sg13_hv_nmos w=0.45u l=10u   ; its NMOS half, L=10u as XHBP
 XHC2  h2    VSS  VDD  VDD sg13_hv_pmos w=0.45u l=100u ; ~0.4 uA as XHC
 XCH2  h2    VSS  cap_cmim w=17u l=17u                 ; ~0.43 pF: half of XCH
 XHD5  h2    hb   VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while h is low (the floor on)
 XHD4  h2    wr   VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while pb lies below the window
 * --- settle outputs: a weak long first stage on the slow ramp of h2, then two driving stages
 XI1P  s1    h2   VDD  VDD sg13_hv_pmos w=0.45u l=10u  ; L=10u: low crowbar current while h2 ramps
-XI1N  s1    h2   VSS  VSS sg13_hv_nmos w=0.45u l=10u
+XI1N  s1    h2   VSS  VSS sg13_hv_nmos w=0.45u l=10u   ; its NMOS half, L=10u as XI1P
 XI2P  settle_b s1 VDD VDD sg13_hv_pmos w=2u l=0.5u    ; settle_b driver for the filters' switch gates
-XI2N  settle_b s1 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XI2N  settle_b s1 VSS VSS sg13_hv_nmos w=1u l=0.5u     ; half XI2P's W: NMOS mobility about twice PMOS's
 XI3P  settle settle_b VDD VDD sg13_hv_pmos w=2u l=0.5u ; settle driver
-XI3N  settle settle_b VSS VSS sg13_hv_nmos w=1u l=0.5u
+XI3N  settle settle_b VSS VSS sg13_hv_nmos w=1u l=0.5u ; half XI3P's W, as XI2N
 .ends rudbias_startup
