@@ -42,6 +42,23 @@ Vguide2 guide2 0 PWL(0 0
 + 2000n 0 2020n 1m 2040n 0 2060n 1m 2080n 0 2100n 1m 2120n 0 2140n 1m
 + 2160n 0 2180n 1m 2200n 0)
 Rguide2 guide2 0 1meg
+* A third guide, corners every 50 ns from 9.5 to 13 us: the start-up block's release at tt (settle's
+* slow fall, about 10.4 to 11.2 us after the ramp over the samples), where channel 0's level-shifter
+* latch, selected since TEST_EN rose, regenerates as the mux's hold lets go. Approached in 200 ns steps
+* that flip stopped samples 14 and 27 with 'timestep too small' at the VDD bond (scratch runs of the
+* slew-limited release); with at most 50 ns over the window every stopped deck ran through. About 500
+* more time points a sample (docs/failures.md, "The release stopped the transients").
+Vguide3 guide3 0 PWL(0 0
++ 9500n 0 9550n 1m 9600n 0 9650n 1m 9700n 0 9750n 1m 9800n 0 9850n 1m
++ 9900n 0 9950n 1m 10000n 0 10050n 1m 10100n 0 10150n 1m 10200n 0 10250n 1m
++ 10300n 0 10350n 1m 10400n 0 10450n 1m 10500n 0 10550n 1m 10600n 0 10650n 1m
++ 10700n 0 10750n 1m 10800n 0 10850n 1m 10900n 0 10950n 1m 11000n 0 11050n 1m
++ 11100n 0 11150n 1m 11200n 0 11250n 1m 11300n 0 11350n 1m 11400n 0 11450n 1m
++ 11500n 0 11550n 1m 11600n 0 11650n 1m 11700n 0 11750n 1m 11800n 0 11850n 1m
++ 11900n 0 11950n 1m 12000n 0 12050n 1m 12100n 0 12150n 1m 12200n 0 12250n 1m
++ 12300n 0 12350n 1m 12400n 0 12450n 1m 12500n 0 12550n 1m 12600n 0 12650n 1m
++ 12700n 0 12750n 1m 12800n 0 12850n 1m 12900n 0 12950n 1m 13000n 0)
+Rguide3 guide3 0 1meg
 * No KLU here, unlike the atest bench: with it mismatch samples 9 and 18 stopped with 'timestep too small'
 * at the VDD bond at 11.0 to 11.2 us, at the start-up block's release (two-core CI run of 3565efa); the
 * same two decks on the default solver run through (docs/failures.md). It costs about a fifth more CPU.

@@ -14,8 +14,9 @@
 *             and master_p's copy lies inside the window (pb near its final level), plus a hold
 *   settle_b  its complement (also holds the mux's channels deselected)
 * Sequence: detectors read current -> h rises from VSS (~0.5 V/us) -> pb's floor fades (h from about 1 V
-* to VDD - |VT|) -> h2 rises once h is past hb's threshold and pb lies inside the window -> nb's ceiling
-* fades (h2's first 0.2 to 0.4 V) -> settle falls (h2 past XI1's threshold).
+* to VDD - |VT|) -> h2 rises once h is past hb's threshold (about 1 V: as the floor begins to fade) and
+* pb lies inside the window -> nb's ceiling fades (h2's first 0.2 to 0.4 V) -> settle falls (h2 past XI1's
+* threshold).
 * Each input current is compared with an rhigh load of about 8 Mohm (a threshold of 0.14 to 0.32 uA over
 * the corners), so "no current" is read with the core, a cascode or a master off, independent of node
 * voltages, and each detector input has a path to its rail at every supply on the ramp (design review
@@ -124,20 +125,33 @@ XCH   h     VSS  cap_cmim w=24u l=24u                 ; ~0.86 pF: h rises at abo
 XHD1  h     nok  VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while the core's copy reads no current
 XHD2  h     msn  VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while master_n's copy reads no current
 XHD3  h     mspn VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while master_p's copy reads no current
-* --- hold h2: counted from the floor's release (h past the hb inverter's threshold), and held back
-* while pb lies below the window, so the bypass opens only with master_p regulating (review D2): it
+* --- hold h2: counted from the start of the floor's fade (h past the hb inverter's threshold, about 1 V),
+* and held back while pb lies below the window, so the bypass opens only with master_p regulating (review D2): it
 * carries the feeder's current alone and pb sits at its level, which pbf then keeps
 XHBP  hb    h    VDD  VDD sg13_hv_pmos w=0.45u l=10u  ; hb = NOT(h); L=10u: low crowbar while h ramps
-XHBN  hb    h    VSS  VSS sg13_hv_nmos w=0.45u l=10u   ; its NMOS half, L=10u as XHBP
+XHBN  hb    h    VSS  VSS sg13_hv_nmos w=1.8u l=10u    ; 4 x XHBP's W: hb flips at h = 1.05 V (1.35 V with equal W;
+*                                                       tt, 3.3 V), so h2 and the ceiling's fade start about 0.6 us
+*                                                       sooner and the sources' M4 (gated by nb) reach full current
+*                                                       sooner: 20 us error at ff -40 C 3.6 V wcs 1.006 -> 0.886 %,
+*                                                       ss_cold overshoot 13.7 -> 9.8 % (1 us ramp). L=10u as XHBP
 XHC2  h2    VSS  VDD  VDD sg13_hv_pmos w=0.45u l=100u ; ~0.4 uA as XHC
 XCH2  h2    VSS  cap_cmim w=17u l=17u                 ; ~0.43 pF: half of XCH
 XHD5  h2    hb   VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while h is low (the floor on)
 XHD4  h2    wr   VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while pb lies below the window
-* --- settle outputs: a weak long first stage on the slow ramp of h2, then two driving stages
+* --- settle outputs: a weak long first stage on the slow ramp of h2, then two slew-limited stages. The
+* release (the filters' bypass opening, the mux's hold letting go) is an edge of a few tenths of a us, not
+* of a nanosecond: the two drivers are long devices, about 2 uA (PMOS) and 3.4 uA (NMOS) at tt, into
+* 0.15 pF of cmim each plus some 50 fF of gates, so settle and settle_b slew at about 10 to 17 V/us
+* (0.2 to 0.3 us rail to rail, two or three of the fast ramps' 100 ns steps). With 2u/0.5u drivers (1 ns
+* edges) the whole-circuit transients stopped with 'timestep too small' at this edge: atestmc samples at
+* tt and ss_cold, the ripple bench at ss_cold (docs: Design failures, "The release stopped the
+* transients"). A slow bypass opening also spreads its charge over the filter's own time constant.
 XI1P  s1    h2   VDD  VDD sg13_hv_pmos w=0.45u l=10u  ; L=10u: low crowbar current while h2 ramps
 XI1N  s1    h2   VSS  VSS sg13_hv_nmos w=0.45u l=10u   ; its NMOS half, L=10u as XI1P
-XI2P  settle_b s1 VDD VDD sg13_hv_pmos w=2u l=0.5u    ; settle_b driver for the filters' switch gates
-XI2N  settle_b s1 VSS VSS sg13_hv_nmos w=1u l=0.5u     ; half XI2P's W: NMOS mobility about twice PMOS's
-XI3P  settle settle_b VDD VDD sg13_hv_pmos w=2u l=0.5u ; settle driver
-XI3N  settle settle_b VSS VSS sg13_hv_nmos w=1u l=0.5u ; half XI3P's W, as XI2N
+XI2P  settle_b s1 VDD VDD sg13_hv_pmos w=0.45u l=20u  ; settle_b's rise: about 2 uA into 0.2 pF
+XI2N  settle_b s1 VSS VSS sg13_hv_nmos w=0.45u l=40u  ; its fall: about 3.4 uA (L twice XI2P's)
+XCSB  settle_b VSS cap_cmim w=10u l=10u               ; 0.15 pF, to VSS: settle_b sits low on the ramp
+XI3P  settle settle_b VDD VDD sg13_hv_pmos w=0.45u l=20u ; settle's rise, as XI2P
+XI3N  settle settle_b VSS VSS sg13_hv_nmos w=0.45u l=40u ; settle's fall, as XI2N
+XCS   settle VDD cap_cmim w=10u l=10u                 ; 0.15 pF, to VDD: settle follows VDD up on the ramp
 .ends rudbias_startup

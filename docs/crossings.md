@@ -21,7 +21,36 @@ psrr, stability and atest there, and startup on the 1 us ramp. VDDD is 1.08 V at
 | sf_m40_3v0 | sf | 3.0 V | -40 C | typ |
 | fs_105_3v6 | fs | 3.6 V | 105 C | typ |
 
-## With the fourth start-up block and the on-die decoupling (the committed design)
+## Start-up with hb's lower threshold and the slew-limited release (the committed design)
+
+Run: `signoff sim crossings/crossings.toml startup --corner <the eleven> --at ramp=1e-6 -j 3` on a
+scratch clone of commit 7cae39a with the start-up block of the commit after it (XHBN 4 x wider, the
+settle drivers slew-limited; docs/failures.md, "The start-up error at 20 us missed 1 % at one crossing"
+and "The release stopped the transients"), build/x3. The mux's slew-limited ATEST gate is not in that
+clone; test mode is off in this bench, so no channel switches. Every run completed. Only the start-up
+columns were rerun; the section below holds the other columns (their circuits sit at their rails once
+started, except the mux, whose atest and test-entry figures at the crossings were not rerun).
+
+| corner | start-up error % | overshoot % | time to 1 %, us | settle opens after 3.0 V, us | least detector ratio |
+|---|---|---|---|---|---|
+| ss_m40_3v0 | 0.204 | 6.71 | 16.0 | 10.85 | 5.93 |
+| ss_m40_3v6 | 0.206 | 0.00 | 16.9 | 10.12 | 4.94 |
+| ff_105_3v0 | 0.189 | 0.00 | 17.6 | 10.95 | 5.87 |
+| ff_m40_3v6_bcs | 0.050 | 0.00 | 15.3 | 8.89 | 4.08 |
+| ff_m40_3v6_wcs | 0.805 | 0.00 | 19.4 | 10.67 | 4.93 |
+| tt_m40_3v6 | 0.219 | 0.00 | 17.1 | 9.88 | 4.77 |
+| tt_105_3v0 | 0.212 | 0.00 | 17.7 | 11.51 | 6.10 |
+| ss_m40_3v0_bcs | 0.035 | 1.48 | 14.0 | 9.81 | 5.28 |
+| ff_105_3v6_wcs | 0.662 | 0.00 | 19.3 | 11.04 | 5.19 |
+| sf_m40_3v0 | 0.195 | 0.00 | 16.7 | 10.34 | 5.83 |
+| fs_105_3v6 | 0.154 | 0.00 | 17.3 | 10.52 | 4.97 |
+
+Met at every crossing: the start-up error (0.805 % at worst, ff -40 C 3.6 V wcs: was 1.006 %, a miss),
+the overshoot (6.71 % at worst, within the aim of 10 %), settle's opening (11.51 us at worst) and the
+detector ratio (4.08 at least, unchanged). The start-up command of `make crossings` therefore no longer
+misses a row; its first command (linereg, psrr, stability, atest) was not rerun for this section.
+
+## With the fourth start-up block and the on-die decoupling (start-up columns: the previous block)
 
 Run: `taskset -c 5,6,7 make crossings CORES=3` on a clean clone of commit e9278d3 (the circuit of the CI
 run named in the README; later commits change only the ripple bench and the docs), about 50 minutes

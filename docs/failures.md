@@ -215,7 +215,8 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
     (time to 1 % 19.07 us after 3.0 V): the ceiling on h2 holds nb, so the sources' cascodes come on
     later than with the first cut, and the floor's release still leaves a 14 % overshoot on ISRC50. A
     ceiling released between the two (an NMOS switch on hb, the inverted h) was tried on scratch decks
-    and not finished.
+    and not finished; h2 started at a lower threshold of hb mended most of it (the crossing entry
+    below).
   - A new stop, not understood: an intermediate version (ceiling gated by h) stopped the 10 ms ramp at
     ss_cold with 'timestep too small' at 1.88 ms (VDD 0.56 V, node xbvdd.mid, none of the block's nodes
     moving); deleting either the floor's switch or the window's reset of h2 let the same deck run past
@@ -373,19 +374,36 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   the start-up block's release at each corner (settle opens 10 to 12 us after the ramp at ss_cold). Only
   this bench crosses the start-up with a 1 us largest step and chgtol 1e-12.
 - State: the bench takes reltol 1e-3, chgtol 1e-12 and the 1 us step, which ran tt and ss_cold's start-up
-  through; the CI run named in the README is what shows all three corners. A start-up block whose release
-  the solver crosses at any step is the real fix, with attempt 4's ceiling (below).
+  through; the CI run named in the README is what shows all three corners. Still it stopped again at
+  ss_cold with XHBN widened: the cause was the release's nanosecond edge, mended by slew-limited settle
+  drivers ("The release stopped the transients", below).
 
-## The start-up error at 20 us misses 1 % at one crossing (open, outside CI)
+## The start-up error at 20 us missed 1 % at one crossing (mended)
 - Failed: `make crossings` on e9278d3: 1.006 % at ff -40 C 3.6 V wcs on the 1 us ramp (limit 1 %), and
   0.946 % at ff 105 C 3.6 V wcs; the CI corners read 0.25 / 0.84 / 0.05 %. With the first cut it was
   0.090 % there.
-- Cause: the fourth start-up block's ceiling on nb, released on the second hold line h2, holds nb until
-  master_p regulates, so the sources' M4 (gated by nb) and then the source outputs come on later; time
-  to 1 % there is 20.0 us after 3.0 V.
-- State: open. The crossings are outside CI and the row holds at the CI corners; a ceiling released
-  between the two hold lines (on hb) was begun and not finished (attempt 4 above). Listed in
-  docs/crossings.md.
+- Cause (a rerun of that deck with the gate lines and hold lines saved, plain ngspice): while the ceiling
+  on nb shares Iref with master_n's M1 (two equal copies on one gate), nb sits at the level of half the
+  current (0.861 V against 0.978 V final) from about 6 us to the ceiling's release at 10.25 us, so the
+  sinks read -51 % and the sources' M4 (gated by nb) drive their M2 gates down from VDD at half rate. The
+  sources' residual at 20 us is that slew (ISRC50's M2 gate 1.851 V against 1.843 V final at 20 us, its
+  M1 drain 5 mV off), not the filter; the sinks' is the filter's tail from the bypass opening with nb
+  still 6 % low.
+- Tried on that deck (scratch runs; error at 20 us after 3.0 V, worst overshoot): h's charging source
+  1.55 x wider, and h2's too: 0.69 %, but 20 % overshoot on the sources; h's source 2 x wider: 0.49 %,
+  34 %: the floor then fades before master_p's cascode conducts. hb's inverter with its NMOS 4 x wider
+  (threshold 1.05 V in place of 1.35 V at tt, 3.3 V): 0.85 %, 0 % overshoot; 9 x wider: 0.85 %, 0 %.
+- Fix: XHBN 4 x wider (ip/rudbias_startup.sp): h2, and with it the ceiling's fade, starts as the floor
+  begins to fade, about 0.6 us sooner. With it alone, `signoff sim crossings/crossings.toml startup
+  --corner <the eleven> --at ramp=1e-6` (scratch clone, build/x1) read 0.886 % at ff -40 C 3.6 V wcs and
+  `make startup-ramps`' runs 0.186 / 0.745 / 0.027 % on 1 us at tt / ss_cold / ff_hot (was 0.250 / 0.838
+  / 0.048). With the slew-limited settle drivers of the entry below as well (build/x3 and build/r3 of a
+  scratch clone; test mode is off in this bench, so the mux's change does not enter): 0.805 % at ff -40 C
+  3.6 V wcs, 0.662 % at ff 105 C 3.6 V wcs, 0.22 % or less elsewhere, overshoot 6.71 % at worst over
+  the eleven; at the CI corners 0.159 / 0.635 / 0.021 % on 1 us, overshoot 0.00 / 10.66 / 0.00 % on
+  1 us and 10.81 % at ss_cold on 10 us, every one of the twelve ramp runs completing. The margin at
+  ff -40 C 3.6 V wcs is 0.2 %: the sources' cascode slew is set in the drawn array (M4's current into
+  M2's gate), which this block does not change.
 
 ## The model's rejection fell 4.9 dB off the transistors' on the sinks
 - Failed: model_agreement 4.87 dB at tt and 4.43 dB at ff_hot (limit 3; 1.17 dB at ss_cold), in the
@@ -401,15 +419,42 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   signoff/rudbias.toml model --corner tt,ss_cold,ff_hot` on commit 3565efa with the mended block deck):
   model_agreement 0.80 / 0.23 / 0.15 dB, the model's worst rejection -34.7 / -34.0 / -35.4 dB.
 
-## Two atestmc mismatch samples stopped at the start-up block's release (open)
+## Two atestmc mismatch samples stopped at the start-up block's release (mended with the next entry)
 - Failed: in the two-core CI run of 3565efa, atestmc samples 9 and 18 of 30 stopped with 'timestep too
   small' at the VDD bond (node xbvdd.mid) at 11.17 and 11.00 us, at tt, where the fourth start-up block
   releases (settle opens about 10.3 us after the ramp); the other 28 read 0.834 % at worst (limit 1 %).
   The row atest_ratio_mismatch therefore fails CI.
-- Cause, as far as found: the KLU solver at the fourth block's release. The two samples' decks from that
-  run, on plain ngspice: without the decoupling, sample 9 stops the same way (11.17 us); on the default
-  solver, samples 9 and 18 both run through (2,912 time points each).
-- Fix: the atestmc deck back on the default solver (about a fifth more CPU: some 700 CPU s over the 30
-  samples, so about 92 minutes for CI on two cores by the cost of that run; not yet measured in a CI
-  run). Still open: the release itself, which the ripple bench also found fragile (above), should be
-  crossable by any solver and step.
+- First taken for the KLU solver: the two samples' decks from that run, on plain ngspice, ran through on
+  the default solver (2,912 time points each), so 67bca43 took KLU out of the atestmc deck.
+- Failed again: the two-core CI run of 7cae39a (84.0 minutes, default solver) stopped sample 1 the same
+  way at 10.99 us; every other row was met there (model_agreement 0.80 dB). The KLU reading was wrong:
+  the stop moves from sample to sample with the step history. The cause and fix are the next entry.
+
+## The release stopped the transients (mended)
+- Failed: besides the atestmc samples above, `signoff sim signoff/rudbias.toml atestmc ripple ...
+  --corner tt,ss_cold,ff_hot` on a scratch clone with XHBN widened (build/all) stopped atestmc samples 2,
+  3, 10, 15, 16, 24 and 25 at ss_cold and 17 and 28 at tt, and the ripple bench at ss_cold, all with
+  'timestep too small' at xbvdd.mid between 10.4 and 12.2 us: every one at settle's fall.
+- Cause: the settle chain. h2 ramps at about 1 V/us, but XI1's output then drove two 2u/0.5u inverters,
+  so settle_b and settle moved rail to rail in about a nanosecond and, with test mode on, the mux's
+  channel latch flipped in the same nanosecond as the hold let go (a trace of CI's sample 1 with a 20 ns
+  step: settle from 3.3 to 0.2 V and AN from 0 to 3.2 V within 0.3 ns at 11.124 us). The solver comes to
+  that edge in steps of 200 ns to 1 us (h2's slow ramp lets it) and fails to cut down through it. A
+  20 ns largest step crossed it (sample 1), as did 0.45/4 drivers for all but the ripple deck.
+- Fix, first half: slew-limited settle drivers (ip/rudbias_startup.sp): 0.45u/20u PMOS and 0.45u/40u
+  NMOS (2 and 3.4 uA at tt) into 0.15 pF of cmim on each of settle and settle_b, so the release takes
+  0.2 to 0.3 us. The ten stopped decks (truncated at 14 us, plain ngspice) all ran through with it.
+- Failed next: atestmc at tt with it (`signoff sim signoff/rudbias.toml atestmc --corner tt`, scratch
+  clone): sample 27 stopped at 10.94 us. A trace: settle_b at 1.0 V of its slow rise, the mux's channel 0
+  latch regenerating as its hold let go (selb 2.6 -> 1.65 V), and then its ATEST gate drivers, which
+  switched in 0.3 ns and threw the replica's node from 3.28 V to the forced 1.5 V in half a nanosecond.
+- Tried: the ATEST gate's turn-on slew-limited in the mux (AN's series PMOS 0.45u/10u, AP's NMOS
+  0.45u/20u): the eleven stopped decks ran through, but atestmc at tt then stopped sample 14 at 11.02 us,
+  again with the latch just regenerating (AN had not moved), and the mux's block bench read a
+  break-before-make gap of 46 ns on channel 0 (1.1 to 1.4 ns before), with the sink replica's node
+  falling to VSS while it floated. Not kept.
+- Fix, second half: a step guide in the atestmc deck (the one bench whose channel is selected before
+  the release), corners every 50 ns from 9.5 to 13 us (benches/atestmc.sp, which says why). With a 50 ns
+  largest step all twelve stopped decks (samples 14 and 27 of the slew-limited release among them, and
+  the ripple deck) ran through. The mux's latch is unchanged: it is held deselected until the release
+  (design review D4) and flips once then, as at any change of SEL.
