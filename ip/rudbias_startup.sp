@@ -146,6 +146,8 @@ XHD4  h2    wr   VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while pb lies belo
 * edges) the whole-circuit transients stopped with 'timestep too small' at this edge: atestmc samples at
 * tt and ss_cold, the ripple bench at ss_cold (docs: Design failures, "The release stopped the
 * transients"). A slow bypass opening also spreads its charge over the filter's own time constant.
+* While settle_b rises, the long XI3 devices' gate-drain capacitance lifts settle by up to about 0.1 V
+* above VDD (startup and atestmc traces, tt) before XI3N pulls it down: it drives gates only.
 XI1P  s1    h2   VDD  VDD sg13_hv_pmos w=0.45u l=10u  ; L=10u: low crowbar current while h2 ramps
 XI1N  s1    h2   VSS  VSS sg13_hv_nmos w=0.45u l=10u   ; its NMOS half, L=10u as XI1P
 XI2P  settle_b s1 VDD VDD sg13_hv_pmos w=0.45u l=20u  ; settle_b's rise: about 2 uA into 0.2 pF

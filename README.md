@@ -14,54 +14,24 @@ core and the output mirror array are drawn (short Magic Tcl scripts over the kit
 common centroid with dummies), pass DRC and LVS, and every row of the whole circuit simulates their C-only
 extractions. A Python model of errors and noise (model/), fed by block runs at each corner, predicts
 the rejection against frequency, line regulation, ratio yield and noise, and agrees with the whole
-circuit's rejection at 1 MHz within 0.80 dB (bench model, model against the extracted core and array: a
-`signoff sim` of the mended block decks on 3565efa; the CI run named under Results read 4.87 dB before
-the mend, docs/failures.md). The decoder is SystemVerilog (rtl/), checked by a
+circuit's rejection at 1 MHz within 0.64 dB (bench model, model against the extracted core and array,
+the CI run named under Results). The decoder is SystemVerilog (rtl/), checked by a
 self-checking Icarus bench and a reset test, and taken through the kit's stock OpenROAD flow (flow/); its
 transistor netlist is typed from the flow's synthesised netlist. The datasheet, with the tester's
 procedure and limits, is docs/datasheet.md. The start-up overshoot (design review D2) is met by the
-fourth start-up block: 13.9 % at worst at the CI corners (ss_cold, 10 us ramp) and 9.1 % at worst at the
-eleven crossings. What misses stands in `signoff/pending`: four rows that the sign-off command can't hold
-(LU.b and the wide-line space of the drawn blocks, measured by the project's own rule script), and one
-crossing, outside CI, where the start-up error 20 us after 3.0 V reads 1.006 % against 1 %
-(docs/crossings.md). The last two-core CI run failed on two rows: the model's agreement, mended since, and
-two of atestmc's 30 mismatch samples, which stopped at the fourth start-up block's release on the KLU
-solver; the deck is back on the default solver, with which both run through (not yet seen in a CI run).
-
-## Block diagram
-
-```
- VDD ─┬──────────────────────────────────────────────────────────────────────────────┐
-      │                                                                              │
- [rudbias_startup] ─kick─> [rudbias_core: beta multiplier on rppd, wide-swing cascodes]
-   │   ^ sense (core copy)         │ one cascoded copy of Iref into nb
-   │   ^ msn, msp (master copies)  v
-   │   └─ pulls pb until      ┌── rudbias_mirrors (one array: masters, feeder, outputs, replicas) ──┐
-   │      master_p runs       │ master_n (nb) ──> feeder (NMOS, on nb) ──> master_p (pb)            │
-   │                          │ nb ─[rudbias_filter, cap to VSS]─ nbf ─> 5 sinks + 5 replicas       │
-   └─ settle / settle_b ───>  │ pb ─[rudbias_filter, cap to VDD]─ pbf ─> 3 sources + 3 replicas     │
-      (filter bypass, from    │ aux loads M4: sink cells on pb, source cells on nb (unfiltered)     │
-       the kick until both    └──────┬───────────────────────────────────────────┬──────────────────┘
-       masters run + a hold)         │ ISNK50_0..3, ISNK100, ISRC50, ISRC20_0..1   │ rep0..rep7 (1/10)
-                                     v to the front end                            v
-                                          [rudbias_mux: 8 hv level shifters, 8 break-before-make
-                                           transmission-gate pairs: ATEST or dump rail] ── ATEST
- VDDD ── [rudbias_dec: sg13g2 cells, TEST_EN & SEL[2:0] -> en0..en7, all low with TEST_EN low] ──^
- VSS  (one bond, shared with the modem's 1.2 V logic)
- VDD, VDDD ── [rudbias_decap: 20 pF + 6 ohm and 10 pF + 12 ohm to VSS, damping each bond's ring] ── VSS
-```
-
-Ports of the top cell (`ip/rudbias.sp`): `VDD VSS VDDD TEST_EN SEL0 SEL1 SEL2 ATEST ISNK50_0 ISNK50_1
-ISNK50_2 ISNK50_3 ISNK100 ISRC50 ISRC20_0 ISRC20_1`. SEL codes 0..3 select ISNK50_0..3, 4 ISNK100,
-5 ISRC50, 6 and 7 ISRC20_0 and ISRC20_1.
+fourth start-up block: 10.7 % at worst in CI (ss_cold, 1 us ramp; 10.8 % on the 10 us ramp, scratch run) and 6.7 % at worst at the
+eleven crossings, where the start-up error 20 us after 3.0 V now holds too (0.805 % at worst; docs/crossings.md).
+Its release is slew-limited (settle and settle_b move in 0.2 to 0.3 us), so the whole-circuit transients
+cross it. What misses stands in `signoff/pending`: four rows that the sign-off command can't hold (LU.b and
+the wide-line space of the drawn blocks, measured by the project's own rule script).
 
 ## Results
 
-Figures from one run: `.ci/run` on a clean clone of commit 3565efa, held to two cores (`env HOME=
+Figures from one run: `.ci/run` on a clean clone of commit 0ec0651, held to two cores (`env HOME=
 CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, as a two-core CI machine would run it; other work
-ran on the machine's other cores): 5,182 s (86.4 minutes) of wall time, 10,112 s of user and 66 s of system CPU time
-(/usr/bin/time -v), under CI's two hours and the project's budget of 100 minutes. It ended SIGNOFF OPEN on the two drawn blocks (their tool rows) and SIGNOFF FAIL on the whole circuit, on two rows: model_agreement (4.87 dB at tt; mended after the run, docs/failures.md, 0.80 / 0.23 / 0.15 dB in a model-bench run of the mended decks) and atest_ratio_mismatch (mismatch samples 9 and 18 of 30 stopped at the start-up block's release; open, docs/failures.md); every other row was met and all three faults were caught.
-The five costliest benches of that run, in CPU time summed over their runs (each run's first to last file
+ran on the machine's other cores): 6,099 s (101.7 minutes) of wall time, 12,008 s of user and 71 s of system CPU time
+(/usr/bin/time -v): under CI's two hours, but 1.7 minutes over the project's budget of 100 minutes (open: the atestmc bench took about 1,300 s more than in the run of 7cae39a, below). It ended SIGNOFF OPEN on the two drawn blocks (their tool rows) and SIGNOFF PASS on the whole circuit: all 26 rows met and all three faults caught. The run before it (7cae39a, 84.0 minutes) failed on one atestmc sample that stopped at the start-up block's release; the run before that (3565efa, 86.4 minutes) on the model's agreement and two such samples (docs/failures.md, "The release stopped the transients").
+The five costliest benches of the run of 3565efa, in CPU time summed over their runs (each run's first to last file
 in build/signoff/rudbias): atestmc 3,335 s (30 mismatch samples), the model bench 1,614 s (three corners, and three more for the filter_cap_rail fault), pair 1,177 s (30 samples), startup 1,143 s (twelve runs: four ramps at three corners) and atest 949 s (three corners, and three more for the mux_enable_swap fault). The cost table and the cuts that brought the sign-off from an estimated
 142 minutes to this are in docs/ci-cost.md (design review E5): damped on-die decoupling of both supplies
 (the bonds' ring at every switching edge held the solver at 10 ps steps), the KLU solver in the
@@ -79,32 +49,32 @@ cut's start-up block and mux (before review D1 to D4), so its start-up figures a
 |---|---|---|---|---|---|---|
 | DC line regulation, 3.0 to 3.6 V (%/V) | at most 1 | ext | 0.0177 | 0.0311 | 0.0118 | linereg |
 | | | sch | 0.018 | 0.028 | 0.013 | |
-| supply rejection at 1 MHz (dB) | at most -26 | ext | -34.6 | -33.9 | -35.3 | psrr (two-pass, .ac) |
+| supply rejection at 1 MHz (dB) | at most -26 | ext | -34.6 | -33.9 | -35.2 | psrr (two-pass, .ac) |
 | | | sch | -42.0 | -40.0 | -41.7 | |
 | sink compliance, 1.5 to 3.0 V against 2.0 V (%) | at most 1 | ext | 0.038 | 0.030 | 0.046 | compliance |
 | | | sch | 0.038 | 0.030 | 0.046 | |
-| 2:1 pair ratio error, mean -/+ 3 sigma, 30 samples (%) | within 2 | ext | -0.76 to +0.83 | | | pair (tt only) |
+| 2:1 pair ratio error, mean -/+ 3 sigma, 30 samples (%) | within 2 | ext | -0.66 to +0.68 | | | pair (tt only) |
 | | | sch | -0.78 to +0.80 | | | |
 | ATEST x 10 against the branch, every SEL code (%) | within 1 | ext | 0.0010 | 0.0013 | 0.0038 | atest |
 | | | sch | 0.0002 | 0.0000 | 0.0038 | |
-| ATEST x 10, every code, worst of 30 mismatch samples (%) | within 1 | ext | 0.83 of 28 (2 stopped: failed) | | | atestmc (project's row; samples 9 and 18 stopped at the start-up release, docs/failures.md) |
+| ATEST x 10, every code, worst of 30 mismatch samples (%) | within 1 | ext | 0.67 | | | atestmc (project's row; a 50 ns step guide over the start-up release) |
 | | | sch | 0.73 | | | |
 | test entry, other outputs against pre-test (%) | within 0.2 | ext | 0.003 | 0.004 | 0.001 | atest |
-| start-up, 20 us after 3.0 V, 1 us / 100 us ramps (%) | within 1 | ext | 0.250 / 0.002 | 0.838 / 0.000 | 0.048 / 0.034 | startup |
+| start-up, 20 us after 3.0 V, 1 us / 100 us ramps (%) | within 1 | ext | 0.159 / 0.002 | 0.635 / 0.000 | 0.021 / 0.034 | startup |
 | | | sch | 0.022 / 0.000 | 0.063 / 0.000 | 0.001 / 0.004 | |
-| start-up on a 10 us ramp (%) | within 1 | ext | 0.038 | 0.212 | 0.003 | startup (project's row, review D3) |
+| start-up on a 10 us ramp (%) | within 1 | ext | 0.023 | 0.144 | 0.001 | startup (project's row, review D3) |
 | start-up on a 10 ms ramp (%) | within 1 | ext | 0.003 | 0.000 | 0.006 | startup (project's row) |
-| settle opens after 3.0 V, 1 us ramp (us) | at most 16 | ext | 10.26 | 11.78 | 9.25 | startup (project's rows, review D1) |
+| settle opens after 3.0 V, 1 us ramp (us) | at most 16 | ext | 10.38 | 11.97 | 9.30 | startup (project's rows, review D1) |
 | least start-up detector ratio, copy to load | at least 3 | ext | 5.30 | 6.35 | 4.39 | startup (project's row, review D1) |
-| start-up overshoot, worst of 1 us, 100 us, 10 ms ramps (%) | at most 25 | ext | 0.1 | 13.7 | 0.1 | startup (project's row, review D2) |
-| ATEST forced during the ramp: outputs 20 us after 3.0 V (%) | within 1 | ext | 0.129 | 0.873 | 0.023 | atest_powerup (project's row, review D4) |
+| start-up overshoot, worst of 1 us, 100 us, 10 ms ramps (%) | at most 25 | ext | 0.3 | 10.7 | 0.1 | startup (project's row, review D2) |
+| ATEST forced during the ramp: outputs 20 us after 3.0 V (%) | within 1 | ext | 0.053 | 0.677 | 0.030 | atest_powerup (project's row, review D4) |
 | quiescent current, test mode off (uA) | at most 160 | ext | 98.7 | | | iq (tt only) |
 | | | sch | 98.6 | | | |
 | output noise of a 50 uA sink at 1 MHz (stretch, pA/rtHz) | at most 10 | ext | 1.84 | 1.49 | 2.27 | noise (estimate from .noise) |
 | | | sch | 1.86 | 1.50 | 2.31 | |
 | function, mean against nominal, aggressor on (%) | within 5 (tt) | ext | 0.12 | (-23.8) | (+41.5) | ripple |
 | | | sch | 0.29 | (-23.6) | (+42.2) | |
-| function, share of the 50 uA sinks' mean (%) | within 3 | ext | 0.0069 | 0.0046 | 0.0130 | ripple |
+| function, share of the 50 uA sinks' mean (%) | within 3 | ext | 0.0069 | 0.0046 | 0.0127 | ripple |
 | | | sch | 0.0002 | 0.0005 | 0.0026 | |
 | output ripple, peak-to-peak, aggressor on (reported, %) | none | ext | 2.9 | 2.4 | 2.8 | ripple (reltol 1e-3, an upper bound; at 1e-4: 2.2 at tt, 2.7 at ff_hot, two-core CI run of e9278d3) |
 | | | sch | 0.84 | 0.69 | 0.96 | |
@@ -112,8 +82,8 @@ cut's start-up block and mux (before review D1 to D4), so its start-up figures a
 | least M2 saturation margin (review R3, goal, mV) | at least 50 | ext | 218 | 185 | 289 | stability |
 | core's own line regulation (%/V) | at most 1 | ext (core alone) | 0.0140 | 0.0266 | 0.0073 | core_linereg (signoff/rudbias_core.toml) |
 | array's own sink compliance, nb fed by 10 uA (%) | at most 1 | ext (array alone) | 0.039 | 0.025 | 0.065 | mirrors_compliance (signoff/rudbias_mirrors.toml) |
-| model agreement: model against transistors, rejection at 1 MHz, worst output (dB) | at most 3 | model / ext | 0.80 | 0.23 | 0.15 | model (block runs and the whole circuit): a `signoff sim` of the mended block decks; the CI run read 4.87 / 1.17 / 4.43 (docs/failures.md) |
-| the model's own worst rejection at 1 MHz (dB) | at most -26 | model | -34.7 | -34.0 | -35.4 | model (project's row; the same run) |
+| model agreement: model against transistors, rejection at 1 MHz, worst output (dB) | at most 3 | model / ext | 0.64 | 0.17 | 0.16 | model (block runs and the whole circuit) |
+| the model's own worst rejection at 1 MHz (dB) | at most -26 | model | -34.7 | -34.0 | -35.4 | model (project's row) |
 | | | model / sch | 0.07 (-38.0) | (stopped) | 0.16 (-39.1) | `signoff sim ... model --schematic` at ebb283d (docs/failures.md) |
 | decoder: self-checking bench failures; enables not 0 in the reset test | 0; 0 | RTL and its transistor netlist's cells | 0; 0 | | | logic (Icarus, no corners; 608 vectors each) |
 | decoder after the stock flow: setup slack, hold slack (ns); route violations | at least 0; at least 0; 0 | routed, slow and fast Liberty, 5 % derate | 6.13; 0.24; 0 | | | flow (no corners) |

@@ -8,6 +8,17 @@ it are the estimate at commit acbe492 (its 'Not done' is of that estimate).
 
 ## After the cuts: the two-core run
 
+- Latest run: `.ci/run` on a clean clone of commit 0ec0651 (the slew-limited start-up release, atestmc with
+  its 50 ns guide over the release and on the default solver), same command: 6,099 s (101.7 minutes) wall, 12,008 s user
+  and 71 s system CPU time, SIGNOFF PASS: 1.7 minutes over the budget of 100 (open). The atestmc bench's
+  30 samples took about 5,000 s of run time (first to last file of each run folder) against 3,700 s in
+  the run of 7cae39a: about 12 % more time points a sample (3,151 against 2,811 on average) and more
+  Newton work at the slew-limited release. Cuts not yet made: start the SEL codes earlier than 45 us (the
+  outputs are settled by about 20 us after the ramp), which shortens every sample. The guide adds some 300 time points to an atestmc sample (3,089 to
+  3,189 in a scratch run of four samples against 2,789 to 2,868 in the CI run of 7cae39a, which had no
+  guide and took 84.0 minutes, 9,854 s user).
+- The run of 3565efa below is the one the cost table was made from.
+
 - Run: `.ci/run` on a clean clone of commit 3565efa under `env HOME= CI=true taskset -c 0,1 /usr/bin/time
   -v bash .ci/run` (other runs on the machine's other six cores): 5,182 s (86.4 minutes) wall, 10,112 s user and 66 s
   system CPU time; it ended SIGNOFF OPEN on the two drawn blocks (their tool rows) and SIGNOFF FAIL on the whole circuit, on two rows: model_agreement (4.87 dB at tt; mended after the run, docs/failures.md, 0.80 / 0.23 / 0.15 dB in a model-bench run of the mended decks) and atest_ratio_mismatch (mismatch samples 9 and 18 of 30 stopped at the start-up block's release; open, docs/failures.md); every other row was met and all three faults were caught. Costliest benches (CPU s summed over their runs, each run's first to

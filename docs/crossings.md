@@ -21,36 +21,39 @@ psrr, stability and atest there, and startup on the 1 us ramp. VDDD is 1.08 V at
 | sf_m40_3v0 | sf | 3.0 V | -40 C | typ |
 | fs_105_3v6 | fs | 3.6 V | 105 C | typ |
 
-## Start-up with hb's lower threshold and the slew-limited release (the committed design)
+## With hb's lower threshold and the slew-limited release (the committed design)
 
-Run: `signoff sim crossings/crossings.toml startup --corner <the eleven> --at ramp=1e-6 -j 3` on a
-scratch clone of commit 7cae39a with the start-up block of the commit after it (XHBN 4 x wider, the
-settle drivers slew-limited; docs/failures.md, "The start-up error at 20 us missed 1 % at one crossing"
-and "The release stopped the transients"), build/x3. The mux's slew-limited ATEST gate is not in that
-clone; test mode is off in this bench, so no channel switches. Every run completed. Only the start-up
-columns were rerun; the section below holds the other columns (their circuits sit at their rails once
-started, except the mux, whose atest and test-entry figures at the crossings were not rerun).
+Run: `taskset -c 2,3,4 make crossings CORES=3` on a clean clone of commit 0ec0651 (the circuit of the CI
+run named in the README), beside other runs: linereg, psrr, stability and atest at every crossing, then
+startup on the 1 us ramp. Every run completed and every row was met at every crossing; make ended
+without error. The core and the output mirror array are their C-only extractions; start-up, filters,
+mux, decoder and decoupling are schematic. Limits as in the sections below; time to 1 % is the last time
+any output lay outside 1 % of its final value, after 3.0 V (no row).
 
-| corner | start-up error % | overshoot % | time to 1 %, us | settle opens after 3.0 V, us | least detector ratio |
-|---|---|---|---|---|---|
-| ss_m40_3v0 | 0.204 | 6.71 | 16.0 | 10.85 | 5.93 |
-| ss_m40_3v6 | 0.206 | 0.00 | 16.9 | 10.12 | 4.94 |
-| ff_105_3v0 | 0.189 | 0.00 | 17.6 | 10.95 | 5.87 |
-| ff_m40_3v6_bcs | 0.050 | 0.00 | 15.3 | 8.89 | 4.08 |
-| ff_m40_3v6_wcs | 0.805 | 0.00 | 19.4 | 10.67 | 4.93 |
-| tt_m40_3v6 | 0.219 | 0.00 | 17.1 | 9.88 | 4.77 |
-| tt_105_3v0 | 0.212 | 0.00 | 17.7 | 11.51 | 6.10 |
-| ss_m40_3v0_bcs | 0.035 | 1.48 | 14.0 | 9.81 | 5.28 |
-| ff_105_3v6_wcs | 0.662 | 0.00 | 19.3 | 11.04 | 5.19 |
-| sf_m40_3v0 | 0.195 | 0.00 | 16.7 | 10.34 | 5.83 |
-| fs_105_3v6 | 0.154 | 0.00 | 17.3 | 10.52 | 4.97 |
+| corner | linereg %/V | psrr dB | PM deg | M2 margin mV | atest % | test entry % | start-up error % | overshoot % | time to 1 %, us | settle opens after 3.0 V, us | least detector ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_m40_3v0 | 0.0229 | -34.5 | 77.0 | 199 | 0.0011 | 0.0023 | 0.204 | 6.71 | 16.0 | 10.85 | 5.93 |
+| ss_m40_3v6 | 0.0229 | -33.1 | 76.9 | 199 | 0.0007 | 0.0034 | 0.206 | 0.00 | 16.9 | 10.12 | 4.94 |
+| ff_105_3v0 | 0.0172 | -36.4 | 78.1 | 263 | 0.0013 | 0.0019 | 0.189 | 0.00 | 17.6 | 10.95 | 5.87 |
+| ff_m40_3v6_bcs | 0.0340 | -33.0 | 76.8 | 193 | 0.0039 | 0.0020 | 0.050 | 0.00 | 15.3 | 8.89 | 4.08 |
+| ff_m40_3v6_wcs | 0.0715 | -32.3 | 77.3 | 164 | 0.0073 | 0.0070 | 0.805 | 0.00 | 19.4 | 10.67 | 4.93 |
+| tt_m40_3v6 | 0.0315 | -33.0 | 77.0 | 188 | 0.0021 | 0.0035 | 0.219 | 0.00 | 17.1 | 9.88 | 4.77 |
+| tt_105_3v0 | 0.0111 | -36.6 | 78.0 | 280 | 0.0008 | 0.0016 | 0.212 | 0.00 | 17.7 | 11.51 | 6.10 |
+| ss_m40_3v0_bcs | 0.0175 | -34.6 | 76.8 | 217 | 0.0005 | 0.0010 | 0.035 | 1.48 | 14.0 | 9.81 | 5.28 |
+| ff_105_3v6_wcs | 0.0254 | -34.6 | 78.4 | 242 | 0.0103 | 0.0045 | 0.662 | 0.00 | 19.3 | 11.04 | 5.19 |
+| sf_m40_3v0 | 0.0325 | -34.5 | 77.0 | 194 | 0.0006 | 0.0023 | 0.195 | 0.00 | 16.7 | 10.34 | 5.83 |
+| fs_105_3v6 | 0.0116 | -35.1 | 78.0 | 271 | 0.0025 | 0.0025 | 0.154 | 0.00 | 17.3 | 10.52 | 4.97 |
 
-Met at every crossing: the start-up error (0.805 % at worst, ff -40 C 3.6 V wcs: was 1.006 %, a miss),
-the overshoot (6.71 % at worst, within the aim of 10 %), settle's opening (11.51 us at worst) and the
-detector ratio (4.08 at least, unchanged). The start-up command of `make crossings` therefore no longer
-misses a row; its first command (linereg, psrr, stability, atest) was not rerun for this section.
+Against the section below (the previous start-up block, e9278d3): the start-up error at 20 us now
+meets 1 % at every crossing (0.805 % at worst, ff -40 C 3.6 V wcs, was 1.006 %, a miss; 0.662 % at
+ff 105 C 3.6 V wcs, was 0.946 %), the overshoot is 6.71 % at worst (was 9.08 %), time to 1 % is
+0.2 to 1.5 us shorter, and settle opens 0.2 to 0.5 us later (its slew-limited fall is read at VDD/2).
+The other columns are as before but for linereg at ff -40 C 3.6 V bcs (0.0340 %/V, was 0.0344), psrr
+there (-33.0 dB, was -33.1), atest at sf -40 C 3.0 V (0.0006 %, was 0.0011) and test entry at tt -40 C
+3.6 V and fs 105 C 3.6 V (0.0035 and 0.0025 %, were 0.0033 and 0.0022). The margin at ff -40 C 3.6 V wcs is
+0.2 %: the source outputs' regulated cascodes there slew for some 10 us after nb is up (docs/failures.md).
 
-## With the fourth start-up block and the on-die decoupling (start-up columns: the previous block)
+## With the fourth start-up block and the on-die decoupling (the previous start-up block)
 
 Run: `taskset -c 5,6,7 make crossings CORES=3` on a clean clone of commit e9278d3 (the circuit of the CI
 run named in the README; later commits change only the ripple bench and the docs), about 50 minutes

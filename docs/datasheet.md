@@ -7,27 +7,29 @@ C-only extractions from the drawn layout (start-up block, filters, mux and decod
 at the same corner; **block** = a block bench on schematics (benches/blocks/, plain ngspice at tt unless
 its run says otherwise).
 Runs:
-- RUN_CI: `.ci/run` on a clean clone of commit 3565efa held to two cores (`taskset -c 0,1`), 5,182 s (86.4 minutes) of
-  wall time; it ended SIGNOFF OPEN on the two drawn blocks (their tool rows) and SIGNOFF FAIL on the whole circuit, on two rows: model_agreement (4.87 dB at tt; mended after the run, docs/failures.md, 0.80 / 0.23 / 0.15 dB in a model-bench run of the mended decks) and atest_ratio_mismatch (mismatch samples 9 and 18 of 30 stopped at the start-up block's release; open, docs/failures.md); every other row was met and all three faults were caught (README, Results); every ext figure below is from it unless its row names
-  another run;
+- RUN_CI: `.ci/run` on a clean clone of commit 0ec0651 held to two cores (`taskset -c 0,1`), 6,099 s (101.7 minutes) of
+  wall time; it ended SIGNOFF OPEN on the two drawn blocks (their tool rows) and SIGNOFF PASS on the whole
+  circuit, every row met and all three faults caught (README, Results); every ext figure below is from it
+  unless its row names another run;
 - RUN_RIPPLE: the ripple bench at reltol 1e-4 at tt and ff_hot, in a two-core `.ci/run` of commit e9278d3
   (the same circuit; that run stopped later in the ripple bench at ss_cold, docs/failures.md), for the
   peak-to-peak ripple, which RUN_CI's reltol 1e-3 overstates;
 - RUN_MC: `signoff sim signoff/rudbias.toml atestmc --corner tt` at commit 422ed94, the atestmc
   deck with its largest step cut to 50 ns (30 fixed-seed mismatch samples, the core and array extracted);
 - RUN_SWEEPS: `make sweeps` at commit e244362 (the model bench at the three corners; docs/model.md);
-- RUN_CURVES: `taskset -c 2,3,4 make curves` on a clean clone of commit 3565efa (the start-up and
+- RUN_CURVES: `taskset -c 5,6,7 make curves` on a clean clone of commit 0ec0651 (the start-up and
   compliance benches at the three corners);
-- RUN_TESTER: `taskset -c 2,3 make tester-limits CORES=2` on a clean clone of commit e9278d3 (the fourth start-up
-  block and the on-die decoupling in; readings moved by at most 0.0002 uA from the run at 82e227d), into
+- RUN_TESTER: `taskset -c 5,6,7 make tester-limits CORES=3` on a clean clone of commit 0ec0651 (its checker passed against this datasheet's tables, taken from
+  the run at e9278d3), into
   build/tester: the atest bench (`signoff sim crossings/tester.toml atest`) at 27 C, VDDD 1.2 V, at tt
   (3.3 V) and at each pair of MOS corner (ss, ff) and passives corner (wcs, bcs: rppd, cmim and HBT
   together), each at 3.0, 3.3 and 3.6 V: 13 corners, ext (the decoder typed from the flow's netlist);
 - RUN_SPREAD: `taskset -c 3,4 make core-spread` at commit 1c30a0d (the block benches core_temp and
   core_mc on the schematic core, plain ngspice, at tt and the same four pairs at 3.3 V: the reference's
   temperature coefficient from 24 to 30 C, and 30 fixed-seed mismatch samples at 27 C).
-RUN_CI, RUN_RIPPLE, RUN_CURVES and RUN_TESTER hold the fourth start-up block and the on-die
-decoupling; RUN_MC, RUN_SWEEPS and RUN_SPREAD are of the earlier circuit (the first cut's start-up
+RUN_CI, RUN_CURVES and RUN_TESTER hold the committed circuit; RUN_RIPPLE holds the fourth start-up block
+before its release was slew-limited (the same circuit once started); RUN_MC, RUN_SWEEPS and RUN_SPREAD
+are of the earlier circuit (the first cut's start-up
 block, no decoupling), whose core, filters and array are the same.
 Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and capacitors worst case), ff_hot (3.6 V,
 105 C, best case). **PT** marks a figure that the production test below measures on every die; the
@@ -116,15 +118,15 @@ figure it stands beside the transistors', not in place of them.
 | output noise of a 50 uA sink at 1 MHz | .noise about the operating point (an estimate) | 1.49 (ss_cold) | 1.84 | 2.27 (ff_hot) | pA/rtHz | at most 10 (stretch) | ext, RUN_CI (noise) | no |
 | | model | 1.49 (ss_cold) | 1.83 | 2.26 (ff_hot) | pA/rtHz | | model, RUN_SWEEPS | |
 | output ripple, peak to peak | modem's inverter bank at 100 MHz on the shared VSS bond | 2.4 (ss_cold) | 2.2 | 2.7 (ff_hot) | % | reported | ext, RUN_RIPPLE (tt, ff_hot at reltol 1e-4); ss_cold from RUN_CI at reltol 1e-3, an upper bound | no |
-| start-up: every output against its final value 20 us after VDD passes 3.0 V | 1 us ramp | 0.048 (ff_hot) | 0.250 | 0.838 (ss_cold) | % | within 1 | ext, RUN_CI (startup) | no |
-| | 10 us, 100 us, 10 ms ramps | | | 0.212 (ss_cold, 10 us) | % | within 1 | ext, RUN_CI (startup) | no |
-| start-up: time until every output stays within 1 % | 1 us ramp, after VDD passes 3.0 V | 15.8 (ff_hot) | 17.6 | 19.1 (ss_cold) | us | 20 | ext, RUN_CI (startup, time_to_1pct_us) | no |
-| start-up overshoot, worst output | peak against final value, 1 us to 10 ms ramps | 0.11 (ff_hot) | 0.14 | 13.9 (ss_cold, 10 us) | % | at most 25 (design review D2) | ext, RUN_CI (startup) | no |
-| filter bypass (settle) opens | after VDD passes 3.0 V, 1 us ramp | 9.25 (ff_hot) | 10.26 | 11.78 (ss_cold) | us | at most 16 | ext, RUN_CI (startup) | no |
+| start-up: every output against its final value 20 us after VDD passes 3.0 V | 1 us ramp | 0.021 (ff_hot) | 0.159 | 0.635 (ss_cold) | % | within 1 | ext, RUN_CI (startup) | no |
+| | 10 us, 100 us, 10 ms ramps | | | 0.144 (ss_cold, 10 us) | % | within 1 | ext, RUN_CI (startup) | no |
+| start-up: time until every output stays within 1 % | 1 us ramp, after VDD passes 3.0 V | 15.3 (ff_hot) | 17.0 | 18.1 (ss_cold) | us | 20 | ext, RUN_CI (startup, time_to_1pct_us) | no |
+| start-up overshoot, worst output | peak against final value, 1 us, 100 us and 10 ms ramps | 0.14 (ff_hot) | 0.25 | 10.7 (ss_cold, 1 us) | % | at most 25 (design review D2) | ext, RUN_CI (startup); 10.8 % at ss_cold on the 10 us ramp (`signoff sim ... startup --at ramp=1e-5` on a scratch clone of the same circuit) | no |
+| filter bypass (settle) opens | after VDD passes 3.0 V, 1 us ramp | 9.30 (ff_hot) | 10.38 | 11.97 (ss_cold) | us | at most 16 | ext, RUN_CI (startup) | no |
 | quiescent current | test mode off, outputs excluded | | 98.7 | | uA | at most 160 at tt | ext, RUN_CI (iq) | yes (IDD) |
 | loop phase margin, every regulated cascode | with its load | 77.2 (ss_cold) | 77.6 | 77.7 (ff_hot) | deg | at least 60 | schematic copies of the cells, RUN_CI (stability) | no |
 | ATEST x 10 against the selected output | every SEL code, nominal devices | 0.0010 (tt) | 0.0010 | 0.0038 (ff_hot) | % | within 1 | ext, RUN_CI (atest) | it is the test |
-| | every code, worst of 30 mismatch samples, tt | | | 0.75 | % | within 1 | ext, RUN_MC (atestmc; first cut's start-up block). RUN_CI: 0.83 % over 28 samples, 2 stopped (open, docs/failures.md) | |
+| | every code, worst of 30 mismatch samples, tt | | | 0.67 | % | within 1 | ext, RUN_CI (atestmc) | |
 | | replica against its branch: sigma, worst code | 0.194 (ff_hot) | 0.258 | 0.317 (ss_cold) | % | | model, RUN_SWEEPS | |
 | | yield with every code within 1 %, 1000 model samples | 99.5 (ss_cold) | 99.9 | 100 (ff_hot) | % | | model, RUN_SWEEPS | |
 | other outputs on entering test mode | against their values before | 0.001 (ff_hot) | 0.003 | 0.004 (ss_cold) | % | within 0.2 | ext, RUN_CI (atest) | no |
@@ -193,8 +195,9 @@ Sink compliance, each sink from 1.5 to 3.0 V (plateaus of the compliance bench):
 
 ![compliance](compliance.png)
 
-Start-up on the 1 us ramp (the sources' overshoot at ss_cold, 13.7 %, is where the fourth start-up
-block's floor on pb fades; design review D2 allows 25 %) and on the 10 ms ramp:
+Start-up on the 1 us ramp (the sources' overshoot at ss_cold, 10.7 %, is where the fourth start-up
+block's floor on pb fades; design review D2 allows 25 %; settle's dashed trace rises a few per cent
+above VDD just before its slew-limited fall) and on the 10 ms ramp:
 
 ![start-up 1 us](startup_1us.png)
 ![start-up 10 ms](startup_10ms.png)
@@ -226,7 +229,7 @@ stand-in replicas). A force of 1.5 V with VDD off therefore back-feeds the VDD r
 if the tester can't hold its force off, its current clamp must be at most 1 uA.
 
 **Reading each code:**
-1. TEST_EN high, SEL = code (SEL2 the MSB). Entering test mode moves no output by more than 0.0002 %
+1. TEST_EN high, SEL = code (SEL2 the MSB). Entering test mode moves no output by more than 0.004 %
    (ext, RUN_CI, row test_entry; limit 0.2 %).
 2. Wait 10 us after each change of SEL (the atest bench holds each code for 10 us and reads its last
    1 us; the mux's break-before-make gap is 1.1 to 1.4 ns, block, tt), then read the ATEST current,
@@ -235,8 +238,8 @@ if the tester can't hold its force off, its current clamp must be at most 1 uA.
    (block, tt).
 
 ATEST carries ten times less than the selected output: ten times the reading equals the output within
-0.004 % at every corner (ext, RUN_CI, row atest_ratio) and within 0.75 % over 30 mismatch samples at tt
-(ext, RUN_MC, row atest_ratio_mismatch), the tester's 50 ohm, 20 pF and the switch drop included.
+0.004 % at every corner (ext, RUN_CI, row atest_ratio) and within 0.67 % over 30 mismatch samples at tt
+(ext, RUN_CI, row atest_ratio_mismatch), the tester's 50 ohm, 20 pF and the switch drop included.
 
 **Limits per code** at the test's conditions: the die at 27 +/- 3 C on the test floor (the handler's set
 point and its spread, which this test program assumes), VDD anywhere from 3.0 to 3.6 V, VDDD 1.2 V, ATEST
@@ -250,7 +253,8 @@ band of 4.1 % of the reading and rounded outward to 0.01 uA. The guard band, its
   0.317 % rms (the model's sigma of the worst code at its worst corner, ss_cold; model, RUN_SWEEPS), in
   quadrature; plus 0.56 %, by which the mean of those 30 samples sits below the nominal reference at every
   pair (the kit's mismatch sections). The replica's sigma agrees with the atestmc bench's 30 mismatch
-  samples at tt (ext, RUN_MC): their worst replica error, 0.75 %, is 2.9 times the model's 0.258 % at tt.
+  samples at tt (ext, RUN_MC): their worst replica error, 0.75 %, is 2.9 times the model's 0.258 % at tt
+  (RUN_CI's samples, with the later start-up block, read 0.67 %: 2.6 times).
   The pair bench's sigma is not used: it holds a ratio of two outputs, not a reading. The atestmc bench's
   own readings were not rerun for this table (a whole-circuit run of 30 samples).
 - temperature, 0.79 %: +/-3 C at 0.264 %/C, the largest coefficient of tt and the four pairs between 24

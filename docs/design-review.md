@@ -20,14 +20,14 @@ runs named `signoff sim` are single benches run while designing.
 | C1 | the feeder and pb each need the other to start, and the start-up block saw only the core (a slow ramp could leave all outputs dead) | the start-up block senses the core's copy (sense) and both masters' copies (msn, msp), pulls 15 to 17 uA from pb while master_p's copy reads no current, and ends `settle` only after all three read current | startup with a 10 ms ramp (the project's row startup_slow_ramp, every corner); the block bench benches/blocks/startup.sp holds msn and msp at 'no current' and shows settle staying high and the pb pull on | 10 ms ramp: 0.003 % at tt, 0.000 % at ss_cold, 0.007 % at ff_hot; `signoff run`, 842a871. Without the pb pull (a scratch copy of the block) the feeder stayed at 0.0002 uA |
 | C2 | the ATEST budget omitted mismatch: 1 to 5 unit replicas against 10 to 50 units | unit devices sized for the replica ratio at 3 sigma (per-unit current sigma 0.234 % NMOS, 0.28 % PMOS, from the kit's mismatch parameters) | atestmc (the project's row atest_ratio_mismatch: every SEL code, 30 fixed-seed samples at tt, each sample held to 1 %) | worst sample 0.73 % (per-code sigma 0.18 to 0.29 %); `signoff run`, 842a871 (schematic); 0.75 % on the extracted array (CI run of a37865c). The model: replica-against-branch sigma, worst code, 0.258 / 0.317 / 0.194 % at tt / ss_cold / ff_hot, every code within 1 % in 99.9 / 99.5 / 100 % of 1000 model samples (`make sweeps` at e244362) |
 | D1 | the start-up detectors compared each copy with a MOS load gated from a rail, which grows in the cold and at high VDD: copy-to-load 2.2 at tt down to 0.85 at ff -40 C 3.6 V wcs, where settle never opened (commit 78f65c2, the review's run) | each detector's load is an rhigh resistor of about 8 Mohm (sense and msp to VSS, msn's pull-up from VDD): its threshold current (V_threshold / R, about 0.45 VDD / R) is 0.14 to 0.32 uA over the corners against copies of 0.76 to 1.4 uA. A resistor does not track the copy (rhigh's corner and tc against rppd's and the mobility), but its spread is narrower than the MOS load's and it holds at every supply (D3). Hysteresis: each load has 735 um of rhigh more in series (2940 + 735 um), shorted by a slow switch (0.45/8 um) while its detector reads no current; once it reads, the threshold current falls to 0.8 of the entry one, so a copy hovering near the threshold does not make settle chatter (by construction from the resistor ratio; no bench drives a copy back down through the threshold) | startup (project row startup_detector_margin, at least 3:1, bench copies of each copy and load with drains at VDD/2) | least ratio 5.30 at tt, 6.35 at ss_cold, 4.39 at ff_hot, settle opens 7.57 / 8.95 / 6.56 us after 3.0 V on the 1 us ramp and in every run of the 1 us, 10 us, 100 us and 10 ms ramps (CI run of a37865c, `signoff run signoff/rudbias.toml`); before: 2.20, 1.77, 3.10 with the MOS loads (`signoff sim ... startup --at ramp=1e-6` at 8775a86). Crossings (`make crossings` at a37865c, docs/crossings.md): least ratio 4.08 (ff -40 C 3.6 V bcs) to 6.10, settle opens at all eleven, 6.35 to 8.22 us after 3.0 V; the review's failing case (ff -40 C 3.6 V wcs) 4.93 and 7.94 us, error 0.090 % (before: ratio 0.85 to 0.95, settle never opened) |
-| D2 | settle ended on pb's level, not on master_p regulating: ISRC50 peaked at 93 uA against 38 uA at ss_cold | fourth attempt in the product (ip/rudbias_startup.sp): a floor on pb and a ceiling on nb, copies of each master's M1 that carry the feeder's current and Iref at the masters' own levels until the masters' cascodes conduct and fade on the hold lines, and a master_p window (master_p's copy against master_n's) that holds settle until master_p regulates; nothing regenerates (Design failures met, "A new start-up block", attempt 4) | startup (project row startup_overshoot, at most 25 %, 1 us, 100 us and 10 ms ramps; `make startup-ramps` adds 10 us and the time to 1 %) | worst overshoot 0.00 / 13.7 / 0.00 % on the 1 us ramp, 0.00 / 13.9 / 0.00 % on 10 us, 0.14 / 0.92 / 0.11 % on 100 us, 0.01 / 0.01 / 0.00 % on 10 ms (tt / ss_cold / ff_hot; the two-core CI run of 3565efa, which runs `make startup-ramps`' four ramps as rows); 9.08 % at worst at the eleven crossings (`make crossings` on e9278d3); the first cut read 120 / 189 / 64 % on 1 us. Met (the aim of 10 % missed at ss_cold on 1 and 10 us); off the pending list. Its cost: the start-up error at 20 us rose to 0.84 % at ss_cold and misses at one crossing, 1.006 % (pending, outside CI) |
+| D2 | settle ended on pb's level, not on master_p regulating: ISRC50 peaked at 93 uA against 38 uA at ss_cold | fourth attempt in the product (ip/rudbias_startup.sp): a floor on pb and a ceiling on nb, copies of each master's M1 that carry the feeder's current and Iref at the masters' own levels until the masters' cascodes conduct and fade on the hold lines, and a master_p window (master_p's copy against master_n's) that holds settle until master_p regulates; nothing regenerates (Design failures met, "A new start-up block", attempt 4) | startup (project row startup_overshoot, at most 25 %, 1 us, 100 us and 10 ms ramps; `make startup-ramps` adds 10 us and the time to 1 %) | worst overshoot 0.00 / 10.66 / 0.00 % on the 1 us ramp, 0.25 / 1.00 / 0.14 % on 100 us, 0.01 / 0.01 / 0.00 % on 10 ms (tt / ss_cold / ff_hot; the two-core CI run of 0ec0651), 10.81 % at ss_cold on 10 us (`signoff sim ... startup --at ramp=1e-5` on a scratch clone of the same circuit); 6.71 % at worst at the eleven crossings (`make crossings` on 0ec0651); the first cut read 120 / 189 / 64 % on 1 us. Met (the aim of 10 % missed by 0.7 to 0.8 % at ss_cold on 1 and 10 us); off the pending list. The block first cost start-up error (1.006 % at one crossing); hb's lower threshold and the slew-limited release bring it to 0.159 / 0.635 / 0.021 % on 1 us (CI run of 0ec0651) and 0.805 % at worst at the crossings |
 | D3 | whole-circuit transients stopped in the cold with 'timestep too small' at the VDD bond; stacked load nodes ran to 4 to 7 V | no stacked node left: the start-up loads are resistors (above) and the mux's leaker is one 0.15/40 um device (its middle node ran to -2 V with VDDD still off); 1 ns-step reruns of the failing cases then find no node outside the rails. The benches cross the supply ramp in steps of at most 20 ns (a step guide connected to nothing of the IP, benches/lib/testbed.inc; the start-up deck's ramp is 50 breakpoint segments). The mux's level-shifter latches have a power-up preset (about 9 fF from selb to VDD and from sel to VSS): without it all eight resolved together near 1.4 V of VDD and stopped start-up at ff -40 C 3.6 V wcs and one atestmc sample (docs/failures.md) | startup (project rows startup_10us_ramp and startup_slow_ramp); every whole-circuit bench of `signoff run` at the three corners; linereg at the crossings | every whole-circuit bench completes at tt, ss_cold and ff_hot, the 10 us ramp included (CI run of a37865c; before: the 10 us ramp at ss_cold stopped at 14.2 us); linereg, psrr, stability, atest and startup (1 us) complete at all eleven crossings (`make crossings` at a37865c; before: linereg and psrr stopped at sf -40 C 3.0 V, psrr at ff -40 C 3.6 V bcs and wcs) |
 | D4 | benches forced 1.5 V on ATEST from t = 0 with VDD at 0 and VDDD already up | benches/lib/idle_inputs.inc and the atest, atestmc and compliance decks power VDD first, then VDDD (1 us after VDD is up), then the ATEST force (and the compliance force ramps with VDD); the bench atest_powerup forces ATEST to 1.5 V within the first 0.3 us of the ramp, test mode off | atest_powerup (project row atest_powerup, each output within 1 % 20 us after 3.0 V; prints the pad current's peak and its value at 20 us) | outputs within 0.020 / 0.154 / 0.001 % of final 20 us after 3.0 V (tt / ss_cold / ff_hot), the pad current peaks at 9.7 / 18.4 / 10.5 uA during the ramp and is below 0.03 nA at 20 us (CI run of a37865c); with the decoder typed from the flow's netlist 0.020 / 0.138 / 0.001 %, peaks unchanged (CI run of affe46d). With VDD and VDDD off, a force on ATEST back-feeds the VDD rail through the mux (1 uA at 0.43 V, 1.49 mA at 1.5 V; `make block B=atest_off`, tt, schematic): the datasheet's tester procedure keeps ATEST open or below 0.3 V until VDD is up. Before (the review's run): all eight replica nodes at 1.5 V with VDD at 1.12 V at sf -40 C. With the power-up order, psrr runs at the cold crossings: -33.4 dB at sf -40 C 3.0 V, -31.6 dB at ff -40 C 3.6 V bcs, -31.8 dB at tt -40 C 3.6 V on the extracted array (review: -42.4, -45.0, -41.7 dB on the schematic array) |
 | E1 | the tester's per-code limits came from the two MOS x passives pairs whose shifts cancel in a beta multiplier (slow MOS with wcs passives, fast MOS with bcs) and failed good dice at the other two (code 0 4.134 and 6.142 uA against 4.33 to 5.84 uA; the review of the landed design) | limits from the least and the most reading over tt and all four pairs at 3.0, 3.3 and 3.6 V, moved out by a 4.1 % guard band (the reference's and the replica's mismatch, the test floor's 27 +/- 3 C, the tester's 0.5 %) and kept in one limits file, against which the datasheet's tables are checked; the datasheet gives the spread per pair and why it is wide (I ~ 1 / (mu Cox R^2)) | `make tester-limits` (the atest bench at the 13 corners of the production test; crossings/tester_check.py prints every code's reading at every corner against its limits, every ratio, the guard band's margins, and compares the datasheet's tables with the limits file and the run); `make core-spread` for the guard band's temperature and mismatch terms | code 0 reads 4.1335 uA (fast MOS, wcs, 3.0 V) to 6.1420 uA (slow MOS, bcs, 3.6 V), -17.2 to +23.0 % about tt, against limits 3.96 to 6.40 uA (4.20 % margin each side); every code inside and every ratio within 0.00001 of nominal at all 13 corners (`make tester-limits` on a clean clone of e9278d3, ext: core and array extracted, C only; the same to 0.0002 uA at 82e227d). With the earlier limits the same run puts 48 readings outside. Guard band: core mismatch 0.663 % rms (worst pair, ff/wcs), samples' mean 0.56 % below nominal, temperature coefficient 0.245 to 0.264 %/C (`make core-spread` at 1c30a0d, block, schematic core); replica 0.317 % (model, its worst corner) |
 | E2 | the model agrees with the transistors by construction: its rejection and line regulation solve the extracted array's measured port admittances with the filter's R and C, so a wiring slip moves model and transistors together and no path is named; its cascode output conductance misses the measured one by 170x at tt and 500x at ff_hot | open, for the next work: rejection and line regulation as a sum of named paths (the filtered line's coupling to the wrong rail, the master's ripple through the filter, the core's supply sensitivity, the output's own conductance and capacitance), with the coupling capacitances read from the netlist that the bench simulates; the Y-matrix solution kept only as a cross-check | model (row model_agreement with the path model alone, every corner; a table of each output's path shares at 1 MHz in docs/model.md; hand-solved pytest cases per path) | today model_agreement reads 0.35 dB (the Y-matrix model, CI run of affe46d); not yet run with a path model |
 | E3 | the drawn array loses 7 to 9 dB of rejection on the source gate lines: the extraction puts 10.7 fF from pbf and 15.2 fF from pb to VSS, and the filter's bypass adds an NMOS junction (about 4 fF) from pbf to VSS; pbf then sits about 0.8 mV/V off VDD, which the sources' gm/I (about 8 /V) turn into about -33.5 dB | open, for the next work: pb and pbf only over the VDD-tied n-well or under a VDD shield, nb and nbf over VSS; each bypass of the line's own device type; a larger cmim where the area allows | psrr on the extracted array at every corner and at the crossings, with each gate line's extracted capacitance to each rail printed beside it (a run to be named in the README) | extracted array -33.6 / -33.1 / -34.3 dB at tt / ss_cold / ff_hot against -42.0 / -40.0 / -41.7 dB on the schematic (CI run of a37865c); -31.6 dB at ff -40 C 3.6 V bcs (`make crossings` at a37865c); the capacitances from the array's extraction in a `signoff run` of d2cc07e. The output pins' own 3 to 9 fF are worth about -49 dB |
 | E4 | the filters and the wiring between blocks are neither drawn nor estimated: nb, nbf, pb, pbf, settle and the replicas carry no wire load between the blocks, and the filters' cmim, rhigh and leads are ideal | open, for the next work: both filters drawn beside the array over their own rails; the wires between blocks estimated from a floorplan (per-micron capacitance to each rail beside each) until the whole IP is drawn | the filters' own configuration (DRC, LVS, one row on each block alone) and psrr with the filters' layout keys | not yet run: every whole-circuit figure in this table is on the drawn core and array with ideal filters and no wire load between blocks |
-| E5 | the sign-off might not fit CI's two hours on a two-core machine: a clean clone held to two cores was still in the whole-circuit configuration after 71 minutes; the cost table put `make test` at 16,990 CPU s, 142 minutes on two cores | most of the time was the package, not settling: each bond's 1 nH on its 0.3 pF pad rang at every switching edge and the solver followed it in 10 ps steps (3,000 of the atest bench's 3,933 time points). Fixed by damped on-die decoupling of VDD and VDDD (ip/rudbias_decap.sp), the KLU solver in the transient-only benches, the start-up bench on its own 50-segment ramp without the 2 ns guide, and the ripple bench at reltol 1e-3; no row, corner, crossing or sample dropped (docs/ci-cost.md) | `.ci/run` on a clean clone under `taskset -c 0,1` and `/usr/bin/time -v`, named in the README under Results | 5,182 s (86.4 minutes) wall, 10,112 s user CPU (the CI run of 3565efa); single runs, old against new: atest at ss_cold 445 to 106 CPU s, an atestmc sample 204 to 128 s, a start-up run at tt on the 1 us ramp 100 to 65 s, the ripple bench at tt about 600 to 260 s (docs/ci-cost.md, 'After the cuts') |
+| E5 | the sign-off might not fit CI's two hours on a two-core machine: a clean clone held to two cores was still in the whole-circuit configuration after 71 minutes; the cost table put `make test` at 16,990 CPU s, 142 minutes on two cores | most of the time was the package, not settling: each bond's 1 nH on its 0.3 pF pad rang at every switching edge and the solver followed it in 10 ps steps (3,000 of the atest bench's 3,933 time points). Fixed by damped on-die decoupling of VDD and VDDD (ip/rudbias_decap.sp), the KLU solver in the transient-only benches, the start-up bench on its own 50-segment ramp without the 2 ns guide, and the ripple bench at reltol 1e-3; no row, corner, crossing or sample dropped (docs/ci-cost.md) | `.ci/run` on a clean clone under `taskset -c 0,1` and `/usr/bin/time -v`, named in the README under Results | 6,099 s (101.7 minutes, 1.7 over the budget of 100: open) wall, 12,008 s user CPU (the CI run of 0ec0651: the atestmc bench's 30 samples took about 5,000 s of run time against 3,700 s in the run of 7cae39a); 5,182 s and 10,112 s in the run of 3565efa; single runs, old against new: atest at ss_cold 445 to 106 CPU s, an atestmc sample 204 to 128 s, a start-up run at tt on the 1 us ramp 100 to 65 s, the ripple bench at tt about 600 to 260 s (docs/ci-cost.md, 'After the cuts') |
 
 ## Notes on the figures
 

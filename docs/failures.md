@@ -223,7 +223,8 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
     it, so it is the solver's history, not a flip. The committed block runs that case through.
 - Outcome: the row startup_overshoot is met at every corner and ramp of `make startup-ramps` (13.94 %
   at worst, ss_cold 10 us) and is off the pending list; the aim of 10 % is missed at ss_cold on 1 and
-  10 us.
+  10 us. With hb's lower threshold and the slew-limited release (two entries below) 10.66 and 10.81 %
+  there, still just over the aim.
 
 ## The stability bench lost its cells on the extracted array
 - Failed: with the array's layout key, `stability` stopped at every corner: "unknown subckt ...
@@ -458,3 +459,13 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   largest step all twelve stopped decks (samples 14 and 27 of the slew-limited release among them, and
   the ripple deck) ran through. The mux's latch is unchanged: it is held deselected until the release
   (design review D4) and flips once then, as at any change of SEL.
+
+## The two-core CI run went 1.7 minutes over the 100-minute budget (open)
+- Failed: `.ci/run` on a clean clone of 0ec0651 under `taskset -c 0,1` and /usr/bin/time -v: 6,099 s
+  (101.7 minutes) wall, 12,008 s user, SIGNOFF PASS; the run of 7cae39a took 84.0 minutes.
+- Cause: the atestmc bench, about 5,000 s of run time over its 30 samples against 3,700 s: the
+  slew-limited release and the 50 ns guide over it cost about 12 % more time points a sample and more
+  Newton work per point at the release (the startup and ripple benches also took some 200 s more each;
+  other runs shared the machine's other cores during both CI runs).
+- State: open. The cut at hand, not yet made or measured: start atestmc's SEL codes earlier than 45 us
+  (the outputs settle by about 20 us after the ramp), which shortens every sample's run.
