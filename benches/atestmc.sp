@@ -45,9 +45,11 @@ Rguide2 guide2 0 1meg
 * A third guide, corners every 50 ns from 9.5 to 13 us: the start-up block's release at tt (settle's
 * slow fall, about 10.4 to 11.2 us after the ramp over the samples), where channel 0's level-shifter
 * latch, selected since TEST_EN rose, regenerates as the mux's hold lets go. Approached in 200 ns steps
-* that flip stopped samples 14 and 27 with 'timestep too small' at the VDD bond (scratch runs of the
-* slew-limited release); with at most 50 ns over the window every stopped deck ran through. About 500
-* more time points a sample (docs/failures.md, "The release stopped the transients").
+* that flip stopped sample 27 with 'timestep too small' at the VDD bond (scratch run of the slew-limited
+* release; sample 14 too, with a slew-limited mux switch since dropped); with at most 50 ns over the
+* window all twelve stopped decks ran through. About 340 more time points a sample (3,151 against 2,811
+* on average: the two-core CI runs of 0ec0651 and 7cae39a; docs/failures.md, "The release stopped the
+* transients").
 Vguide3 guide3 0 PWL(0 0
 + 9500n 0 9550n 1m 9600n 0 9650n 1m 9700n 0 9750n 1m 9800n 0 9850n 1m
 + 9900n 0 9950n 1m 10000n 0 10050n 1m 10100n 0 10150n 1m 10200n 0 10250n 1m

@@ -132,8 +132,9 @@ XHBP  hb    h    VDD  VDD sg13_hv_pmos w=0.45u l=10u  ; hb = NOT(h); L=10u: low 
 XHBN  hb    h    VSS  VSS sg13_hv_nmos w=1.8u l=10u    ; 4 x XHBP's W: hb flips at h = 1.05 V (1.35 V with equal W;
 *                                                       tt, 3.3 V), so h2 and the ceiling's fade start about 0.6 us
 *                                                       sooner and the sources' M4 (gated by nb) reach full current
-*                                                       sooner: 20 us error at ff -40 C 3.6 V wcs 1.006 -> 0.886 %,
-*                                                       ss_cold overshoot 13.7 -> 9.8 % (1 us ramp). L=10u as XHBP
+*                                                       sooner: 20 us error at ff -40 C 3.6 V wcs 1.006 -> 0.886 %
+*                                                       with this change alone, 0.805 % with the slew-limited
+*                                                       settle drivers below (`make crossings`, 0ec0651). L=10u
 XHC2  h2    VSS  VDD  VDD sg13_hv_pmos w=0.45u l=100u ; ~0.4 uA as XHC
 XCH2  h2    VSS  cap_cmim w=17u l=17u                 ; ~0.43 pF: half of XCH
 XHD5  h2    hb   VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while h is low (the floor on)

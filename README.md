@@ -19,7 +19,7 @@ the CI run named under Results). The decoder is SystemVerilog (rtl/), checked by
 self-checking Icarus bench and a reset test, and taken through the kit's stock OpenROAD flow (flow/); its
 transistor netlist is typed from the flow's synthesised netlist. The datasheet, with the tester's
 procedure and limits, is docs/datasheet.md. The start-up overshoot (design review D2) is met by the
-fourth start-up block: 10.7 % at worst in CI (ss_cold, 1 us ramp; 10.8 % on the 10 us ramp, scratch run) and 6.7 % at worst at the
+fourth start-up block: 10.7 % at worst in CI (ss_cold, 1 us ramp; 10.8 % on the 10 us ramp, which CI does not hold as an overshoot row: `signoff sim signoff/rudbias.toml startup --at ramp=1e-5` on a clone of 7cae39a carrying 0ec0651's start-up block, schematic start-up, core and array extracted) and 6.7 % at worst at the
 eleven crossings, where the start-up error 20 us after 3.0 V now holds too (0.805 % at worst; docs/crossings.md).
 Its release is slew-limited (settle and settle_b move in 0.2 to 0.3 us), so the whole-circuit transients
 cross it. What misses stands in `signoff/pending`: four rows that the sign-off command can't hold (LU.b and

@@ -121,7 +121,7 @@ figure it stands beside the transistors', not in place of them.
 | start-up: every output against its final value 20 us after VDD passes 3.0 V | 1 us ramp | 0.021 (ff_hot) | 0.159 | 0.635 (ss_cold) | % | within 1 | ext, RUN_CI (startup) | no |
 | | 10 us, 100 us, 10 ms ramps | | | 0.144 (ss_cold, 10 us) | % | within 1 | ext, RUN_CI (startup) | no |
 | start-up: time until every output stays within 1 % | 1 us ramp, after VDD passes 3.0 V | 15.3 (ff_hot) | 17.0 | 18.1 (ss_cold) | us | 20 | ext, RUN_CI (startup, time_to_1pct_us) | no |
-| start-up overshoot, worst output | peak against final value, 1 us, 100 us and 10 ms ramps | 0.14 (ff_hot) | 0.25 | 10.7 (ss_cold, 1 us) | % | at most 25 (design review D2) | ext, RUN_CI (startup); 10.8 % at ss_cold on the 10 us ramp (`signoff sim ... startup --at ramp=1e-5` on a scratch clone of the same circuit) | no |
+| start-up overshoot, worst output | peak against final value, 1 us, 100 us and 10 ms ramps | 0.14 (ff_hot) | 0.25 | 10.7 (ss_cold, 1 us) | % | at most 25 (design review D2) | ext, RUN_CI (startup); 10.8 % at ss_cold on the 10 us ramp (`signoff sim ... startup --at ramp=1e-5` on a clone of 7cae39a carrying 0ec0651's start-up block) | no |
 | filter bypass (settle) opens | after VDD passes 3.0 V, 1 us ramp | 9.30 (ff_hot) | 10.38 | 11.97 (ss_cold) | us | at most 16 | ext, RUN_CI (startup) | no |
 | quiescent current | test mode off, outputs excluded | | 98.7 | | uA | at most 160 at tt | ext, RUN_CI (iq) | yes (IDD) |
 | loop phase margin, every regulated cascode | with its load | 77.2 (ss_cold) | 77.6 | 77.7 (ff_hot) | deg | at least 60 | schematic copies of the cells, RUN_CI (stability) | no |

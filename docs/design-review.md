@@ -20,7 +20,7 @@ runs named `signoff sim` are single benches run while designing.
 | C1 | the feeder and pb each need the other to start, and the start-up block saw only the core (a slow ramp could leave all outputs dead) | the start-up block senses the core's copy (sense) and both masters' copies (msn, msp), pulls 15 to 17 uA from pb while master_p's copy reads no current, and ends `settle` only after all three read current | startup with a 10 ms ramp (the project's row startup_slow_ramp, every corner); the block bench benches/blocks/startup.sp holds msn and msp at 'no current' and shows settle staying high and the pb pull on | 10 ms ramp: 0.003 % at tt, 0.000 % at ss_cold, 0.007 % at ff_hot; `signoff run`, 842a871. Without the pb pull (a scratch copy of the block) the feeder stayed at 0.0002 uA |
 | C2 | the ATEST budget omitted mismatch: 1 to 5 unit replicas against 10 to 50 units | unit devices sized for the replica ratio at 3 sigma (per-unit current sigma 0.234 % NMOS, 0.28 % PMOS, from the kit's mismatch parameters) | atestmc (the project's row atest_ratio_mismatch: every SEL code, 30 fixed-seed samples at tt, each sample held to 1 %) | worst sample 0.73 % (per-code sigma 0.18 to 0.29 %); `signoff run`, 842a871 (schematic); 0.75 % on the extracted array (CI run of a37865c). The model: replica-against-branch sigma, worst code, 0.258 / 0.317 / 0.194 % at tt / ss_cold / ff_hot, every code within 1 % in 99.9 / 99.5 / 100 % of 1000 model samples (`make sweeps` at e244362) |
 | D1 | the start-up detectors compared each copy with a MOS load gated from a rail, which grows in the cold and at high VDD: copy-to-load 2.2 at tt down to 0.85 at ff -40 C 3.6 V wcs, where settle never opened (commit 78f65c2, the review's run) | each detector's load is an rhigh resistor of about 8 Mohm (sense and msp to VSS, msn's pull-up from VDD): its threshold current (V_threshold / R, about 0.45 VDD / R) is 0.14 to 0.32 uA over the corners against copies of 0.76 to 1.4 uA. A resistor does not track the copy (rhigh's corner and tc against rppd's and the mobility), but its spread is narrower than the MOS load's and it holds at every supply (D3). Hysteresis: each load has 735 um of rhigh more in series (2940 + 735 um), shorted by a slow switch (0.45/8 um) while its detector reads no current; once it reads, the threshold current falls to 0.8 of the entry one, so a copy hovering near the threshold does not make settle chatter (by construction from the resistor ratio; no bench drives a copy back down through the threshold) | startup (project row startup_detector_margin, at least 3:1, bench copies of each copy and load with drains at VDD/2) | least ratio 5.30 at tt, 6.35 at ss_cold, 4.39 at ff_hot, settle opens 7.57 / 8.95 / 6.56 us after 3.0 V on the 1 us ramp and in every run of the 1 us, 10 us, 100 us and 10 ms ramps (CI run of a37865c, `signoff run signoff/rudbias.toml`); before: 2.20, 1.77, 3.10 with the MOS loads (`signoff sim ... startup --at ramp=1e-6` at 8775a86). Crossings (`make crossings` at a37865c, docs/crossings.md): least ratio 4.08 (ff -40 C 3.6 V bcs) to 6.10, settle opens at all eleven, 6.35 to 8.22 us after 3.0 V; the review's failing case (ff -40 C 3.6 V wcs) 4.93 and 7.94 us, error 0.090 % (before: ratio 0.85 to 0.95, settle never opened) |
-| D2 | settle ended on pb's level, not on master_p regulating: ISRC50 peaked at 93 uA against 38 uA at ss_cold | fourth attempt in the product (ip/rudbias_startup.sp): a floor on pb and a ceiling on nb, copies of each master's M1 that carry the feeder's current and Iref at the masters' own levels until the masters' cascodes conduct and fade on the hold lines, and a master_p window (master_p's copy against master_n's) that holds settle until master_p regulates; nothing regenerates (Design failures met, "A new start-up block", attempt 4) | startup (project row startup_overshoot, at most 25 %, 1 us, 100 us and 10 ms ramps; `make startup-ramps` adds 10 us and the time to 1 %) | worst overshoot 0.00 / 10.66 / 0.00 % on the 1 us ramp, 0.25 / 1.00 / 0.14 % on 100 us, 0.01 / 0.01 / 0.00 % on 10 ms (tt / ss_cold / ff_hot; the two-core CI run of 0ec0651), 10.81 % at ss_cold on 10 us (`signoff sim ... startup --at ramp=1e-5` on a scratch clone of the same circuit); 6.71 % at worst at the eleven crossings (`make crossings` on 0ec0651); the first cut read 120 / 189 / 64 % on 1 us. Met (the aim of 10 % missed by 0.7 to 0.8 % at ss_cold on 1 and 10 us); off the pending list. The block first cost start-up error (1.006 % at one crossing); hb's lower threshold and the slew-limited release bring it to 0.159 / 0.635 / 0.021 % on 1 us (CI run of 0ec0651) and 0.805 % at worst at the crossings |
+| D2 | settle ended on pb's level, not on master_p regulating: ISRC50 peaked at 93 uA against 38 uA at ss_cold | fourth attempt in the product (ip/rudbias_startup.sp): a floor on pb and a ceiling on nb, copies of each master's M1 that carry the feeder's current and Iref at the masters' own levels until the masters' cascodes conduct and fade on the hold lines, and a master_p window (master_p's copy against master_n's) that holds settle until master_p regulates; nothing regenerates (Design failures met, "A new start-up block", attempt 4) | startup (project row startup_overshoot, at most 25 %, 1 us, 100 us and 10 ms ramps; `make startup-ramps` adds 10 us and the time to 1 %) | worst overshoot 0.00 / 10.66 / 0.00 % on the 1 us ramp, 0.25 / 1.00 / 0.14 % on 100 us, 0.01 / 0.01 / 0.00 % on 10 ms (tt / ss_cold / ff_hot; the two-core CI run of 0ec0651), 10.81 % at ss_cold on 10 us (`signoff sim ... startup --at ramp=1e-5` on a clone of 7cae39a carrying 0ec0651's start-up block); 6.71 % at worst at the eleven crossings (`make crossings` on 0ec0651); the first cut read 120 / 189 / 64 % on 1 us. Met (the aim of 10 % missed by 0.7 to 0.8 % at ss_cold on 1 and 10 us); off the pending list. The block first cost start-up error (1.006 % at one crossing); hb's lower threshold and the slew-limited release bring it to 0.159 / 0.635 / 0.021 % on 1 us (CI run of 0ec0651) and 0.805 % at worst at the crossings |
 | D3 | whole-circuit transients stopped in the cold with 'timestep too small' at the VDD bond; stacked load nodes ran to 4 to 7 V | no stacked node left: the start-up loads are resistors (above) and the mux's leaker is one 0.15/40 um device (its middle node ran to -2 V with VDDD still off); 1 ns-step reruns of the failing cases then find no node outside the rails. The benches cross the supply ramp in steps of at most 20 ns (a step guide connected to nothing of the IP, benches/lib/testbed.inc; the start-up deck's ramp is 50 breakpoint segments). The mux's level-shifter latches have a power-up preset (about 9 fF from selb to VDD and from sel to VSS): without it all eight resolved together near 1.4 V of VDD and stopped start-up at ff -40 C 3.6 V wcs and one atestmc sample (docs/failures.md) | startup (project rows startup_10us_ramp and startup_slow_ramp); every whole-circuit bench of `signoff run` at the three corners; linereg at the crossings | every whole-circuit bench completes at tt, ss_cold and ff_hot, the 10 us ramp included (CI run of a37865c; before: the 10 us ramp at ss_cold stopped at 14.2 us); linereg, psrr, stability, atest and startup (1 us) complete at all eleven crossings (`make crossings` at a37865c; before: linereg and psrr stopped at sf -40 C 3.0 V, psrr at ff -40 C 3.6 V bcs and wcs) |
 | D4 | benches forced 1.5 V on ATEST from t = 0 with VDD at 0 and VDDD already up | benches/lib/idle_inputs.inc and the atest, atestmc and compliance decks power VDD first, then VDDD (1 us after VDD is up), then the ATEST force (and the compliance force ramps with VDD); the bench atest_powerup forces ATEST to 1.5 V within the first 0.3 us of the ramp, test mode off | atest_powerup (project row atest_powerup, each output within 1 % 20 us after 3.0 V; prints the pad current's peak and its value at 20 us) | outputs within 0.020 / 0.154 / 0.001 % of final 20 us after 3.0 V (tt / ss_cold / ff_hot), the pad current peaks at 9.7 / 18.4 / 10.5 uA during the ramp and is below 0.03 nA at 20 us (CI run of a37865c); with the decoder typed from the flow's netlist 0.020 / 0.138 / 0.001 %, peaks unchanged (CI run of affe46d). With VDD and VDDD off, a force on ATEST back-feeds the VDD rail through the mux (1 uA at 0.43 V, 1.49 mA at 1.5 V; `make block B=atest_off`, tt, schematic): the datasheet's tester procedure keeps ATEST open or below 0.3 V until VDD is up. Before (the review's run): all eight replica nodes at 1.5 V with VDD at 1.12 V at sf -40 C. With the power-up order, psrr runs at the cold crossings: -33.4 dB at sf -40 C 3.0 V, -31.6 dB at ff -40 C 3.6 V bcs, -31.8 dB at tt -40 C 3.6 V on the extracted array (review: -42.4, -45.0, -41.7 dB on the schematic array) |
 | E1 | the tester's per-code limits came from the two MOS x passives pairs whose shifts cancel in a beta multiplier (slow MOS with wcs passives, fast MOS with bcs) and failed good dice at the other two (code 0 4.134 and 6.142 uA against 4.33 to 5.84 uA; the review of the landed design) | limits from the least and the most reading over tt and all four pairs at 3.0, 3.3 and 3.6 V, moved out by a 4.1 % guard band (the reference's and the replica's mismatch, the test floor's 27 +/- 3 C, the tester's 0.5 %) and kept in one limits file, against which the datasheet's tables are checked; the datasheet gives the spread per pair and why it is wide (I ~ 1 / (mu Cox R^2)) | `make tester-limits` (the atest bench at the 13 corners of the production test; crossings/tester_check.py prints every code's reading at every corner against its limits, every ratio, the guard band's margins, and compares the datasheet's tables with the limits file and the run); `make core-spread` for the guard band's temperature and mismatch terms | code 0 reads 4.1335 uA (fast MOS, wcs, 3.0 V) to 6.1420 uA (slow MOS, bcs, 3.6 V), -17.2 to +23.0 % about tt, against limits 3.96 to 6.40 uA (4.20 % margin each side); every code inside and every ratio within 0.00001 of nominal at all 13 corners (`make tester-limits` on a clean clone of e9278d3, ext: core and array extracted, C only; the same to 0.0002 uA at 82e227d). With the earlier limits the same run puts 48 readings outside. Guard band: core mismatch 0.663 % rms (worst pair, ff/wcs), samples' mean 0.56 % below nominal, temperature coefficient 0.245 to 0.264 %/C (`make core-spread` at 1c30a0d, block, schematic core); replica 0.317 % (model, its worst corner) |

@@ -404,7 +404,9 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   the eleven; at the CI corners 0.159 / 0.635 / 0.021 % on 1 us, overshoot 0.00 / 10.66 / 0.00 % on
   1 us and 10.81 % at ss_cold on 10 us, every one of the twelve ramp runs completing. The margin at
   ff -40 C 3.6 V wcs is 0.2 %: the sources' cascode slew is set in the drawn array (M4's current into
-  M2's gate), which this block does not change.
+  M2's gate), which this block does not change. `make crossings` on a clean clone of 0ec0651 (the
+  committed circuit) read the same start-up figures at every crossing and met every row
+  (docs/crossings.md).
 
 ## The model's rejection fell 4.9 dB off the transistors' on the sinks
 - Failed: model_agreement 4.87 dB at tt and 4.43 dB at ff_hot (limit 3; 1.17 dB at ss_cold), in the
