@@ -27,12 +27,18 @@ the wide-line space of the drawn blocks, measured by the project's own rule scri
 
 ## Results
 
-Figures from one run: `.ci/run` on a clean clone of commit 0ec0651, held to two cores (`env HOME=
-CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, as a two-core CI machine would run it; other work
-ran on the machine's other cores): 6,099 s (101.7 minutes) of wall time, 12,008 s of user and 71 s of system CPU time
-(/usr/bin/time -v): under CI's two hours, but 1.7 minutes over the project's budget of 100 minutes (open: the atestmc bench took about 1,300 s more than in the run of 7cae39a, below). It ended SIGNOFF OPEN on the two drawn blocks (their tool rows) and SIGNOFF PASS on the whole circuit: all 26 rows met and all three faults caught. The run before it (7cae39a, 84.0 minutes) failed on one atestmc sample that stopped at the start-up block's release; the run before that (3565efa, 86.4 minutes) on the model's agreement and two such samples (docs/failures.md, "The release stopped the transients").
-The five costliest benches of the run of 3565efa, in CPU time summed over their runs (each run's first to last file
-in build/signoff/rudbias): atestmc 3,335 s (30 mismatch samples), the model bench 1,614 s (three corners, and three more for the filter_cap_rail fault), pair 1,177 s (30 samples), startup 1,143 s (twelve runs: four ramps at three corners) and atest 949 s (three corners, and three more for the mux_enable_swap fault). The cost table and the cuts that brought the sign-off from an estimated
+Figures from one run: `.ci/run` on a clean clone of commit 33cdb04, held to two cores (`env HOME=
+CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, as a two-core CI machine would run it, nothing else
+running on the machine): 5,757 s (95.9 minutes) of wall time, 11,331 s of user and 72 s of system CPU time
+(/usr/bin/time -v), under the project's budget of 100 minutes and CI's two hours. It ended SIGNOFF OPEN on
+the two drawn blocks (their tool rows) and SIGNOFF PASS on the whole circuit: all 26 rows met and all three
+faults caught. Its figures equal those of the run of 0ec0651 (101.7 minutes, other runs on the machine's
+other cores) to every digit of the table below; the commits between change only comments and documents.
+The five costliest benches, in run time summed over their runs (each run's first to last file in
+build/signoff/rudbias, a fault's runs counted with their bench): atestmc 4,514 s (30 mismatch samples),
+startup 1,322 s (twelve runs: four ramps at three corners), pair 1,140 s (30 samples), the model bench
+1,025 s (three corners, and three more for the filter_cap_rail fault) and ripple 903 s (three corners).
+The cost table and the cuts that brought the sign-off from an estimated
 142 minutes to this are in docs/ci-cost.md (design review E5): damped on-die decoupling of both supplies
 (the bonds' ring at every switching edge held the solver at 10 ps steps), the KLU solver in the
 transient-only benches, the start-up bench without its 2 ns step guide, and the ripple bench at reltol

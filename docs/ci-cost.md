@@ -8,9 +8,16 @@ it are the estimate at commit acbe492 (its 'Not done' is of that estimate).
 
 ## After the cuts: the two-core run
 
-- Latest run: `.ci/run` on a clean clone of commit 0ec0651 (the slew-limited start-up release, atestmc with
+- Latest run: `.ci/run` on a clean clone of commit 33cdb04 (0ec0651 with comments and documents changed),
+  same command, nothing else running on the machine: 5,757 s (95.9 minutes) wall, 11,331 s user and 72 s
+  system CPU time, SIGNOFF PASS, every figure as in the run of 0ec0651. Run time summed over each bench's
+  runs (first to last file of each run folder, a fault's runs with their bench): atestmc 4,514 s,
+  startup 1,322 s, pair 1,140 s, model 1,025 s, ripple 903 s, atest 877 s, stability 791 s, noise 289 s,
+  psrr 241 s, compliance 240 s, atest_powerup 168 s, linereg 136 s, flow 66 s, iq 37 s; the drawn
+  blocks' benches 79 s.
+- The run before: `.ci/run` on a clean clone of commit 0ec0651 (the slew-limited start-up release, atestmc with
   its 50 ns guide over the release and on the default solver), same command: 6,099 s (101.7 minutes) wall, 12,008 s user
-  and 71 s system CPU time, SIGNOFF PASS: 1.7 minutes over the budget of 100 (open). The atestmc bench's
+  and 71 s system CPU time, SIGNOFF PASS: 1.7 minutes over the budget of 100. The atestmc bench's
   30 samples took about 5,000 s of run time (first to last file of each run folder) against 3,700 s in
   the run of 7cae39a: about 12 % more time points a sample (3,151 against 2,811 on average) and more
   Newton work at the slew-limited release. Cuts not yet made: start the SEL codes earlier than 45 us (the

@@ -8,7 +8,9 @@ at the same corner; **block** = a block bench on schematics (benches/blocks/, pl
 its run says otherwise).
 Runs:
 - RUN_CI: `.ci/run` on a clean clone of commit 0ec0651 held to two cores (`taskset -c 0,1`), 6,099 s (101.7 minutes) of
-  wall time; it ended SIGNOFF OPEN on the two drawn blocks (their tool rows) and SIGNOFF PASS on the whole
+  wall time (the same command on 33cdb04, which changes only comments and documents, gave every figure
+  again to the digits printed here in 5,757 s, 95.9 minutes); it ended SIGNOFF OPEN on the two drawn
+  blocks (their tool rows) and SIGNOFF PASS on the whole
   circuit, every row met and all three faults caught (README, Results); every ext figure below is from it
   unless its row names another run;
 - RUN_RIPPLE: the ripple bench at reltol 1e-4 at tt and ff_hot, in a two-core `.ci/run` of commit e9278d3

@@ -462,12 +462,14 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   the ripple deck) ran through. The mux's latch is unchanged: it is held deselected until the release
   (design review D4) and flips once then, as at any change of SEL.
 
-## The two-core CI run went 1.7 minutes over the 100-minute budget (open)
+## The two-core CI run went 1.7 minutes over the 100-minute budget
 - Failed: `.ci/run` on a clean clone of 0ec0651 under `taskset -c 0,1` and /usr/bin/time -v: 6,099 s
   (101.7 minutes) wall, 12,008 s user, SIGNOFF PASS; the run of 7cae39a took 84.0 minutes.
 - Cause: the atestmc bench, about 5,000 s of run time over its 30 samples against 3,700 s: the
   slew-limited release and the 50 ns guide over it cost about 12 % more time points a sample and more
   Newton work per point at the release (the startup and ripple benches also took some 200 s more each;
   other runs shared the machine's other cores during both CI runs).
-- State: open. The cut at hand, not yet made or measured: start atestmc's SEL codes earlier than 45 us
-  (the outputs settle by about 20 us after the ramp), which shortens every sample's run.
+- State: within the budget, no bench changed: the same command on a clean clone of 33cdb04 (comments
+  and documents only since 0ec0651), with nothing else running on the machine, took 5,757 s (95.9
+  minutes) wall and 11,331 s user; atestmc's 30 samples 4,514 s of run time. The margin is thin; the cut
+  at hand, not made: start atestmc's SEL codes earlier than 45 us.
