@@ -28,12 +28,12 @@ the wide-line space of the drawn blocks, measured by the project's own rule scri
 ## Results
 
 Figures from one run: `.ci/run` on a clean clone of commit 33cdb04, held to two cores (`env HOME=
-CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, as a two-core CI machine would run it, nothing else
-running on the machine): 5,757 s (95.9 minutes) of wall time, 11,331 s of user and 72 s of system CPU time
+CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, as a two-core CI machine would run it, no other
+runs on the machine): 5,757 s (95.9 minutes) of wall time, 11,331 s of user and 72 s of system CPU time
 (/usr/bin/time -v), under the project's budget of 100 minutes and CI's two hours. It ended SIGNOFF OPEN on
 the two drawn blocks (their tool rows) and SIGNOFF PASS on the whole circuit: all 26 rows met and all three
-faults caught. Its figures equal those of the run of 0ec0651 (101.7 minutes, other runs on the machine's
-other cores) to every digit of the table below; the commits between change only comments and documents.
+faults caught. Its ext figures equal those of the run of 0ec0651 (101.7 minutes, other runs on the
+machine's other cores) to the digits of the table below; the commits between change only comments and documents.
 The five costliest benches, in run time summed over their runs (each run's first to last file in
 build/signoff/rudbias, a fault's runs counted with their bench): atestmc 4,514 s (30 mismatch samples),
 startup 1,322 s (twelve runs: four ramps at three corners), pair 1,140 s (30 samples), the model bench

@@ -9,7 +9,7 @@ it are the estimate at commit acbe492 (its 'Not done' is of that estimate).
 ## After the cuts: the two-core run
 
 - Latest run: `.ci/run` on a clean clone of commit 33cdb04 (0ec0651 with comments and documents changed),
-  same command, nothing else running on the machine: 5,757 s (95.9 minutes) wall, 11,331 s user and 72 s
+  same command, no other runs on the machine: 5,757 s (95.9 minutes) wall, 11,331 s user and 72 s
   system CPU time, SIGNOFF PASS, every figure as in the run of 0ec0651. Run time summed over each bench's
   runs (first to last file of each run folder, a fault's runs with their bench): atestmc 4,514 s,
   startup 1,322 s, pair 1,140 s, model 1,025 s, ripple 903 s, atest 877 s, stability 791 s, noise 289 s,

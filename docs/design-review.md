@@ -27,7 +27,7 @@ runs named `signoff sim` are single benches run while designing.
 | E2 | the model agrees with the transistors by construction: its rejection and line regulation solve the extracted array's measured port admittances with the filter's R and C, so a wiring slip moves model and transistors together and no path is named; its cascode output conductance misses the measured one by 170x at tt and 500x at ff_hot | open, for the next work: rejection and line regulation as a sum of named paths (the filtered line's coupling to the wrong rail, the master's ripple through the filter, the core's supply sensitivity, the output's own conductance and capacitance), with the coupling capacitances read from the netlist that the bench simulates; the Y-matrix solution kept only as a cross-check | model (row model_agreement with the path model alone, every corner; a table of each output's path shares at 1 MHz in docs/model.md; hand-solved pytest cases per path) | today model_agreement reads 0.35 dB (the Y-matrix model, CI run of affe46d); not yet run with a path model |
 | E3 | the drawn array loses 7 to 9 dB of rejection on the source gate lines: the extraction puts 10.7 fF from pbf and 15.2 fF from pb to VSS, and the filter's bypass adds an NMOS junction (about 4 fF) from pbf to VSS; pbf then sits about 0.8 mV/V off VDD, which the sources' gm/I (about 8 /V) turn into about -33.5 dB | open, for the next work: pb and pbf only over the VDD-tied n-well or under a VDD shield, nb and nbf over VSS; each bypass of the line's own device type; a larger cmim where the area allows | psrr on the extracted array at every corner and at the crossings, with each gate line's extracted capacitance to each rail printed beside it (a run to be named in the README) | extracted array -33.6 / -33.1 / -34.3 dB at tt / ss_cold / ff_hot against -42.0 / -40.0 / -41.7 dB on the schematic (CI run of a37865c); -31.6 dB at ff -40 C 3.6 V bcs (`make crossings` at a37865c); the capacitances from the array's extraction in a `signoff run` of d2cc07e. The output pins' own 3 to 9 fF are worth about -49 dB |
 | E4 | the filters and the wiring between blocks are neither drawn nor estimated: nb, nbf, pb, pbf, settle and the replicas carry no wire load between the blocks, and the filters' cmim, rhigh and leads are ideal | open, for the next work: both filters drawn beside the array over their own rails; the wires between blocks estimated from a floorplan (per-micron capacitance to each rail beside each) until the whole IP is drawn | the filters' own configuration (DRC, LVS, one row on each block alone) and psrr with the filters' layout keys | not yet run: every whole-circuit figure in this table is on the drawn core and array with ideal filters and no wire load between blocks |
-| E5 | the sign-off might not fit CI's two hours on a two-core machine: a clean clone held to two cores was still in the whole-circuit configuration after 71 minutes; the cost table put `make test` at 16,990 CPU s, 142 minutes on two cores | most of the time was the package, not settling: each bond's 1 nH on its 0.3 pF pad rang at every switching edge and the solver followed it in 10 ps steps (3,000 of the atest bench's 3,933 time points). Fixed by damped on-die decoupling of VDD and VDDD (ip/rudbias_decap.sp), the KLU solver in the transient-only benches, the start-up bench on its own 50-segment ramp without the 2 ns guide, and the ripple bench at reltol 1e-3; no row, corner, crossing or sample dropped (docs/ci-cost.md) | `.ci/run` on a clean clone under `taskset -c 0,1` and `/usr/bin/time -v`, named in the README under Results | 5,757 s (95.9 minutes) wall, 11,331 s user CPU (the two-core CI run of 33cdb04, nothing else on the machine; met); 6,099 s (101.7 minutes) wall, 12,008 s user CPU (the CI run of 0ec0651, other runs on the other cores: the atestmc bench's 30 samples took about 5,000 s of run time against 3,700 s in the run of 7cae39a); 5,182 s and 10,112 s in the run of 3565efa; single runs, old against new: atest at ss_cold 445 to 106 CPU s, an atestmc sample 204 to 128 s, a start-up run at tt on the 1 us ramp 100 to 65 s, the ripple bench at tt about 600 to 260 s (docs/ci-cost.md, 'After the cuts') |
+| E5 | the sign-off might not fit CI's two hours on a two-core machine: a clean clone held to two cores was still in the whole-circuit configuration after 71 minutes; the cost table put `make test` at 16,990 CPU s, 142 minutes on two cores | most of the time was the package, not settling: each bond's 1 nH on its 0.3 pF pad rang at every switching edge and the solver followed it in 10 ps steps (3,000 of the atest bench's 3,933 time points). Fixed by damped on-die decoupling of VDD and VDDD (ip/rudbias_decap.sp), the KLU solver in the transient-only benches, the start-up bench on its own 50-segment ramp without the 2 ns guide, and the ripple bench at reltol 1e-3; no row, corner, crossing or sample dropped (docs/ci-cost.md) | `.ci/run` on a clean clone under `taskset -c 0,1` and `/usr/bin/time -v`, named in the README under Results | 5,757 s (95.9 minutes) wall, 11,331 s user CPU (the two-core CI run of 33cdb04, no other runs on the machine; met); 6,099 s (101.7 minutes) wall, 12,008 s user CPU (the CI run of 0ec0651, other runs on the other cores: the atestmc bench's 30 samples took about 5,000 s of run time against 3,700 s in the run of 7cae39a); 5,182 s and 10,112 s in the run of 3565efa; single runs, old against new: atest at ss_cold 445 to 106 CPU s, an atestmc sample 204 to 128 s, a start-up run at tt on the 1 us ramp 100 to 65 s, the ripple bench at tt about 600 to 260 s (docs/ci-cost.md, 'After the cuts') |
 
 ## Notes on the figures
 

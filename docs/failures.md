@@ -470,6 +470,6 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   Newton work per point at the release (the startup and ripple benches also took some 200 s more each;
   other runs shared the machine's other cores during both CI runs).
 - State: within the budget, no bench changed: the same command on a clean clone of 33cdb04 (comments
-  and documents only since 0ec0651), with nothing else running on the machine, took 5,757 s (95.9
+  and documents only since 0ec0651), with no other runs on the machine, took 5,757 s (95.9
   minutes) wall and 11,331 s user; atestmc's 30 samples 4,514 s of run time. The margin is thin; the cut
   at hand, not made: start atestmc's SEL codes earlier than 45 us.
