@@ -18,7 +18,7 @@ typical: layout
 # The tests: the project's own unit tests, the drawn blocks built from their scripts and measured by the
 # project's own rule script, then the sign-off runs, whole (the drawn blocks' own configurations, then the
 # whole circuit on their extracted netlists), and the pending list.
-DRAWN     := rudbias_core rudbias_mirrors
+DRAWN     := rudbias_core rudbias_mirrors rudbias_decap
 test: unit layout rules
 	@rc=0; for c in $(DRAWN); do signoff run signoff/$$c.toml || rc=$$?; done; \
 	signoff run $(CONFIG) || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
@@ -49,10 +49,17 @@ build/layout/rudbias_mirrors.gds: layout/rudbias_mirrors.tcl
 	$(MAGIC) layout/rudbias_mirrors.tcl > build/layout/rudbias_mirrors.log 2>&1 || (tail -20 build/layout/rudbias_mirrors.log; false)
 	test -s $@
 
-# The specification's LU.b and wide-line spacing, measured by the project's own script on both GDS; it
-# fails on a miss (signoff holds no command bench that reads no netlist: see signoff/pending).
+build/layout/rudbias_decap.gds: layout/rudbias_decap.tcl
+	mkdir -p build/layout && rm -f $@
+	$(MAGIC) layout/rudbias_decap.tcl > build/layout/rudbias_decap.log 2>&1 || (tail -20 build/layout/rudbias_decap.log; false)
+	test -s $@
+
+# The specification's LU.b and wide-line spacing, measured by the project's own script on each GDS; it
+# fails on a miss (signoff holds no command bench that reads no netlist: see signoff/pending). Blocks with
+# no MOS (NO_NPLUS) have no N+ for LU.b to hold: the script says so, and fails if one has N+ after all.
+NO_NPLUS  := rudbias_decap
 rules: layout
-	$(PYTHON) layout/rules.py --check $(DRAWN:%=build/layout/%.gds)
+	$(PYTHON) layout/rules.py --check $(foreach c,$(DRAWN),$(if $(filter $(c),$(NO_NPLUS)),--no-nplus) build/layout/$(c).gds)
 
 # The layout plots in docs/ (KLayout's Python module), redrawn by hand after a layout change.
 plots: layout

@@ -16,8 +16,11 @@ Metal4 50/0, Metal5 67/0, TopMetal2 134/0. N+ outside a well is Activ not under 
 includes the channels, which lie in the N+ area's outline); a substrate tie is Activ under pSD outside
 NWell.
 
-Usage: python3 layout/rules.py [--check] GDS [GDS ...]; prints one block of figures per file and, for
-several files, the worst of each. With --check it also exits 3 when a figure misses its rule (LU.b above
+Usage: python3 layout/rules.py [--check] [--no-nplus] GDS [[--no-nplus] GDS ...]; prints one block of
+figures per file and, for several files, the worst of each. --no-nplus declares that the next file holds no
+N+ outside a well (a block with no MOS, such as the decoupling block): its LU.b is printed as having nothing
+to hold and left out of lu_b_worst_um (not printed when no file had any), and the file fails if it has N+
+outside a well after all. With --check it also exits 3 when a figure misses its rule (LU.b above
 20 um, a negative margin): `make rules` runs it so in CI. Exits non-zero on a missing or unreadable GDS, a file with no top cell, no N+
 at all (then there is nothing that LU.b can hold, which the project's blocks never are), or N+ with no
 substrate tie at all (LU.b fails everywhere).
@@ -83,15 +86,21 @@ def circle(radius_dbu):
     return kdb.Polygon(pts)
 
 
-def lu_b_worst_um(layout, top):
-    """Largest distance (um) from any point of N+ outside a well to the nearest substrate tie."""
+def lu_b_worst_um(layout, top, no_nplus=False):
+    """Largest distance (um) from any point of N+ outside a well to the nearest substrate tie; None for a
+    file declared to hold no N+ outside a well (no_nplus), which must hold none."""
     activ = region(layout, top, ACTIV)
     psd = region(layout, top, PSD)
     nwell = region(layout, top, NWELL)
     nplus = activ - psd - nwell
     ties = (activ & psd) - nwell
+    if no_nplus:
+        if not nplus.is_empty():
+            raise RuleError("declared with --no-nplus, but it has N+ outside a well: measure its LU.b")
+        return None
     if nplus.is_empty():
-        raise RuleError("no N+ outside a well: LU.b has nothing to hold")
+        raise RuleError("no N+ outside a well: LU.b has nothing to hold (a block with no MOS is declared"
+                        " with --no-nplus)")
     if ties.is_empty():
         raise RuleError("N+ outside a well and no substrate tie at all: LU.b fails everywhere")
     dbu = layout.dbu
@@ -141,9 +150,9 @@ def wide_margin(layout, top, rule):
     return WINDOW_UM if best is None else best
 
 
-def measure(path):
+def measure(path, no_nplus=False):
     layout, top = load(path)
-    out = {"lu_b_worst_um": lu_b_worst_um(layout, top)}
+    out = {"lu_b_worst_um": lu_b_worst_um(layout, top, no_nplus)}
     margins = {}
     for rule in WIDE_RULES:
         margin = wide_margin(layout, top, rule)
@@ -159,32 +168,49 @@ def main(argv):
     check = bool(args) and args[0] == "--check"
     if check:
         args = args[1:]
-    if not args:
-        print("usage: rules.py [--check] GDS [GDS ...]", file=sys.stderr)
+    files = []
+    declared = False
+    for arg in args:
+        if arg == "--no-nplus":
+            declared = True
+            continue
+        files.append((arg, declared))
+        declared = False
+    if not files or declared:
+        print("usage: rules.py [--check] [--no-nplus] GDS [[--no-nplus] GDS ...]", file=sys.stderr)
         return 2
     worst_lu, worst_margin = None, None
     try:
-        for path in args:
-            res = measure(path)
+        for path, no_nplus in files:
+            res = measure(path, no_nplus)
             print(f"# {path}")
-            print(f"# LU.b: largest distance from N+ outside a well to a substrate tie {res['lu_b_worst_um']:.3f} um"
-                  f" (rule: at most {LU_B_UM} um)")
+            if res["lu_b_worst_um"] is None:
+                print("# LU.b: no N+ outside a well (declared --no-nplus): nothing for LU.b to hold")
+            else:
+                print(f"# LU.b: largest distance from N+ outside a well to a substrate tie {res['lu_b_worst_um']:.3f} um"
+                      f" (rule: at most {LU_B_UM} um)")
             if not res["wide_rules"]:
                 print(f"# wide-line spacing: no line wider than a rule's width on any layer; margin printed"
                       f" as the search window, {WINDOW_UM} um")
             for name, margin in res["wide_rules"].items():
                 note = " (no neighbour within reach)" if margin == WINDOW_UM else ""
                 print(f"# {name}: least margin {margin:.3f} um{note}")
-            worst_lu = res["lu_b_worst_um"] if worst_lu is None else max(worst_lu, res["lu_b_worst_um"])
+            if res["lu_b_worst_um"] is not None:
+                worst_lu = res["lu_b_worst_um"] if worst_lu is None else max(worst_lu, res["lu_b_worst_um"])
             m = res["wide_space_margin_um"]
             worst_margin = m if worst_margin is None else min(worst_margin, m)
     except RuleError as exc:
         print(f"rules.py: {exc}", file=sys.stderr)
         return 1
-    print(f"lu_b_worst_um = {worst_lu:.4f}")
+    if worst_lu is None:
+        print("# no file had N+ outside a well: no lu_b_worst_um")
+    else:
+        print(f"lu_b_worst_um = {worst_lu:.4f}")
     print(f"wide_space_margin_um = {worst_margin:.4f}")
-    if check and (worst_lu > LU_B_UM or worst_margin < 0):
-        print(f"rules.py: a rule is missed: LU.b {worst_lu:.3f} um (at most {LU_B_UM}),"
+    lu_missed = worst_lu is not None and worst_lu > LU_B_UM
+    if check and (lu_missed or worst_margin < 0):
+        lu_text = "none to hold" if worst_lu is None else f"{worst_lu:.3f} um"
+        print(f"rules.py: a rule is missed: LU.b {lu_text} (at most {LU_B_UM} um),"
               f" wide-line margin {worst_margin:.3f} um (at least 0)", file=sys.stderr)
         return 3
     return 0

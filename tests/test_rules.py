@@ -160,3 +160,51 @@ def test_garbled_gds_fails(tmp_path):
 
 def test_no_argument_fails():
     assert run_script().returncode != 0
+
+
+def no_nplus_block(tmp_path, name, gap):
+    """A block with no MOS: a tie and two Metal2 lines (0.5 um wide, 5 um run) `gap` um apart."""
+    return write_gds(tmp_path / name, [
+        (ACTIV, (0, -3, 1, -2)), (PSD, (-0.1, -3.1, 1.1, -1.9)),
+        (M2, (0, 0, 0.5, 5.0)), (M2, (0.5 + gap, 0, 1.0 + gap, 5.0)),
+    ])
+
+
+def test_no_nplus_declared_block_is_measured_for_wide_lines_only(tmp_path):
+    block = no_nplus_block(tmp_path, "cap.gds", 0.23)
+    proc = run_script("--check", "--no-nplus", block)
+    assert proc.returncode == 3  # its wide-line margin, -0.01 um, is still held
+    assert "nothing for LU.b to hold" in proc.stdout
+    got = figures(proc.stdout)
+    assert "lu_b_worst_um" not in got
+    assert got["wide_space_margin_um"] == pytest.approx(-0.01, abs=0.002)
+    assert run_script("--check", "--no-nplus", no_nplus_block(tmp_path, "ok.gds", 0.25)).returncode == 0
+
+
+def test_no_nplus_block_beside_measured_ones_in_both_orders(tmp_path):
+    near = nplus_and_tie(tmp_path, "near.gds", 12.0)
+    far = nplus_and_tie(tmp_path, "far.gds", 21.0)
+    block = no_nplus_block(tmp_path, "cap.gds", 0.3)
+    for args in ((near, far, "--no-nplus", block), ("--no-nplus", block, far, near)):
+        proc = run_script("--check", *args)
+        assert proc.returncode == 3, proc.stderr  # far's LU.b, 21 um, is missed
+        assert figures(proc.stdout)["lu_b_worst_um"] == pytest.approx(21.0, abs=0.05)
+    proc = run_script("--check", near, "--no-nplus", block)
+    assert proc.returncode == 0, proc.stderr
+    assert figures(proc.stdout)["lu_b_worst_um"] == pytest.approx(12.0, abs=0.05)
+
+
+def test_undeclared_block_without_nplus_fails(tmp_path):
+    proc = run_script("--check", no_nplus_block(tmp_path, "cap.gds", 0.3))
+    assert proc.returncode == 1
+    assert "--no-nplus" in proc.stderr
+
+
+def test_declared_block_with_nplus_fails(tmp_path):
+    proc = run_script("--check", "--no-nplus", nplus_and_tie(tmp_path, "mos.gds", 5.0))
+    assert proc.returncode == 1
+    assert "lu_b_worst_um" not in proc.stdout
+
+
+def test_no_nplus_without_a_file_fails(tmp_path):
+    assert run_script("--check", nplus_and_tie(tmp_path, "t.gds", 5.0), "--no-nplus").returncode == 2

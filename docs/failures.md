@@ -473,3 +473,25 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   and documents only since 0ec0651), with no other runs on the machine, took 5,757 s (95.9
   minutes) wall and 11,331 s user; atestmc's 30 samples 4,514 s of run time. The margin is thin; the cut
   at hand, not made: start atestmc's SEL codes earlier than 45 us.
+
+## The decoupling block could not be drawn (design review F1)
+- Failed: ip/rudbias_decap.sp held one cap_cmim of 115 um x 115 um (13,225 um2, 20 pF) on VDD and one
+  of 81 um x 81 um (6,561 um2) on VDDD; the kit's KLayout deck holds a MIM device to 5,625 um2 (MIM.g)
+  and its cmim generator to 8 pF. The schematic simulated; the block, and so the macro, could not pass DRC.
+- Cause: each capacitor was sized as one device, by area alone.
+- Fix: three units of 66.4 um x 66.4 um on VDD and two of 57.3 um x 57.3 um on VDDD (the same areas),
+  each group behind its old rsil (5.8 and 11.5 ohm at 1 GHz against sqrt(L/C) of 7.1 and 10 ohm); drawn in
+  layout/rudbias_decap.tcl and signed off alone in signoff/rudbias_decap.toml (DRC, LVS, and the peak
+  impedance behind the bonds, 1.61 sqrt(L/C) at tt against at most 2). Magic's cap_cmim generator stops
+  at 30 um: the script lifts its limit to the deck's 75 um. The rsil generator's p-tap ring came within
+  EXTB.c's 0.31 um of its EXTBlock: the script widens the ring.
+- Tried: one rsil a unit (three times and twice the group's resistance, 22 ohm each). The block's own
+  figures were as good (peak 1.47 sqrt(L/C)), but the whole circuit's ripple bench at tt then stopped in
+  the start-up with 'timestep too small' at the VDD bond (xbvdd.mid): at 8.2 us (schematic), 7.7 us
+  (extracted) and, with 18 ohm units, 10.0 us; the split with one rsil a group ran through (schematic,
+  worst_error_pct 0.124 %, as before). The deck's start-up is fragile ("The ripple bench stopped in the
+  start-up", above), so this is a reading, not a cause. Not kept. Runs: `signoff sim signoff/rudbias.toml
+  ripple --corner tt` on the uncommitted tree, the decoupling block's [[cell]] in place or left out.
+- Kept, whole circuit at tt with the block extracted (`signoff sim signoff/rudbias.toml ripple iq
+  --corner tt -j 2`): worst_error_pct 0.124 %, worst_share_error_pct 0.0068 %, worst_ripple_pp_pct
+  2.96 %, iq 98.66 uA, against 0.124 %, 0.0069 %, 2.92 % and 98.66 uA with the one-device schematic.
