@@ -1,27 +1,21 @@
 rudbias stability: phase margin of every regulated-cascode loop, and each M2's saturation margin
 * Whole circuit in transistors on its package, outputs into their bias-diode loads, test mode off. Run by
 * benches/twopass.py: a 45 us transient from a 1 us supply ramp, then .op and .ac from its end state.
-* Saturation first (review R3): from the operating point, each bench copy's M2 vds - vdsat (PSP's vdss),
-* written as m2.<copy>; for the masters this is VGS(M1) - VGS(M3) - VDSAT(M2), since their M2 spans nb
-* (or pb) to X. The copies stand for the IP's cells (same cell, unit count, gate lines, M4 bias and load),
-* since the IP's own devices are unnamed in the drawn array's flat extraction. benches/post/figures.py
-* stability prints min_m2_margin_mv, so that no phase margin is read off a loop stuck at its rail.
-* Loops: the IP's cells tie X to XS inside rudbias_mirrors, so each kind of loop is opened on a bench copy
-* of the cell (same subcircuit, same unit count) hung on the live circuit's gate lines and M4 bias (nbf,
-* pbf, nb, pb of xdut), with its own load: the masters fed as in the IP (master_n by a copy of the core's
-* output pair on the core's live gate lines, master_p by a copy of the feeder), the outputs into the same
-* wire and bias diode as the test bed's, and the replicas into the ATEST path (3.3 kohm on-switch, 50 ohm,
-* 20 pF, 1.5 V) and into their dump rail (3.3 kohm). Each copy is opened at X / XS by a 0 V source Vp<k>
-* (XS = X + Vp) and a current injector Ip<k> into XS; two .ac runs (voltage, then current injection) are
-* written to loop_<k>_v.txt (v(X), v(XS)) and loop_<k>_i.txt (i(Vp<k>)); figures.py stability forms
-* Middlebrook's T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(X)/v(XS), Ti = i(Vp)/(1 - i(Vp)), and each phase
-* margin at |T| = 1 (pm_<k>, worst_pm_deg).
+* Saturation first (review R3): each bench copy's M2 vds - vdsat (PSP's vdss) from the operating point,
+* as m2.<copy>; for the masters VGS(M1) - VGS(M3) - VDSAT(M2). All are read on copies (the extraction's
+* devices have no names); the masters' and feeder's must sit at the IP's X and diode voltages.
+* Loops, each opened at X / XS by Vp<k> (XS = X + Vp) and Ip<k> into XS; figures.py stability forms
+* Middlebrook's T from the two .ac runs and each phase margin (worst_pm_deg):
+* - master_n, master_p in place (design review F2): twopass.py runs this deck on a copy of the run's
+*   netlist whose M3 gates of Xmn, Xmp sit on xmn_s, xmp_s (benches/inplace.py);
+* - feeder, outputs and replicas on bench copies (the IP's own are tied X = XS), hung on the live gate
+*   lines and M4 bias with their loads: the feeder into master_p's copy (in place, its opened loop
+*   leaves pb - M4 - G2 - X - M1 - pb a positive loop above 1 at ff_hot), outputs into the test bed's
+*   wire and bias diode, replicas into the ATEST path (3.3 kohm on-switch, 50 ohm, 20 pF, 1.5 V) or
+*   their dump rail (3.3 kohm).
 .include benches/lib/harness.sp
 .include ip/rudbias.sp
-* The bench copies below are schematic cells (rudbias_rgcn, rudbias_rgcp of ip/rudbias_mirrors.sp), also
-* where the IP itself is the drawn array's extraction: its flat netlist has no cells to open, and the
-* run's own netlist comes first, so this file's rudbias_mirrors is ignored there and only the two cells
-* are taken from it. The copies thus carry no wiring capacitance of their own.
+* the copies' cells (schematic, no wiring capacitance); the run's rudbias_mirrors comes first and wins
 .include ip/rudbias_mirrors.sp
 .include benches/lib/testbed_base.inc
 .include benches/lib/guide.inc
@@ -32,14 +26,15 @@ rudbias stability: phase margin of every regulated-cascode loop, and each M2's s
 * tvdd: the end of the VDD ramp, after which benches/lib/idle_inputs.inc ramps VDDD, then the ATEST force
 .param tvdd=1u
 Vdd vdd_pkg 0 DC {vdd} PWL(0 0 1u {vdd})
-* ---- bench copies, opened at X / XS ----
-* master_n: fed by a copy of the core's cascoded output pair (XPO, XPCO of rudbias_core)
+* ---- masters' copies, for the M2 margins (loops closed) ----
+* master_n fed by a copy of the core's cascoded output pair (XPO, XPCO of rudbias_core)
 XPt1 t1 xdut.kick vdd_ip vdd_ip sg13_hv_pmos w=20u l=10u ng=2
 XPt2 c_mn xdut.xcore.pcb t1 vdd_ip sg13_hv_pmos w=20u l=3u ng=2
-Xc_mn c_mn c_mn x_mn xs_mn xdut.pb vdd_ip vss_d rudbias_rgcn n=2
-* master_p fed by a feeder copy on nb (both opened)
+Xc_mn c_mn c_mn x_mn x_mn xdut.pb vdd_ip vss_d rudbias_rgcn n=2
+Xc_mp c_mp c_mp x_mp x_mp xdut.nb vdd_ip vss_d rudbias_rgcp n=10
+* ---- bench copies, opened at X / XS ----
+* feeder on nb into master_p's copy
 Xc_fd c_mp xdut.nb x_fd xs_fd xdut.pb vdd_ip vss_d rudbias_rgcn n=2
-Xc_mp c_mp c_mp x_mp xs_mp xdut.nb vdd_ip vss_d rudbias_rgcp n=10
 * sinks on nbf into the front end's PMOS diode through the output wire
 Xc_s50 d_s50 xdut.nbf x_s50 xs_s50 xdut.pb vdd_ip vss_d rudbias_rgcn n=10
 Xw_s50 d_s50 l_s50 vss_d rb_wire
@@ -72,13 +67,14 @@ Xc_q2a d_q2a xdut.pbf x_q2a xs_q2a xdut.nb vdd_ip vss_d rudbias_rgcp n=2
 Rs_q2a d_q2a tcab 3.3k
 Xc_q2d d_q2d xdut.pbf x_q2d xs_q2d xdut.nb vdd_ip vss_d rudbias_rgcp n=2
 Rs_q2d d_q2d vss_d 3.3k
-* probes: Vp<k> from XS (+) to X (-), Ip<k> injects into XS
-Vpmn xs_mn x_mn dc 0 ac 0
-Ipmn 0 xs_mn dc 0 ac 0
+* probes in place
+Vpimn xdut.xmir.xmn_s xdut.xmir.xmn dc 0 ac 0
+Ipimn 0 xdut.xmir.xmn_s dc 0 ac 0
+Vpimp xdut.xmir.xmp_s xdut.xmir.xmp dc 0 ac 0
+Ipimp 0 xdut.xmir.xmp_s dc 0 ac 0
+* probes on the copies
 Vpfd xs_fd x_fd dc 0 ac 0
 Ipfd 0 xs_fd dc 0 ac 0
-Vpmp xs_mp x_mp dc 0 ac 0
-Ipmp 0 xs_mp dc 0 ac 0
 Vps50 xs_s50 x_s50 dc 0 ac 0
 Ips50 0 xs_s50 dc 0 ac 0
 Vps100 xs_s100 x_s100 dc 0 ac 0
@@ -122,8 +118,15 @@ foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
   let md = i(v$o)
   echo "dc.$o $&md" >> meas.txt
 end
-* M2 margins of the bench copies (the IP's own devices have no names once the array is its flat
-* extraction): each copy sits on the live gate lines and M4 bias with its cell's load
+* M2 margins, on the copies; the masters' and feeder's copies checked against the IP's X and diode nodes
+foreach k mn fd mp
+  let dx = v(x_{$k}) - v(xdut.xmir.x{$k})
+  echo "dx.$k $&dx" >> meas.txt
+end
+let dd = v(c_mn) - v(xdut.nb)
+echo "dd.mn $&dd" >> meas.txt
+let dd = v(c_mp) - v(xdut.pb)
+echo "dd.mp $&dd" >> meas.txt
 foreach c mn fd s50 s100 r50a r50d r100a
   let mm = @n.xc_{$c}.xm2.nsg13_hv_nmos[vds] - @n.xc_{$c}.xm2.nsg13_hv_nmos[vdss]
   echo "m2.$c $&mm" >> meas.txt
@@ -132,7 +135,18 @@ foreach c mp p50 p20 q5a q5d q2a q2d
   let mm = abs(@n.xc_{$c}.xm2.nsg13_hv_pmos[vds]) - abs(@n.xc_{$c}.xm2.nsg13_hv_pmos[vdss])
   echo "m2.$c $&mm" >> meas.txt
 end
-foreach k mn fd mp s50 s100 p50 p20 r50a r50d r100a q5a q5d q2a q2d
+foreach k mn mp
+  alter vpi$k acmag = 1
+  ac dec 20 1 1g
+  wrdata loop_in_{$k}_v.txt v(xdut.xmir.x{$k}) v(xdut.xmir.x{$k}_s)
+  alter vpi$k acmag = 0
+  alter ipi$k acmag = 1
+  ac dec 20 1 1g
+  wrdata loop_in_{$k}_i.txt i(vpi$k)
+  alter ipi$k acmag = 0
+  echo "loop.in_$k 1" >> meas.txt
+end
+foreach k fd s50 s100 p50 p20 r50a r50d r100a q5a q5d q2a q2d
   alter vp$k acmag = 1
   ac dec 20 1 1g
   wrdata loop_{$k}_v.txt v(x_$k) v(xs_$k)

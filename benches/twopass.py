@@ -16,8 +16,9 @@ dc.* in meas.txt, compared by benches/post/figures.py), so a wrong state is refu
 Run by signoff as a command bench, from the project's root, once per corner:
     python3 benches/twopass.py BENCH
 with $SIGNOFF_HEADER (the corner's model lines), $SIGNOFF_NETLIST (the cells) and $SIGNOFF_DIR (the run
-folder) set. It prints the figures of benches/post/figures.py BENCH and exits non-zero when either pass
-fails (an ngspice error, an aborted analysis, a missing state) or the figures can't be made.
+folder) set; stability runs on a copy of the cells with the masters' loops opened (benches/inplace.py).
+It prints the figures of benches/post/figures.py BENCH and exits non-zero when either pass fails (an
+ngspice error, an aborted analysis, a missing state) or the figures can't be made.
 """
 
 import os
@@ -29,9 +30,14 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "post"))
 
 import figures  # noqa: E402
+import inplace  # noqa: E402
 
 PASS2_MARKER = "* ==== pass 2: from the transient's end state ===="
 STATE_FILE = "state.ic"
+# Benches that open loops inside the array: they simulate a copy of the run's netlist with those loops
+# split (benches/inplace.py), written to the run folder.
+OPENED = {"stability"}
+OPENED_NETLIST = "cells_open.spice"
 TIMEOUT_S = 1800
 # Lines of an ngspice log that void a run.
 FAILURE = re.compile(r"^\s*(Error\b|.*simulation\(s\) aborted|.*[Tt]imestep too small|.*DC solution failed)")
@@ -100,6 +106,18 @@ def failures(log_text):
     return [line.strip() for line in log_text.splitlines() if FAILURE.match(line)]
 
 
+def netlist_for(bench, netlist, folder):
+    """The netlist that the bench's passes include: the run's own, or its copy with loops opened."""
+    if bench not in OPENED:
+        return netlist
+    with open(netlist) as handle:
+        text = inplace.open_loops(handle.read())
+    path = os.path.join(folder, OPENED_NETLIST)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
 def run_pass(folder, name, lines):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
@@ -130,9 +148,10 @@ def main(argv):
         root = os.getcwd()
         with open(os.path.join(root, "benches", f"{bench}.sp")) as handle:
             title, netlist, control1, control2 = split_deck(handle.read())
-        head = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-        netlist = rewrite_includes(netlist, root)
         folder = env["SIGNOFF_DIR"]
+        cells = netlist_for(bench, env["SIGNOFF_NETLIST"], folder)
+        head = [title, f".include {env['SIGNOFF_HEADER']}", f".include {cells}"]
+        netlist = rewrite_includes(netlist, root)
         state = os.path.join(folder, STATE_FILE)
         for stale in (state, os.path.join(folder, "meas.txt")):
             if os.path.exists(stale):
@@ -144,7 +163,7 @@ def main(argv):
         with open(state) as handle:
             guesses = nodesets(handle.read())
         run_pass(folder, "pass2", head + netlist + guesses + [".control"] + control2 + [".endc", ".end"])
-    except (OSError, ValueError, TwoPassError) as error:
+    except (OSError, ValueError, TwoPassError, inplace.BreakError) as error:
         print(f"twopass.py {bench}: {error}", file=sys.stderr)
         return 1
     return figures.main(["figures.py", bench, os.path.join(folder, "meas.txt")])

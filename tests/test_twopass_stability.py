@@ -149,16 +149,19 @@ def write_rows(path, rows):
 
 
 def stability_case(folder, worst_loop, worst_gain, low_cell, low_margin):
+    """Every loop a two-pole T of gain 1000 but worst_loop (a copy's key or an in-place name)."""
     m = {f"tran.{name}": value for name, value, _ in figures.OUTPUTS}
     m.update({f"dc.{name}": value for name, value, _ in figures.OUTPUTS})
     for cell in figures.M2_CELLS:
         m[f"m2.{cell}"] = low_margin if cell == low_cell else 0.5
-    for loop in figures.LOOPS:
-        m[f"loop.{loop}"] = 1
-        gain = worst_gain if loop == worst_loop else 1000.0
+    m.update({"dx.mn": 1e-6, "dx.fd": -1e-6, "dx.mp": 0.0, "dd.mn": 2e-6, "dd.mp": -2e-6})
+    keys = [(name, key) for name, key in figures.IN_PLACE.items()] + [(loop, loop) for loop in figures.LOOPS]
+    for name, key in keys:
+        m[f"loop.{key}"] = 1
+        gain = worst_gain if name == worst_loop else 1000.0
         v_rows, i_rows = injections(lambda f, g=gain: two_pole(f, gain=g, p2=3e6), 0.1)
-        write_rows(os.path.join(folder, f"loop_{loop}_v.txt"), v_rows)
-        write_rows(os.path.join(folder, f"loop_{loop}_i.txt"), i_rows)
+        write_rows(os.path.join(folder, f"loop_{key}_v.txt"), v_rows)
+        write_rows(os.path.join(folder, f"loop_{key}_i.txt"), i_rows)
     return m
 
 
@@ -169,22 +172,70 @@ def test_stability_picks_the_worst_in_both_orders(tmp_path):
     pm_fast, _ = exact_pm(fast)
     assert pm_fast < pm_slow - 5
     for first, last in [("mn", "q2d"), ("q2d", "mn")]:
-        out = figures.stability(stability_case(str(tmp_path), first, 4000.0, last, 0.04), str(tmp_path))
+        worst = "master_n" if first == "mn" else first
+        out = figures.stability(stability_case(str(tmp_path), worst, 4000.0, last, 0.04), str(tmp_path))
         assert out["worst_pm_deg"] == pytest.approx(pm_fast, abs=0.3)
-        assert out[f"pm_deg_{first}"] == pytest.approx(pm_fast, abs=0.3)
         assert out["min_m2_margin_mv"] == pytest.approx(40.0, rel=1e-9)
+        assert out["m2_margin_mv_" + last] == pytest.approx(40.0, rel=1e-9)
+    assert out["pm_deg_q2d"] == pytest.approx(pm_fast, abs=0.3)
+    assert out["pm_master_n_deg"] == pytest.approx(pm_slow, abs=0.3)
+
+
+def test_stability_takes_each_master_in_place(tmp_path):
+    slow, _ = exact_pm(lambda f: two_pole(f, p2=3e6))
+    fast, fc = exact_pm(lambda f: two_pole(f, gain=4000.0, p2=3e6))
+    for name in ("master_n", "master_p"):
+        out = figures.stability(stability_case(str(tmp_path), name, 4000.0, "s50", 0.2), str(tmp_path))
+        assert out[f"pm_{name}_deg"] == pytest.approx(fast, abs=0.3)
+        assert out[f"fc_{name}_mhz"] == pytest.approx(fc / 1e6, rel=0.02)
+        assert out["worst_pm_deg"] == pytest.approx(fast, abs=0.3)
+        others = [n for n in figures.IN_PLACE if n != name]
+        assert all(out[f"pm_{n}_deg"] == pytest.approx(slow, abs=0.3) for n in others)
+    # the masters' copies are no longer opened; the feeder's is
+    assert "pm_deg_mn" not in out and "pm_deg_mp" not in out and "pm_feeder_deg" not in out
+    assert out["pm_deg_fd"] == pytest.approx(slow, abs=0.3)
 
 
 def test_stability_refuses_missing_loop_file_and_wrong_state(tmp_path):
-    m = stability_case(str(tmp_path), "mn", 1000.0, "mn", 0.2)
+    m = stability_case(str(tmp_path), "s50", 1000.0, "mn", 0.2)
     os.remove(os.path.join(str(tmp_path), "loop_p20_i.txt"))
     with pytest.raises((figures.MeasError, OSError)):
         figures.stability(m, str(tmp_path))
-    m = stability_case(str(tmp_path), "mn", 1000.0, "mn", 0.2)
+    m = stability_case(str(tmp_path), "s50", 1000.0, "mn", 0.2)
+    os.remove(os.path.join(str(tmp_path), "loop_in_mp_v.txt"))
+    with pytest.raises((figures.MeasError, OSError)):
+        figures.stability(m, str(tmp_path))
+    m = stability_case(str(tmp_path), "s50", 1000.0, "mn", 0.2)
+    del m["loop.in_mn"]
+    with pytest.raises(figures.MeasError):
+        figures.stability(m, str(tmp_path))
+    m = stability_case(str(tmp_path), "s50", 1000.0, "mn", 0.2)
     m["dc.isrc50"] = 0
     with pytest.raises(figures.MeasError):
         figures.stability(m, str(tmp_path))
-    m = stability_case(str(tmp_path), "mn", 1000.0, "mn", 0.2)
+    m = stability_case(str(tmp_path), "s50", 1000.0, "mn", 0.2)
     del m["m2.fd"]
     with pytest.raises(figures.MeasError):
         figures.stability(m, str(tmp_path))
+
+
+def test_stability_refuses_an_open_master(tmp_path):
+    """A break that left XS floating reads a loop gain far below 1: refused, not a margin."""
+    m = stability_case(str(tmp_path), "master_p", 1e-3, "mn", 0.2)
+    with pytest.raises(figures.MeasError):
+        figures.stability(m, str(tmp_path))
+
+
+def test_stability_refuses_copies_off_the_ip_operating_point(tmp_path):
+    m = stability_case(str(tmp_path), "s50", 1000.0, "mn", 0.2)
+    assert figures.stability(m, str(tmp_path))["m2_margin_mv_mn"] == pytest.approx(200.0)
+    for key in ("dx.mn", "dx.fd", "dx.mp", "dd.mn", "dd.mp"):
+        for off in (0.02, -0.02):
+            bad = dict(m)
+            bad[key] = off
+            with pytest.raises(figures.MeasError):
+                figures.stability(bad, str(tmp_path))
+        bad = dict(m)
+        del bad[key]
+        with pytest.raises(figures.MeasError):
+            figures.stability(bad, str(tmp_path))

@@ -307,12 +307,15 @@ def ripple(m):
     return out
 
 
-# The IP's own cells whose M2 saturation is checked (rudbias_mirrors' instances), and the bench copies
-# opened at X / XS in benches/stability.sp.
-LOOPS = ["mn", "fd", "mp", "s50", "s100", "p50", "p20", "r50a", "r50d", "r100a", "q5a", "q5d", "q2a", "q2d"]
-# M2 margins are read on the same bench copies as the loops (the IP's own devices are unnamed in the
-# drawn array's extraction).
-M2_CELLS = LOOPS
+# Loops opened in the IP as wired (design review F2), by figure name and deck key (loop_<key>_*.txt).
+IN_PLACE = {"master_n": "in_mn", "master_p": "in_mp"}
+# Loops opened on bench copies: the feeder, the outputs and the replicas.
+LOOPS = ["fd", "s50", "s100", "p50", "p20", "r50a", "r50d", "r100a", "q5a", "q5d", "q2a", "q2d"]
+# M2 margins, all on bench copies (the extraction's devices have no names).
+M2_CELLS = ["mn", "mp"] + LOOPS
+# The masters' and feeder's copies stand for the IP's cells only at the same X (dx.<copy>) and diode
+# (dd.mn on nb, dd.mp on pb) voltages, within this many volts: 5 mV of M2 margins of about 200 mV.
+COPY_TOLERANCE = 5e-3
 
 
 def read_columns(path, columns):
@@ -390,21 +393,36 @@ def phase_margin(points):
     raise MeasError("the loop gain never falls through 1")
 
 
+def open_loop(m, folder, key):
+    """Phase margin and crossing frequency of the loop whose .ac runs the deck wrote as loop_<key>_*."""
+    need(m, f"loop.{key}")
+    v_rows = read_columns(os.path.join(folder, f"loop_{key}_v.txt"), 6)
+    i_rows = read_columns(os.path.join(folder, f"loop_{key}_i.txt"), 3)
+    return phase_margin(loop_gain(v_rows, i_rows))
+
+
 def stability(m, folder):
     check_state(m, "dc")
+    for key in ("dx.mn", "dx.fd", "dx.mp", "dd.mn", "dd.mp"):
+        if abs(need(m, key)) > COPY_TOLERANCE:
+            raise MeasError(f"{key} = {m[key]:.4g} V: the copy is not at the IP's operating point")
     margins = {cell: need(m, f"m2.{cell}") for cell in M2_CELLS}
     out = {}
     for cell, value in margins.items():
         out[f"m2_margin_mv_{cell}"] = value * 1e3
+    pms = []
+    for name, key in IN_PLACE.items():
+        pm, fc = open_loop(m, folder, key)
+        out[f"pm_{name}_deg"] = pm
+        out[f"fc_{name}_mhz"] = fc / 1e6
+        pms.append(pm)
     for loop in LOOPS:
-        need(m, f"loop.{loop}")
-        v_rows = read_columns(os.path.join(folder, f"loop_{loop}_v.txt"), 6)
-        i_rows = read_columns(os.path.join(folder, f"loop_{loop}_i.txt"), 3)
-        pm, fc = phase_margin(loop_gain(v_rows, i_rows))
+        pm, fc = open_loop(m, folder, loop)
         out[f"pm_deg_{loop}"] = pm
         out[f"fc_mhz_{loop}"] = fc / 1e6
+        pms.append(pm)
     out["min_m2_margin_mv"] = min(margins.values()) * 1e3
-    out["worst_pm_deg"] = min(out[f"pm_deg_{loop}"] for loop in LOOPS)
+    out["worst_pm_deg"] = min(pms)
     return out
 
 

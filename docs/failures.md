@@ -473,3 +473,16 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   and documents only since 0ec0651), with no other runs on the machine, took 5,757 s (95.9
   minutes) wall and 11,331 s user; atestmc's 30 samples 4,514 s of run time. The margin is thin; the cut
   at hand, not made: start atestmc's SEL codes earlier than 45 us.
+
+## The feeder's loop could not be read in place (design review F2)
+- Failed: `signoff sim signoff/rudbias.toml stability --corner ss_cold,ff_hot -j 2` (extracted array; a
+  cut, not committed, that opened master_n, master_p and the feeder inside the array): at ff_hot the
+  feeder's loop gain read -306 at 1 Hz (phase -180 deg), refused as 'not a negative-feedback loop'; at
+  tt it read +10,700 against +1,380 on its copy.
+- Cause: with the feeder's X / XS opened, nothing holds its X: pb - M4 - G2 - X - M1 (through its output
+  resistance) - pb is a positive loop, of gain about 0.9 at tt and 5 at ff_hot (1 - copy's gain /
+  in-place gain at 1 Hz). The opened circuit is then not stable by itself and no margin can be read at
+  that break; the closed circuit is (the transient settles, .op keeps its currents). The masters' reads
+  show no such sign change.
+- Fix: the masters are opened in place; the feeder stays on its bench copy, which feeds master_p's copy,
+  not pb.

@@ -82,3 +82,9 @@ tests:
   every output 10 % under the made-up nominal (sinks 4.5 uA, ISNK100 9 uA, ISRC50 -4.5 uA, ISRC20 -1.8
   uA); hi, 10 % over; out, as hi with code 5 at -6.01 uA (just past -6.0); missing, as hi without atest.7;
   garbled, as hi with a unit after atest.4's value.
+
+For the loop breaks in the array (benches/inplace.py, tests/test_inplace.py), typed for the tests:
+- inplace_extracted.spice: a flat rudbias_mirrors in the extraction's form: master_n's M3 as two
+  lines (one continued), master_p's as one line with m=10, the feeder's (not opened) as two lines, one
+  with drain and source swapped, beside its M1 on xfd; M1, M2 and wiring caps on xmn; a sink's M3 on xs0.
+- inplace_schematic.spice: rudbias_mirrors as cell instances, master_p's continued over two lines.
