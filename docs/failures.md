@@ -495,3 +495,16 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
 - Kept, whole circuit at tt with the block extracted (`signoff sim signoff/rudbias.toml ripple iq
   --corner tt -j 2`): worst_error_pct 0.124 %, worst_share_error_pct 0.0068 %, worst_ripple_pp_pct
   2.96 %, iq 98.66 uA, against 0.124 %, 0.0069 %, 2.92 % and 98.66 uA with the one-device schematic.
+
+## The feeder's loop could not be read in place (design review F2)
+- Failed: `signoff sim signoff/rudbias.toml stability --corner ss_cold,ff_hot -j 2` (extracted array; a
+  cut, not committed, that opened master_n, master_p and the feeder inside the array): at ff_hot the
+  feeder's loop gain read -306 at 1 Hz (phase -180 deg), refused as 'not a negative-feedback loop'; at
+  tt it read +10,700 against +1,380 on its copy.
+- Cause: with the feeder's X / XS opened, nothing holds its X: pb - M4 - G2 - X - M1 (through its output
+  resistance) - pb is a positive loop, of gain about 0.9 at tt and 5 at ff_hot (1 - copy's gain /
+  in-place gain at 1 Hz). The opened circuit is then not stable by itself and no margin can be read at
+  that break; the closed circuit is (the transient settles, .op keeps its currents). The masters' reads
+  show no such sign change.
+- Fix: the masters are opened in place; the feeder stays on its bench copy, which feeds master_p's copy,
+  not pb.
