@@ -8,7 +8,7 @@ CORES     ?= $(shell nproc)
 PYTHON    ?= python3
 SPICEINIT := build/blocks/.spiceinit
 
-.PHONY: typical test unit signoff pending blocks block startup-ramps crossings tester-limits core-spread extracted sweeps layout rules plots curves curves-draw logic flow dec-netlist clean
+.PHONY: typical test unit signoff pending blocks block startup-ramps crossings seeds forms tester-limits core-spread extracted sweeps layout rules plots curves curves-draw logic flow dec-netlist clean
 
 # The main job: the whole circuit in transistors at the typical corner, every bench, and its table.
 typical: layout
@@ -114,6 +114,22 @@ curves-draw:
 	  --source "runs of commit $$(cat $(CURVE_CORNERS:%=build/curves_%/commit) | sort -u | paste -sd/)" \
 	  $(CURVE_CORNERS:%=build/curves_%) > build/curves.md
 	@cat build/curves.md
+
+# The working state of the operating-point decks (atestmc, pair), outside CI: benches/seeds.sp at tt,
+# nominal, for each mode (SEL codes 0 to 7 with TEST_EN high; 8 test mode off), then benches/seeds.py
+# types benches/lib/seeds.inc from their states. Run after a change that moves a node of the working state.
+SEED_MODES := 0,1,2,3,4,5,6,7,8
+seeds: layout
+	signoff sim forms/forms.toml seeds --corner tt --at mode=$(SEED_MODES) -j $(CORES) --out build/seeds
+	SEEDS_SOURCE="the runs of benches/seeds.sp at tt, nominal, on $$(git describe --always --dirty)" \
+	  $(PYTHON) benches/seeds.py build/seeds/spec/seeds/* > build/seeds.inc
+	mv build/seeds.inc benches/lib/seeds.inc
+
+# The operating-point forms of atestmc and pair beside their transient forms, on the nominal sample at
+# tt, outside CI; each run's figures from its post.log.
+forms: layout
+	signoff sim forms/forms.toml atestmc atestmc_tran pair pair_tran --corner tt --samples 0 -j $(CORES) --out build/forms
+	@for b in atestmc atestmc_tran pair pair_tran; do echo "== $$b"; cat build/forms/spec/$$b/tt/post.log; done
 
 # The crossings of the specification's ranges (crossings/crossings.toml adds their corners to the whole
 # configuration), outside CI: the shortest benches, start-up on the 1 us ramp; figures in

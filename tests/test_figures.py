@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import subprocess
 import sys
 
@@ -543,3 +544,33 @@ def test_atest_ratio_alone_needs_no_pre_values():
     del m["atest.2"]
     with pytest.raises(figures.MeasError):
         figures.atest_ratio(m)
+
+
+# ---- operating-point decks (atestmc, pair): no transient-op fallback ----
+
+def op_folder(tmp_path, log):
+    shutil.copy(os.path.join(CASES, log), tmp_path / "run.log")
+    return str(tmp_path)
+
+
+def test_op_decks_refuse_transient_op(tmp_path):
+    folder = op_folder(tmp_path, "ngspice_optran.log")
+    with pytest.raises(figures.MeasError, match="transient op"):
+        figures.pair_op({"isnk100": 100e-6, "isrc50": 50e-6}, folder)
+    with pytest.raises(figures.MeasError, match="transient op"):
+        figures.op_log(folder)
+
+
+def test_op_decks_take_converged_ops(tmp_path):
+    folder = op_folder(tmp_path, "ngspice_gmin.log")
+    assert figures.pair_op({"isnk100": 101e-6, "isrc50": 50e-6}, folder)["ratio_error_pct"] == pytest.approx(1.0)
+    folder = op_folder(tmp_path, "ngspice_clean.log")
+    figures.op_log(folder)
+
+
+def test_op_decks_refuse_missing_or_empty_log(tmp_path):
+    with pytest.raises(OSError):
+        figures.op_log(str(tmp_path))
+    (tmp_path / "run.log").write_text("")
+    with pytest.raises(figures.MeasError, match="no analysis"):
+        figures.op_log(str(tmp_path))

@@ -426,13 +426,41 @@ def stability(m, folder):
     return out
 
 
+# What ngspice 45 prints when an .op fails and it falls back to a transient one, whose end need not be
+# the operating point (a latch can stop half-way).
+OPTRAN = "Transient op started"
+
+
+def op_log(folder):
+    """The operating-point decks' own log (run.log beside meas.txt) must show no transient fallback."""
+    path = os.path.join(folder, "run.log")
+    with open(path) as handle:
+        text = handle.read()
+    if "Doing analysis" not in text:
+        raise MeasError(f"{path} shows no analysis")
+    if OPTRAN in text:
+        raise MeasError(f"{path}: an .op failed and ngspice fell back to a transient op")
+
+
+def atestmc(m, folder):
+    op_log(folder)
+    return atest_ratio(m)
+
+
+def pair_op(m, folder):
+    op_log(folder)
+    return pair(m)
+
+
 BENCHES = {
     "linereg": linereg,
     "psrr": psrr,
     "compliance": compliance,
-    "pair": pair,
+    "pair": pair_op,
+    "pair_tran": pair,
     "atest": atest,
-    "atestmc": atest_ratio,
+    "atestmc": atestmc,
+    "atestmc_tran": atest_ratio,
     "startup": startup,
     "atest_powerup": atest_powerup,
     "iq": iq,
@@ -441,7 +469,7 @@ BENCHES = {
     "stability": stability,
 }
 # Benches whose figures also read files that the deck wrote beside meas.txt.
-NEEDS_FOLDER = {"stability"}
+NEEDS_FOLDER = {"stability", "atestmc", "pair"}
 
 
 def main(argv):

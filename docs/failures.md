@@ -508,3 +508,19 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   show no such sign change.
 - Fix: the masters are opened in place; the feeder stays on its bench copy, which feeds master_p's copy,
   not pb.
+
+## The mismatch rows from operating points (design review F7)
+- Failed: an .op of the whole circuit from a few hand seeds (nb, pb, the core, the start-up block) did
+  not converge by Newton: dynamic gmin stepping took 15 to 20 s an op, and at SEL code 4 it and source
+  stepping failed and ngspice fell back to its transient op, which stopped ('timestep too small'). A
+  transient from the operating point with short steps per code cost 130 s a sample (against 150 s for
+  the 80 us deck) and stopped twice at the VDD bond with 100 ns and 20 ns SEL edges. Scratch runs on
+  sample 1 of the CI run of 33cdb04, tt.
+- Cause: Newton needs every node near its solution, the decoder's and the mux's too; the hand seeds
+  left most at 0 V.
+- Fix: benches/lib/seeds.inc, the whole working state for each mode (SEL codes 0 to 7, test mode off),
+  typed by benches/seeds.py from short transients of the nominal circuit (`make seeds`). Each sample's
+  op then converges by Newton alone: an atestmc sample 47 s (eight ops), a pair sample 6 s, against
+  about 150 s and 38 s; a fallback to the transient op fails the run (benches/post/figures.py reads
+  run.log). Samples 1 and 2 read the transient's currents to 0.003 % (`signoff sim ... --samples 2`
+  against the CI run of 33cdb04); the nominal sample's figures in `make forms`.

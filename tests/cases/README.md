@@ -88,3 +88,9 @@ For the loop breaks in the array (benches/inplace.py, tests/test_inplace.py), ty
   lines (one continued), master_p's as one line with m=10, the feeder's (not opened) as two lines, one
   with drain and source swapped, beside its M1 on xfd; M1, M2 and wiring caps on xmn; a sink's M3 on xs0.
 - inplace_schematic.spice: rudbias_mirrors as cell instances, master_p's continued over two lines.
+- seeds_known/m0 to m8/state.ic: nine wrnodev states for benches/seeds.py, one a mode (seed_mode): nb at
+  1.1 V in even modes and 1.1002 V in odd ones, en0 at 1.2 V in mode 0 only, ten_p at 1.2 V in modes 0
+  to 7.
+- ngspice_optran.log: the ngspice output of an .op that fell back to the transient op;
+  ngspice_gmin.log: one that converged by dynamic gmin stepping (typed from the form of ngspice 45's
+  messages).
