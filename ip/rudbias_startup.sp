@@ -28,7 +28,7 @@
 * through the input's own 8 Mohm load and about 50 fF (0.4 us), and through a 0.45/8 um switch that
 * changes the load by a quarter only: a flip spans about a microsecond, ten of the fast ramps' 100 ns
 * steps; on the 10 ms ramp the copies cross their thresholds with VDD below 1 V.
-* The holds are currents of about 0.4 uA into cap_cmim of about 0.9 pF (h) and 0.4 pF (h2).
+* The holds are currents of about 0.4 uA into cap_cmim of about 0.9 pF (h) and 1.1 pF (h2).
 * Static current after start-up: the copies' own currents through the resistor loads (about 0.4 uA each
 * at 3.3 V) and the window's XWP into XWN (1 to 1.5 uA); every other node sits at a rail, so no other
 * current flows. Each hysteresis node (hs, hn, hp) lies between two resistors, and w, c and cn have a path
@@ -94,7 +94,7 @@ XCNS  cn    h2   nb   nb  sg13_hv_pmos w=40u l=1u     ; the ceiling's switch, a 
 *                                                       its gate 2 V above nb); wide, so that its drop leaves nb at
 *                                                       XCLN's VGS (10/1 let nb 0.1 V higher at ss_cold); gated by
 *                                                       h2: on while h2 < nb - |VT| (h2's first 0.2 to 0.4 V, some
-*                                                       0.5 us: a 10 uA change spread over five 100 ns steps).
+*                                                       1 us: a 10 uA change spread over ten 100 ns steps).
 *                                                       Gated by h it let go 3.5 us after h started, before master_n
 *                                                       regulated (44 % at ss_cold, 100 us). Once off, XCLN sits in
 *                                                       triode with cn at VSS: no current.
@@ -136,7 +136,9 @@ XHBN  hb    h    VSS  VSS sg13_hv_nmos w=1.8u l=10u    ; 4 x XHBP's W: hb flips 
 *                                                       with this change alone, 0.805 % with the slew-limited
 *                                                       settle drivers below (`make crossings`, 0ec0651). L=10u
 XHC2  h2    VSS  VDD  VDD sg13_hv_pmos w=0.45u l=100u ; ~0.4 uA as XHC
-XCH2  h2    VSS  cap_cmim w=17u l=17u                 ; ~0.43 pF: half of XCH
+XCH2  h2    VSS  cap_cmim w=27u l=27u                 ; ~1.1 pF: some 2 us from the ceiling's fade to settle's fall,
+*                                                       so nb and pb are near their level while the bypass is
+*                                                       closed (review F6); settle opens 2 to 3 us later
 XHD5  h2    hb   VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while h is low (the floor on)
 XHD4  h2    wr   VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while pb lies below the window
 * --- settle outputs: a weak long first stage on the slow ramp of h2, then two slew-limited stages. The
