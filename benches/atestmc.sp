@@ -42,8 +42,9 @@ Vguide2 guide2 0 PWL(0 0
 + 2000n 0 2020n 1m 2040n 0 2060n 1m 2080n 0 2100n 1m 2120n 0 2140n 1m
 + 2160n 0 2180n 1m 2200n 0)
 Rguide2 guide2 0 1meg
-* A third guide, corners every 50 ns from 9.5 to 13 us: the start-up block's release at tt (settle's
-* slow fall, about 10.4 to 11.2 us after the ramp over the samples), where channel 0's level-shifter
+* A third guide, corners every 50 ns from 11.5 to 15 us: the start-up block's release at tt (settle's
+* slow fall, about 10.4 to 11.2 us after the ramp over the samples with h2's 0.43 pF hold; some 2.3 us
+* later with its 1.0 pF (review F6; startup bench, tt, 1 us ramp)), where channel 0's level-shifter
 * latch, selected since TEST_EN rose, regenerates as the mux's hold lets go. Approached in 200 ns steps
 * that flip stopped sample 27 with 'timestep too small' at the VDD bond (scratch run of the slew-limited
 * release; sample 14 too, with a slew-limited mux switch since dropped); with at most 50 ns over the
@@ -51,15 +52,15 @@ Rguide2 guide2 0 1meg
 * on average: the two-core CI runs of 0ec0651 and 7cae39a; docs/failures.md, "The release stopped the
 * transients").
 Vguide3 guide3 0 PWL(0 0
-+ 9500n 0 9550n 1m 9600n 0 9650n 1m 9700n 0 9750n 1m 9800n 0 9850n 1m
-+ 9900n 0 9950n 1m 10000n 0 10050n 1m 10100n 0 10150n 1m 10200n 0 10250n 1m
-+ 10300n 0 10350n 1m 10400n 0 10450n 1m 10500n 0 10550n 1m 10600n 0 10650n 1m
-+ 10700n 0 10750n 1m 10800n 0 10850n 1m 10900n 0 10950n 1m 11000n 0 11050n 1m
-+ 11100n 0 11150n 1m 11200n 0 11250n 1m 11300n 0 11350n 1m 11400n 0 11450n 1m
 + 11500n 0 11550n 1m 11600n 0 11650n 1m 11700n 0 11750n 1m 11800n 0 11850n 1m
 + 11900n 0 11950n 1m 12000n 0 12050n 1m 12100n 0 12150n 1m 12200n 0 12250n 1m
 + 12300n 0 12350n 1m 12400n 0 12450n 1m 12500n 0 12550n 1m 12600n 0 12650n 1m
-+ 12700n 0 12750n 1m 12800n 0 12850n 1m 12900n 0 12950n 1m 13000n 0)
++ 12700n 0 12750n 1m 12800n 0 12850n 1m 12900n 0 12950n 1m 13000n 0 13050n 1m
++ 13100n 0 13150n 1m 13200n 0 13250n 1m 13300n 0 13350n 1m 13400n 0 13450n 1m
++ 13500n 0 13550n 1m 13600n 0 13650n 1m 13700n 0 13750n 1m 13800n 0 13850n 1m
++ 13900n 0 13950n 1m 14000n 0 14050n 1m 14100n 0 14150n 1m 14200n 0 14250n 1m
++ 14300n 0 14350n 1m 14400n 0 14450n 1m 14500n 0 14550n 1m 14600n 0 14650n 1m
++ 14700n 0 14750n 1m 14800n 0 14850n 1m 14900n 0 14950n 1m 15000n 0)
 Rguide3 guide3 0 1meg
 * No KLU here, unlike the atest bench: with it mismatch samples 9 and 18 stopped with 'timestep too small'
 * at the VDD bond at 11.0 to 11.2 us, at the start-up block's release (two-core CI run of 3565efa); the

@@ -28,7 +28,7 @@
 * through the input's own 8 Mohm load and about 50 fF (0.4 us), and through a 0.45/8 um switch that
 * changes the load by a quarter only: a flip spans about a microsecond, ten of the fast ramps' 100 ns
 * steps; on the 10 ms ramp the copies cross their thresholds with VDD below 1 V.
-* The holds are currents of about 0.4 uA into cap_cmim of about 0.9 pF (h) and 1.1 pF (h2).
+* The holds are currents of about 0.4 uA into cap_cmim of about 0.9 pF (h) and 1.0 pF (h2).
 * Static current after start-up: the copies' own currents through the resistor loads (about 0.4 uA each
 * at 3.3 V) and the window's XWP into XWN (1 to 1.5 uA); every other node sits at a rail, so no other
 * current flows. Each hysteresis node (hs, hn, hp) lies between two resistors, and w, c and cn have a path
@@ -136,7 +136,7 @@ XHBN  hb    h    VSS  VSS sg13_hv_nmos w=1.8u l=10u    ; 4 x XHBP's W: hb flips 
 *                                                       with this change alone, 0.805 % with the slew-limited
 *                                                       settle drivers below (`make crossings`, 0ec0651). L=10u
 XHC2  h2    VSS  VDD  VDD sg13_hv_pmos w=0.45u l=100u ; ~0.4 uA as XHC
-XCH2  h2    VSS  cap_cmim w=27u l=27u                 ; ~1.1 pF: some 2 us from the ceiling's fade to settle's fall,
+XCH2  h2    VSS  cap_cmim w=26u l=26u                 ; ~1.0 pF: some 2 us from the ceiling's fade to settle's fall,
 *                                                       so nb and pb are near their level while the bypass is
 *                                                       closed (review F6); settle opens 2 to 3 us later
 XHD5  h2    hb   VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while h is low (the floor on)
