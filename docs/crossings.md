@@ -21,7 +21,39 @@ psrr, stability and atest there, and startup on the 1 us ramp. VDDD is 1.08 V at
 | sf_m40_3v0 | sf | 3.0 V | -40 C | typ |
 | fs_105_3v6 | fs | 3.6 V | 105 C | typ |
 
-## With hb's lower threshold and the slew-limited release (the committed design)
+## With h2's longer hold (design review F6; the committed design)
+
+Run: `signoff sim crossings/crossings.toml startup --corner <the eleven> --at ramp=1e-6 -j 2 --out
+build/xall` on the circuit of commit 68f6abc (XCH2 1.0 pF in place of 0.43 pF; the other benches were
+not rerun). Core and output mirror array extracted (C only); start-up, filters, mux, decoder and
+decoupling schematic. Every run completed and every row was met.
+
+| corner | start-up error % | overshoot % | time to 1 %, us | settle opens after 3.0 V, us | least detector ratio |
+|---|---|---|---|---|---|
+| ss_m40_3v0 | 0.053 | 4.42 | 15.4 | 12.93 | 5.93 |
+| ss_m40_3v6 | 0.040 | 0.05 | 15.1 | 11.72 | 4.94 |
+| ff_105_3v0 | 0.158 | 0.07 | 17.8 | 13.50 | 5.87 |
+| ff_m40_3v6_bcs | 0.034 | 0.04 | 14.8 | 10.12 | 4.08 |
+| ff_m40_3v6_wcs | 0.471 | 0.01 | 17.5 | 12.16 | 4.93 |
+| tt_m40_3v6 | 0.046 | 0.03 | 15.2 | 11.35 | 4.77 |
+| tt_105_3v0 | 0.225 | 0.07 | 18.1 | 14.30 | 6.10 |
+| ss_m40_3v0_bcs | 0.071 | 0.08 | 13.8 | 11.70 | 5.28 |
+| ff_105_3v6_wcs | 0.537 | 0.08 | 19.2 | 13.24 | 5.19 |
+| sf_m40_3v0 | 0.038 | 0.04 | 15.4 | 12.21 | 5.83 |
+| fs_105_3v6 | 0.072 | 0.10 | 17.3 | 12.72 | 4.97 |
+
+Against the section below: 0.471 % at ff -40 C 3.6 V wcs (was 0.805 %); 0.537 % at ff 105 C 3.6 V wcs
+(was 0.662 %), where the 0.5 % aim is missed: the sources' cascode slew, not the release (docs/failures.md);
+overshoot 4.42 % at worst (was 6.71 %); settle opens 1.2 to 2.8 us later, 14.30 us after 3.0 V at worst
+(tt 105 C 3.0 V; limit 16).
+
+The CI corners on the same circuit (`signoff sim signoff/rudbias.toml startup --corner tt,ss_cold,ff_hot
+--at ramp=1e-6,1e-5,1e-4,1e-2 -j 2 --out build/ramps`, extracted core and array): all twelve runs
+completed and every row was met; error at 20 us 0.066 / 0.346 / 0.082 % on 1 us at tt / ss_cold / ff_hot
+(was 0.159 / 0.635 / 0.021 %), 0.063 % or less on the other ramps; overshoot 8.86 % at worst (ss_cold,
+10 us; was 10.81 %); settle opens 14.26 us after 3.0 V at worst (ss_cold, 1 us; was 11.97).
+
+## With hb's lower threshold and the slew-limited release (the previous design)
 
 Run: `taskset -c 2,3,4 make crossings CORES=3` on a clean clone of commit 0ec0651 (the circuit of the CI
 run named in the README), beside other runs: linereg, psrr, stability and atest at every crossing, then

@@ -473,3 +473,32 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   and documents only since 0ec0651), with no other runs on the machine, took 5,757 s (95.9
   minutes) wall and 11,331 s user; atestmc's 30 samples 4,514 s of run time. The margin is thin; the cut
   at hand, not made: start atestmc's SEL codes earlier than 45 us.
+
+## The start-up error at 20 us had a fifth of its margin left at ff -40 C 3.6 V wcs (design review F6)
+- Failed: 0.805 % at ff -40 C 3.6 V wcs on the 1 us ramp against 1 % (aim 0.5 %), 0.662 % at ff 105 C
+  3.6 V wcs, 0.635 % at ss_cold (CI, 33cdb04).
+- Cause (the run's deck rerun in plain ngspice with nb, pb, nbf, pbf, h, h2 and the cells' M2 gates
+  saved): the ceiling holds nb at half current (0.86 V, final 0.978 V) until h2 rises at about 10 us, and
+  settle falls at 11.5 us with nb 0.937 V and pb 2.616 V (final 2.495 V): the floor fades only as h nears
+  VDD - |VT| (11.5 to 13.5 us), so pb comes down after the bypass has opened. The lines then settle through
+  the filters' R (about 3 us), and the source cells' M2 gates (M4 on nb) slew until about 20 us.
+- Attempt 1 (probe on that deck): XCH2 24u (0.86 pF): 0.55 %.
+- Attempt 2 (probe): XI1's threshold raised (XI1P 2.25u/2.5u, XI1N 0.45u/25u), settle 1.2 us later: 0.63 %;
+  ss_cold 0.47 %.
+- Attempt 3 (probe): settle's first stage a NAND of h2 and h (settle waits for the floor's fade): 0.60 %;
+  ss_cold 0.52 %. XHBN 4 x wider (h2 sooner) with XCH2 24u: 0.65 % (its gate load slows h, so the floor).
+- XCH2 27u (1.1 pF): 0.43 % there, 0.537 % at ff 105 C 3.6 V wcs, settle 14.67 us after 3.0 V at worst
+  (tt 105 C 3.0 V); but the 10 ms ramp at ss_cold stopped with 'timestep too small' at the VDD bond at
+  1.83 ms (VDD 0.55 V, every node of the block still subthreshold and smooth; the same deck with 17u, 26u
+  and 28u ran past it): the slow ramp's step sequence, not a circuit event. Not kept. 30u read 0.32 %
+  but would open settle near the row's 16 us at the slow corners (XHC2 is weakest there).
+- Kept: XCH2 26u (1.0 pF). Every crossing, 1 us ramp: 0.471 % at ff -40 C 3.6 V wcs, 0.537 % at ff 105 C
+  3.6 V wcs (misses the 0.5 % aim), 0.23 % or less elsewhere; overshoot 4.42 % at worst (was 6.71 %);
+  settle 14.30 us after 3.0 V at worst (tt 105 C 3.0 V; was 11.51, limit 16).
+  CI corners, 1 us to 10 ms ramps: 0.346 % at worst (ss_cold, 1 us; was 0.635 %), settle 14.26 us at worst
+  (was 11.97); atest_powerup at tt 0.102 % (was 0.053 %), iq at tt 98.66 uA (unchanged). Runs named in
+  the crossings document.
+- Open: 0.5 % at ff 105 C 3.6 V wcs. There the sources are still rising at 20 us (-14 % at 16 us, -1 % at
+  20 us, within 0.05 % by 25 us): their M2 gates' slew, the same 0.537 % with 26u and 27u, so a later
+  release does not move it; an earlier ceiling fade or a faster slew (M4's current, the drawn array)
+  would. A longer hold would also cost the settle row its margin at the slow corners.
