@@ -138,7 +138,7 @@ XHBN  hb    h    VSS  VSS sg13_hv_nmos w=1.8u l=10u    ; 4 x XHBP's W: hb flips 
 XHC2  h2    VSS  VDD  VDD sg13_hv_pmos w=0.45u l=100u ; ~0.4 uA as XHC
 XCH2  h2    VSS  cap_cmim w=26u l=26u                 ; ~1.0 pF: some 2 us from the ceiling's fade to settle's fall,
 *                                                       so nb and pb are near their level while the bypass is
-*                                                       closed (review F6); settle opens 2 to 3 us later
+*                                                       closed (review F6); settle opens 1 to 3 us later
 XHD5  h2    hb   VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while h is low (the floor on)
 XHD4  h2    wr   VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while pb lies below the window
 * --- settle outputs: a weak long first stage on the slow ramp of h2, then two slew-limited stages. The
