@@ -17,8 +17,8 @@ this netlist; nothing is read from another run.
 2. The model (model/rudbias_model.py) predicts each output's supply rejection from 1 kHz to 100 MHz,
    line regulation, pair and ATEST-replica sigma and yield (1000 samples, seed 1), and sink noise; the
    curve goes to $SIGNOFF_DIR/model_curve.json.
-3. The whole circuit's rejection (benches/model_blocks/psrr_sweep.sp, two passes with benches/twopass.py's
-   functions, in $SIGNOFF_DIR/whole/): at 1 MHz for each output, and its curve in psrr_curve.txt.
+3. The whole circuit's rejection (benches/model_blocks/psrr_sweep.sp, one run from the working-state
+   seeds, in $SIGNOFF_DIR/whole/): at 1 MHz for each output, and its curve in psrr_curve.txt.
 
 Prints psrr_error_db (the largest |model - transistors| over the outputs at 1 MHz, dB) and the model's
 figures beside the transistors'. Exits non-zero when a simulation fails, a measurement is missing or the
@@ -311,27 +311,20 @@ def assemble(env, iref, core, op, noise, freqs, columns, filt, mm):
 
 
 def whole_circuit(env, folder):
-    """The transistors' rejection: psrr_sweep.sp in two passes, as benches/twopass.py runs psrr."""
+    """The transistors' rejection: psrr_sweep.sp in one run from the working-state seeds, as bench psrr."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(DECKS, "psrr_sweep.sp")) as handle:
-        title, netlist, control1, control2 = twopass.split_deck(handle.read())
-    head = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-    netlist = twopass.rewrite_includes(netlist, ROOT)
-    for stale in ("state.ic", "meas.txt", "psrr_curve.txt"):
+        lines = handle.read().splitlines()
+    head = [lines[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    body = twopass.rewrite_includes(lines[1:], ROOT)
+    for stale in ("meas.txt", "psrr_curve.txt", "run.log"):
         if os.path.exists(os.path.join(folder, stale)):
             os.remove(os.path.join(folder, stale))
-    twopass.run_pass(folder, "pass1", head + netlist + [".control"] + control1 +
-                     [f"wrnodev {twopass.STATE_FILE}", ".endc", ".end"])
-    state = os.path.join(folder, twopass.STATE_FILE)
-    if not os.path.isfile(state):
-        raise BenchError("whole circuit: pass 1 wrote no state")
-    with open(state) as handle:
-        guesses = twopass.nodesets(handle.read())
-    twopass.run_pass(folder, "pass2", head + netlist + guesses + [".control"] + control2 + [".endc", ".end"])
+    twopass.run_pass(folder, "run", head + body)
     meas = read_pairs(os.path.join(folder, "meas.txt"))
     try:
-        db = figures.psrr(meas)
-    except figures.MeasError as error:
+        db = figures.psrr_op(meas, folder)
+    except (OSError, figures.MeasError) as error:
         raise BenchError(f"whole circuit: {error}") from None
     return {name: db[f"db_{name}"] for name in model.OUTPUT_NAMES}
 

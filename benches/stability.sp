@@ -1,6 +1,7 @@
 rudbias stability: phase margin of every regulated-cascode loop, and each M2's saturation margin
-* Whole circuit in transistors on its package, outputs into their bias-diode loads, test mode off. Run by
-* benches/twopass.py: a 45 us transient from a 1 us supply ramp, then .op and .ac from its end state.
+* Test mode off. Run by benches/twopass.py on the netlist opened in place (below): pass 1 an .op started
+* in the working state by nodesets (benches/lib/seeds.inc, mode 8; the copies' nodes unseeded), pass 2
+* .op and .ac from its state, so that each .ac's operating point starts from every node.
 * Saturation first (review R3): each bench copy's M2 vds - vdsat (PSP's vdss) from the operating point,
 * as m2.<copy>; for the masters VGS(M1) - VGS(M3) - VDSAT(M2). All are read on copies (the extraction's
 * devices have no names); the masters' and feeder's must sit at the IP's X and diode voltages.
@@ -18,14 +19,13 @@ rudbias stability: phase margin of every regulated-cascode loop, and each M2's s
 * the copies' cells (schematic, no wiring capacitance); the run's rudbias_mirrors comes first and wins
 .include ip/rudbias_mirrors.sp
 .include benches/lib/testbed_base.inc
-.include benches/lib/guide.inc
 .include benches/lib/loads_sinks.inc
 .include benches/lib/loads_sources.inc
 .include benches/lib/idle_inputs.inc
+.include benches/lib/seeds.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* tvdd: the end of the VDD ramp, after which benches/lib/idle_inputs.inc ramps VDDD, then the ATEST force
-.param tvdd=1u
-Vdd vdd_pkg 0 DC {vdd} PWL(0 0 1u {vdd})
+.param tvdd=1u mode=8
+Vdd vdd_pkg 0 DC {vdd}
 * ---- masters' copies, for the M2 margins (loops closed) ----
 * master_n fed by a copy of the core's cascoded output pair (XPO, XPCO of rudbias_core)
 XPt1 t1 xdut.kick vdd_ip vdd_ip sg13_hv_pmos w=20u l=10u ng=2
@@ -98,21 +98,11 @@ Ipq2a 0 xs_q2a dc 0 ac 0
 Vpq2d xs_q2d x_q2d dc 0 ac 0
 Ipq2d 0 xs_q2d dc 0 ac 0
 .options method=gear reltol=1e-4
-* The transient ends at 45 us (it ran to 60 us; design review E5): the figures come from the operating
-* point that pass 2 solves, and the transient only has to leave the IP started, within the 1 % that the
-* state check asks; at 40 us the filters have had 23 us, 5 of their time constants at ss_cold (4 us),
-* after settle opens at the start-up block's latest allowed 16 us after 3.0 V.
 .control
 set num_threads=1
-save i(visnk50_0) i(visnk50_1) i(visnk50_2) i(visnk50_3) i(visnk100) i(visrc50) i(visrc20_0) i(visrc20_1)
-tran 20n 45u 0 200n
 echo "loops 14" > meas.txt
-foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
-  unlet mt
-  meas tran mt avg i(v$o) from=40u to=45u > /dev/null
-  echo "tran.$o $&mt" >> meas.txt
-end
-* ==== pass 2: from the transient's end state ====
+op
+* ==== pass 2: from pass 1's end state ====
 op
 foreach o isnk50_0 isnk50_1 isnk50_2 isnk50_3 isnk100 isrc50 isrc20_0 isrc20_1
   let md = i(v$o)

@@ -1,24 +1,17 @@
-"""Two-pass run of a whole-circuit bench: a transient that starts the IP, then .op/.ac/.noise from its end.
+"""Two-pass run of the stability bench: an operating point that starts the IP, then .op and .ac from it.
 
-The whole rudbias circuit has a zero state (core, masters) and a hundred latching nodes in the test mux,
-so ngspice's .op from nothing fails or lands in the zero state. The benches that need a small-signal
-analysis (psrr, noise, stability) therefore run in two passes on one netlist and one corner:
-
-  pass 1: the deck's netlist and the part of its .control above the line PASS2_MARKER: a transient from
-          a supply ramp, in which the IP starts itself as it does on silicon; at its end ngspice's
-          wrnodev writes every node's voltage to state.ic;
-  pass 2: the same netlist with those voltages as .nodeset lines (initial guesses only: the operating
-          point is still solved, then released from them) and the part of .control below the marker.
-
-The deck checks that the operating point of pass 2 carries the transient's output currents (tran.* and
-dc.* in meas.txt, compared by benches/post/figures.py), so a wrong state is refused, not measured.
+  pass 1: the deck's netlist and the part of its .control above the line PASS2_MARKER: an .op started in
+          the working state by the nodesets of benches/lib/seeds.inc (the bench copies' nodes unseeded);
+          at its end ngspice's wrnodev writes every node's voltage to state.ic;
+  pass 2: the same netlist with those voltages as .nodeset lines as well, and the part of .control below
+          the marker, so that each .ac's operating point starts from every node, the copies' too.
 
 Run by signoff as a command bench, from the project's root, once per corner:
     python3 benches/twopass.py BENCH
 with $SIGNOFF_HEADER (the corner's model lines), $SIGNOFF_NETLIST (the cells) and $SIGNOFF_DIR (the run
-folder) set; stability runs on a copy of the cells with the masters' loops opened (benches/inplace.py).
-It prints the figures of benches/post/figures.py BENCH and exits non-zero when either pass fails (an
-ngspice error, an aborted analysis, a missing state) or the figures can't be made.
+folder) set; the stability bench's netlist is first opened in place (benches/inplace.py). It prints the
+figures of benches/post/figures.py BENCH and exits non-zero when either pass fails (an ngspice error, an
+aborted analysis, a transient-op fallback, a missing state) or the figures can't be made.
 """
 
 import os
@@ -32,7 +25,7 @@ sys.path.insert(0, os.path.join(HERE, "post"))
 import figures  # noqa: E402
 import inplace  # noqa: E402
 
-PASS2_MARKER = "* ==== pass 2: from the transient's end state ===="
+PASS2_MARKER = "* ==== pass 2: from pass 1's end state ===="
 STATE_FILE = "state.ic"
 # Benches that open loops inside the array: they simulate a copy of the run's netlist with those loops
 # split (benches/inplace.py), written to the run folder.
@@ -40,7 +33,8 @@ OPENED = {"stability"}
 OPENED_NETLIST = "cells_open.spice"
 TIMEOUT_S = 1800
 # Lines of an ngspice log that void a run.
-FAILURE = re.compile(r"^\s*(Error\b|.*simulation\(s\) aborted|.*[Tt]imestep too small|.*DC solution failed)")
+FAILURE = re.compile(r"^\s*(Error\b|.*simulation\(s\) aborted|.*[Tt]imestep too small|.*DC solution failed"
+                     r"|.*Transient op started)")
 
 
 class TwoPassError(Exception):
@@ -147,8 +141,9 @@ def main(argv):
             raise TwoPassError(f"not set: {', '.join(missing)}")
         root = os.getcwd()
         with open(os.path.join(root, "benches", f"{bench}.sp")) as handle:
-            title, netlist, control1, control2 = split_deck(handle.read())
+            text = handle.read()
         folder = env["SIGNOFF_DIR"]
+        title, netlist, control1, control2 = split_deck(text)
         cells = netlist_for(bench, env["SIGNOFF_NETLIST"], folder)
         head = [title, f".include {env['SIGNOFF_HEADER']}", f".include {cells}"]
         netlist = rewrite_includes(netlist, root)

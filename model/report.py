@@ -51,7 +51,7 @@ def transistor_curve(folder):
         mag = np.hypot(rows[:, 3 * k + 1], rows[:, 3 * k + 2])
         dc = figures.need(meas, f"dc.{name}")
         curves[name] = 20 * np.log10(mag / dc * figures.need(meas, "vdd"))
-    return freqs, curves, figures.psrr(meas)
+    return freqs, curves, figures.psrr_op(meas, os.path.join(folder, "whole"))
 
 
 def read_run(out):

@@ -99,45 +99,55 @@ def test_cli_needs_a_folder():
 
 # ---- supply rejection ----
 
+@pytest.fixture
+def clean(tmp_path):
+    shutil.copy(os.path.join(CASES, "ngspice_clean.log"), tmp_path / "run.log")
+    return str(tmp_path)
+
+
 def psrr_meas():
     m = {"vdd": 3.3}
-    m.update(nominal("tran"))
     m.update(nominal("dc"))
     m.update({f"ac.{name}": value * 1e-3 for name, value, _ in figures.OUTPUTS})
     return m
 
 
-def test_psrr_known_answer():
+def test_psrr_known_answer(clean):
     m = psrr_meas()
     m["ac.isnk50_2"] = 0.5e-6  # 0.5 uA per V on 50 uA at 3.3 V: 0.033, -29.63 dB
-    out = figures.psrr(m)
+    out = figures.psrr_op(m, clean)
     assert out["db_isnk50_2"] == pytest.approx(20 * math.log10(0.033), abs=1e-9)
     assert out["db_isnk50_2"] == pytest.approx(-29.630, abs=1e-3)
     assert out["db_isnk100"] == pytest.approx(20 * math.log10(3.3e-3), abs=1e-9)
     assert out["worst_db"] == out["db_isnk50_2"]
 
 
-def test_psrr_worst_in_both_orders():
+def test_psrr_worst_in_both_orders(clean):
     m = psrr_meas()
     m["ac.isnk50_0"] = 0.2e-6
     m["ac.isrc20_1"] = 0.1e-6  # 0.1/20 x 3.3 = 0.0165, above 0.2/50 x 3.3 = 0.0132
-    assert figures.psrr(m)["worst_db"] == pytest.approx(20 * math.log10(0.0165), abs=1e-9)
+    assert figures.psrr_op(m, clean)["worst_db"] == pytest.approx(20 * math.log10(0.0165), abs=1e-9)
     m["ac.isnk50_0"] = 0.3e-6  # now 0.0198 leads
-    assert figures.psrr(m)["worst_db"] == pytest.approx(20 * math.log10(0.0198), abs=1e-9)
+    assert figures.psrr_op(m, clean)["worst_db"] == pytest.approx(20 * math.log10(0.0198), abs=1e-9)
 
 
-def test_psrr_refuses_wrong_state():
+def test_psrr_refuses_dead_output_or_transient_op(clean, tmp_path):
     m = psrr_meas()
-    m["dc.isrc50"] = 0.97 * m["tran.isrc50"]
+    m["dc.isrc50"] = 0
     with pytest.raises(figures.MeasError):
-        figures.psrr(m)
+        figures.psrr_op(m, clean)
+    bad = tmp_path / "optran"
+    bad.mkdir()
+    shutil.copy(os.path.join(CASES, "ngspice_optran.log"), bad / "run.log")
+    with pytest.raises(figures.MeasError, match="transient op"):
+        figures.psrr_op(psrr_meas(), str(bad))
 
 
-def test_psrr_refuses_missing_ac():
+def test_psrr_refuses_missing_ac(clean):
     m = psrr_meas()
     del m["ac.isrc20_0"]
     with pytest.raises(figures.MeasError):
-        figures.psrr(m)
+        figures.psrr_op(m, clean)
 
 
 # ---- compliance ----
@@ -458,33 +468,32 @@ def test_iq_refuses_missing_and_negative():
 # ---- noise ----
 
 def noise_meas():
-    m = nominal("tran")
-    m.update(nominal("dc"))
+    m = nominal("dc")
     for name in figures.SINKS50:
         m[f"noise.{name}"] = 3e-12
     return m
 
 
-def test_noise_known_answer_and_order():
+def test_noise_known_answer_and_order(clean):
     m = noise_meas()
     m["noise.isnk50_2"] = 4.5e-12
-    out = figures.noise(m)
+    out = figures.noise(m, clean)
     assert out["pa_rthz_isnk50_2"] == pytest.approx(4.5, rel=1e-9)
     assert out["worst_pa_rthz"] == pytest.approx(4.5, rel=1e-9)
     m["noise.isnk50_2"] = 3e-12
     m["noise.isnk50_0"] = 3.5e-12
-    assert figures.noise(m)["worst_pa_rthz"] == pytest.approx(3.5, rel=1e-9)
+    assert figures.noise(m, clean)["worst_pa_rthz"] == pytest.approx(3.5, rel=1e-9)
 
 
-def test_noise_refuses_wrong_state_and_missing():
+def test_noise_refuses_dead_output_and_missing(clean):
     m = noise_meas()
     m["dc.isnk50_1"] = 0
     with pytest.raises(figures.MeasError):
-        figures.noise(m)
+        figures.noise(m, clean)
     m = noise_meas()
     del m["noise.isnk50_3"]
     with pytest.raises(figures.MeasError):
-        figures.noise(m)
+        figures.noise(m, clean)
 
 
 # ---- ripple: the function rows ----
@@ -569,8 +578,16 @@ def test_op_decks_take_converged_ops(tmp_path):
 
 
 def test_op_decks_refuse_missing_or_empty_log(tmp_path):
-    with pytest.raises(OSError):
+    with pytest.raises(figures.MeasError, match="no ngspice log"):
         figures.op_log(str(tmp_path))
     (tmp_path / "run.log").write_text("")
     with pytest.raises(figures.MeasError, match="no analysis"):
+        figures.op_log(str(tmp_path))
+
+
+def test_op_log_reads_both_passes(tmp_path):
+    shutil.copy(os.path.join(CASES, "ngspice_clean.log"), tmp_path / "pass2.log")
+    figures.op_log(str(tmp_path))
+    shutil.copy(os.path.join(CASES, "ngspice_optran.log"), tmp_path / "pass1.log")
+    with pytest.raises(figures.MeasError, match="pass1.log"):
         figures.op_log(str(tmp_path))

@@ -9,6 +9,7 @@ import copy
 import json
 import math
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -302,6 +303,7 @@ def _whole(tmp_path, curve_rows, meas_text):
     whole.mkdir()
     (whole / "psrr_curve.txt").write_text(curve_rows)
     (whole / "meas.txt").write_text(meas_text)
+    shutil.copy(os.path.join(CASES, "ngspice_clean.log"), whole / "run.log")
     return str(tmp_path)
 
 

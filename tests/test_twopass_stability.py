@@ -3,6 +3,7 @@
 import cmath
 import math
 import os
+import shutil
 import sys
 
 import pytest
@@ -150,8 +151,8 @@ def write_rows(path, rows):
 
 def stability_case(folder, worst_loop, worst_gain, low_cell, low_margin):
     """Every loop a two-pole T of gain 1000 but worst_loop (a copy's key or an in-place name)."""
-    m = {f"tran.{name}": value for name, value, _ in figures.OUTPUTS}
-    m.update({f"dc.{name}": value for name, value, _ in figures.OUTPUTS})
+    shutil.copy(os.path.join(CASES, "ngspice_clean.log"), os.path.join(folder, "pass2.log"))
+    m = {f"dc.{name}": value for name, value, _ in figures.OUTPUTS}
     for cell in figures.M2_CELLS:
         m[f"m2.{cell}"] = low_margin if cell == low_cell else 0.5
     m.update({"dx.mn": 1e-6, "dx.fd": -1e-6, "dx.mp": 0.0, "dd.mn": 2e-6, "dd.mp": -2e-6})

@@ -31,8 +31,6 @@ SINKS = [o[0] for o in OUTPUTS if o[2]]
 SINKS50 = ["isnk50_0", "isnk50_1", "isnk50_2", "isnk50_3"]
 COMPLIANCE_VOLTS = ["1.5", "1.75", "2.0", "2.5", "3.0"]
 REPLICA_RATIO = 10.0
-# The transient that shows the start state and the operating point taken for .ac or .noise must agree.
-STATE_TOLERANCE = 0.01
 
 
 class MeasError(Exception):
@@ -93,26 +91,28 @@ def linereg(m):
     return out
 
 
-def check_state(m, prefix):
-    """The operating point used for .ac or .noise must be the state that the transient settled in."""
-    for name in NAMES:
-        tran = positive(m, f"tran.{name}")
-        dc = need(m, f"{prefix}.{name}")
-        if abs(dc - tran) > STATE_TOLERANCE * tran:
-            raise MeasError(f"operating point {prefix}.{name} = {dc} is not the transient's state {tran}")
-
-
-def psrr(m):
-    check_state(m, "dc")
+def rejection(m):
     vdd = need(m, "vdd")
     out = {}
     for name in NAMES:
-        ratio = need(m, f"ac.{name}") / need(m, f"dc.{name}") * vdd
+        ratio = need(m, f"ac.{name}") / positive(m, f"dc.{name}") * vdd
         if ratio <= 0:
             raise MeasError(f"ac.{name} must be a positive magnitude")
         out[f"db_{name}"] = 20 * math.log10(ratio)
     out["worst_db"] = max(out.values())
     return out
+
+
+def working_op(m, folder):
+    """An operating point from the seeds: no transient-op fallback, and every output carries current."""
+    op_log(folder)
+    for name in NAMES:
+        positive(m, f"dc.{name}")
+
+
+def psrr_op(m, folder):
+    working_op(m, folder)
+    return rejection(m)
 
 
 def compliance(m):
@@ -271,8 +271,8 @@ def iq(m):
     return {"iq_ua": value * 1e6}
 
 
-def noise(m):
-    check_state(m, "dc")
+def noise(m, folder):
+    working_op(m, folder)
     out = {}
     for name in SINKS50:
         density = need(m, f"noise.{name}")
@@ -402,7 +402,7 @@ def open_loop(m, folder, key):
 
 
 def stability(m, folder):
-    check_state(m, "dc")
+    working_op(m, folder)
     for key in ("dx.mn", "dx.fd", "dx.mp", "dd.mn", "dd.mp"):
         if abs(need(m, key)) > COPY_TOLERANCE:
             raise MeasError(f"{key} = {m[key]:.4g} V: the copy is not at the IP's operating point")
@@ -432,14 +432,21 @@ OPTRAN = "Transient op started"
 
 
 def op_log(folder):
-    """The operating-point decks' own log (run.log beside meas.txt) must show no transient fallback."""
-    path = os.path.join(folder, "run.log")
-    with open(path) as handle:
-        text = handle.read()
-    if "Doing analysis" not in text:
-        raise MeasError(f"{path} shows no analysis")
-    if OPTRAN in text:
-        raise MeasError(f"{path}: an .op failed and ngspice fell back to a transient op")
+    """The operating-point decks' own logs beside meas.txt (run.log, or a two-pass bench's pass1.log and
+    pass2.log) must show an analysis and no transient fallback."""
+    paths = [os.path.join(folder, name) for name in ("run.log", "pass1.log", "pass2.log")]
+    texts = []
+    for path in paths:
+        if os.path.isfile(path):
+            with open(path) as handle:
+                texts.append((path, handle.read()))
+    if not texts:
+        raise MeasError(f"no ngspice log (run.log, pass1.log, pass2.log) in {folder}")
+    if not any("Doing analysis" in text for _, text in texts):
+        raise MeasError(f"the logs in {folder} show no analysis")
+    for path, text in texts:
+        if OPTRAN in text:
+            raise MeasError(f"{path}: an .op failed and ngspice fell back to a transient op")
 
 
 def atestmc(m, folder):
@@ -454,7 +461,7 @@ def pair_op(m, folder):
 
 BENCHES = {
     "linereg": linereg,
-    "psrr": psrr,
+    "psrr": psrr_op,
     "compliance": compliance,
     "pair": pair_op,
     "pair_tran": pair,
@@ -469,7 +476,7 @@ BENCHES = {
     "stability": stability,
 }
 # Benches whose figures also read files that the deck wrote beside meas.txt.
-NEEDS_FOLDER = {"stability", "atestmc", "pair"}
+NEEDS_FOLDER = {"stability", "atestmc", "pair", "psrr", "noise"}
 
 
 def main(argv):

@@ -524,3 +524,11 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   about 150 s and 38 s; a fallback to the transient op fails the run (benches/post/figures.py reads
   run.log). Samples 1 and 2 read the transient's currents to 0.003 % (`signoff sim ... --samples 2`
   against the CI run of 33cdb04); the nominal sample's figures in `make forms`.
+- Also (two-core budget): psrr, noise and the model bench's whole-circuit sweep are one run each from
+  the same seeds (mode 8) in place of a 45 us start-up transient and an .op from its end; stability's
+  pass 1 is an .op from the seeds. A first cut of stability in one pass took 815 to 984 s a corner:
+  each of its 28 .ac runs solved its own operating point by gmin stepping, the bench copies' nodes being
+  unseeded; pass 2 from pass 1's state takes 173 to 181 s (was 208 to 365 s). Figures unchanged at tt,
+  ss_cold and ff_hot (`signoff sim signoff/rudbias.toml psrr noise stability model --corner
+  tt,ss_cold,ff_hot`): rejection -33.9 dB worst, noise 1.84 / 1.49 / 2.27 pA/rtHz, phase margin 77.23 deg
+  worst, model agreement 0.64 dB.
