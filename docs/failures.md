@@ -561,3 +561,15 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   20 us, within 0.05 % by 25 us): their M2 gates' slew, the same 0.537 % with 26u and 27u, so a later
   release does not move it; an earlier ceiling fade or a faster slew (M4's current, the drawn array)
   would. A longer hold would also cost the settle row its margin at the slow corners.
+
+## The ripple bench stopped in the start-up once more
+- Failed: the two-core CI run of 2a06e33 (47.6 minutes) ended SIGNOFF FAIL: the ripple bench at tt
+  stopped at 8.67 us, in the start-up, with 'timestep too small' at the VDD bond (xbvdd.mid); every other
+  row was met and the faults caught. The same deck had run through at tt with the split decoupling block
+  alone, and at ss_cold and ff_hot on the merged circuit before the longer h2 hold.
+- Cause: the deck's start-up transient (1 us ramp, 60 us of settling) at reltol 1e-3 and chgtol 1e-12,
+  fragile at the bond since its first cut (above); the start-up is the startup bench's, not this one's.
+- Fix: the deck starts in the working state, its transient's operating point from the seeds (mode 8),
+  and the aggressor switches from 1 to 3 us; no KLU (it refuses the nodesets). Figures as before
+  (`signoff sim signoff/rudbias.toml ripple --corner tt,ss_cold,ff_hot`): 0.124 % against nominal at tt,
+  share errors 0.0067 / 0.0039 / 0.0128 %, peak-to-peak 2.96 / 2.44 / 2.84 %; 320 to 348 s a corner.
