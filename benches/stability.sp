@@ -1,6 +1,6 @@
 rudbias stability: phase margin of every regulated-cascode loop, and each M2's saturation margin
 * Test mode off. Run by benches/twopass.py on the netlist opened in place (below): pass 1 an .op started
-* in the working state by nodesets (benches/lib/seeds.inc, mode 8; the copies' nodes unseeded), pass 2
+* in the working state by nodesets (benches/lib/seeds.inc, mode 8; the copies' below), pass 2
 * .op and .ac from its state, so that each .ac's operating point starts from every node.
 * Saturation first (review R3): each bench copy's M2 vds - vdsat (PSP's vdss) from the operating point,
 * as m2.<copy>; for the masters VGS(M1) - VGS(M3) - VDSAT(M2). All are read on copies (the extraction's
@@ -97,6 +97,21 @@ Vpq2a xs_q2a x_q2a dc 0 ac 0
 Ipq2a 0 xs_q2a dc 0 ac 0
 Vpq2d xs_q2d x_q2d dc 0 ac 0
 Ipq2d 0 xs_q2d dc 0 ac 0
+* the copies' seeds, from the state at tt (NMOS cells' X and G2 near VSS, PMOS cells' near VDD)
+.nodeset v(t1)={vdd-0.64} v(c_mn)=1.10 v(c_mp)={vdd-1.25} v(tc)=1.5 v(tcab)=1.5
+.nodeset v(x_mn)=0.72 v(x_fd)=0.72 v(xs_fd)=0.72 v(xc_mn.g2)=1.63 v(xc_fd.g2)=1.61
+.nodeset v(x_mp)={vdd-0.81} v(xc_mp.g2)={vdd-1.89}
+.nodeset v(x_s50)=0.72 v(xs_s50)=0.72 v(xc_s50.g2)=1.61 v(d_s50)={vdd-1.05} v(l_s50)={vdd-1.05}
+.nodeset v(x_s100)=0.72 v(xs_s100)=0.72 v(xc_s100.g2)=1.61 v(d_s100)={vdd-1.06} v(l_s100)={vdd-1.05}
+.nodeset v(x_p50)={vdd-0.81} v(xs_p50)={vdd-0.81} v(xc_p50.g2)={vdd-1.88} v(d_p50)=0.94 v(l_p50)=0.93
+.nodeset v(x_p20)={vdd-0.81} v(xs_p20)={vdd-0.81} v(xc_p20.g2)={vdd-1.88} v(d_p20)=0.93 v(l_p20)=0.92
+.nodeset v(x_r50a)=0.72 v(xs_r50a)=0.72 v(xc_r50a.g2)=1.62 v(d_r50a)=1.48
+.nodeset v(x_r50d)=0.72 v(xs_r50d)=0.72 v(xc_r50d.g2)=1.58 v(d_r50d)={vdd-0.02}
+.nodeset v(x_r100a)=0.72 v(xs_r100a)=0.72 v(xc_r100a.g2)=1.62 v(d_r100a)=1.47
+.nodeset v(x_q5a)={vdd-0.81} v(xs_q5a)={vdd-0.81} v(xc_q5a.g2)={vdd-1.89} v(d_q5a)=1.52
+.nodeset v(x_q5d)={vdd-0.81} v(xs_q5d)={vdd-0.81} v(xc_q5d.g2)={vdd-1.87} v(d_q5d)=0.02
+.nodeset v(x_q2a)={vdd-0.81} v(xs_q2a)={vdd-0.81} v(xc_q2a.g2)={vdd-1.89} v(d_q2a)=1.51
+.nodeset v(x_q2d)={vdd-0.81} v(xs_q2d)={vdd-0.81} v(xc_q2d.g2)={vdd-1.87} v(d_q2d)=0.01
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -573,3 +573,14 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   and the aggressor switches from 1 to 3 us; no KLU (it refuses the nodesets). Figures as before
   (`signoff sim signoff/rudbias.toml ripple --corner tt,ss_cold,ff_hot`): 0.124 % against nominal at tt,
   share errors 0.0067 / 0.0039 / 0.0128 %, peak-to-peak 2.96 / 2.44 / 2.84 %; 320 to 348 s a corner.
+
+## The stability bench's first operating point failed at three crossings
+- Failed: `make crossings` on c7d6e5f: stability's pass 1 (an .op from the seeds, the bench copies'
+  nodes unseeded) fell back to the transient op at ff 105 C 3.0 V, tt 105 C 3.0 V and ss -40 C 3.0 V
+  bcs ('DC solution failed', then 'timestep too small'); the bench refused each run. tt, ss_cold and
+  ff_hot converged by gmin stepping.
+- Cause: the copies' X, G2 and output nodes started at 0 V.
+- Fix: nodesets on the copies' nodes in benches/stability.sp, from the state at tt (PMOS cells' as VDD
+  less their drop). The six runs read 85.4 to 85.7 deg for master_n and 76.8 to 78.1 deg at worst; tt,
+  ss_cold and ff_hot as before (77.61, 77.23, 77.69 deg). Run with six at once, two pass-2 decks (about
+  4.5 GB each) were killed by the kernel for memory and run again two at a time.
