@@ -10,44 +10,47 @@ Every output has an always-on one-tenth replica that a test mux steers either to
 ATEST pad, where a production tester forces 1.5 V and reads the current.
 
 The whole circuit is in transistors and runs at the three corners of the sign-off; the beta-multiplier
-core and the output mirror array are drawn (short Magic Tcl scripts over the kit's device generators,
+core, the output mirror array and the decoupling block are drawn (short Magic Tcl scripts over the kit's device generators,
 common centroid with dummies), pass DRC and LVS, and every row of the whole circuit simulates their C-only
 extractions. A Python model of errors and noise (model/), fed by block runs at each corner, predicts
 the rejection against frequency, line regulation, ratio yield and noise, and agrees with the whole
-circuit's rejection at 1 MHz within 0.64 dB (bench model, model against the extracted core and array,
+circuit's rejection at 1 MHz within 0.45 dB (bench model, model against the extracted core and array,
 the CI run named under Results). The decoder is SystemVerilog (rtl/), checked by a
 self-checking Icarus bench and a reset test, and taken through the kit's stock OpenROAD flow (flow/); its
 transistor netlist is typed from the flow's synthesised netlist. The datasheet, with the tester's
 procedure and limits, is docs/datasheet.md. The start-up overshoot (design review D2) is met by the
-fourth start-up block: 10.7 % at worst in CI (ss_cold, 1 us ramp; 10.8 % on the 10 us ramp, which CI does not hold as an overshoot row: `signoff sim signoff/rudbias.toml startup --at ramp=1e-5` on a clone of 7cae39a carrying 0ec0651's start-up block, schematic start-up, core and array extracted) and 6.7 % at worst at the
-eleven crossings, where the start-up error 20 us after 3.0 V now holds too (0.805 % at worst; docs/crossings.md).
-Its release is slew-limited (settle and settle_b move in 0.2 to 0.3 us), so the whole-circuit transients
-cross it. What misses stands in `signoff/pending`: four rows that the sign-off command can't hold (LU.b and
+fourth start-up block: 8.7 % at worst in CI (ss_cold, 1 us ramp; 8.9 % on the 10 us ramp, which CI does
+not hold as an overshoot row, docs/datasheet.md) and 4.4 % at worst at the eleven crossings, where the
+start-up error 20 us after 3.0 V is 0.54 % at worst (ff 105 C 3.6 V wcs; over the second review's aim of
+0.5 %, design review F6; docs/crossings.md). Its release is slew-limited (settle and settle_b move in 0.2
+to 0.3 us), so the whole-circuit transients cross it. The mismatch rows, the rejection, noise and ripple
+benches take their operating points from the working state (benches/lib/seeds.inc, `make seeds`), not
+from a start-up transient; the startup bench holds start-up. What misses stands in `signoff/pending`: four rows that the sign-off command can't hold (LU.b and
 the wide-line space of the drawn blocks, measured by the project's own rule script).
 
 ## Results
 
-Figures from one run: `.ci/run` on a clean clone of commit 33cdb04, held to two cores (`env HOME=
-CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, as a two-core CI machine would run it, no other
-runs on the machine): 5,757 s (95.9 minutes) of wall time, 11,331 s of user and 72 s of system CPU time
-(/usr/bin/time -v), under the project's budget of 100 minutes and CI's two hours. It ended SIGNOFF OPEN on
-the two drawn blocks (their tool rows) and SIGNOFF PASS on the whole circuit: all 26 rows met and all three
-faults caught. Its ext figures equal those of the run of 0ec0651 (101.7 minutes, other runs on the
-machine's other cores) to the digits of the table below; the commits between change only comments and documents.
-The five costliest benches, in run time summed over their runs (each run's first to last file in
-build/signoff/rudbias, a fault's runs counted with their bench): atestmc 4,514 s (30 mismatch samples),
-startup 1,322 s (twelve runs: four ramps at three corners), pair 1,140 s (30 samples), the model bench
-1,025 s (three corners, and three more for the filter_cap_rail fault) and ripple 903 s (three corners).
-The cost table and the cuts that brought the sign-off from an estimated
-142 minutes to this are in docs/ci-cost.md (design review E5): damped on-die decoupling of both supplies
-(the bonds' ring at every switching edge held the solver at 10 ps steps), the KLU solver in the
-transient-only benches, the start-up bench without its 2 ns step guide, and the ripple bench at reltol
-1e-3 (its peak-to-peak is then an upper bound; the datasheet takes that figure from runs at 1e-4).
+Figures from one run: `.ci/run` on a clean clone of commit c7d6e5f, held to two cores (`env HOME=
+CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`): 3,231 s (53.8 minutes) of wall time, 6,174 s of
+user and 64 s of system CPU time, under the budget of 60 minutes (design review F7) and CI's two hours;
+for its first 35 minutes the crossings and stability runs of docs/crossings.md shared the machine's other
+six cores. It ended SIGNOFF OPEN on the core and the array (their tool rows), SIGNOFF PASS on the
+decoupling block and SIGNOFF PASS on the whole circuit: all 26 rows met and all three faults caught.
+Commit 553aed4 (nodesets on the stability bench's copies, for the crossings) and the documents after it
+were not run through `.ci/run`; on 553aed4 the stability bench reads the run's figures at the three
+corners (77.61 / 77.23 / 77.69 deg, `signoff sim crossings/crossings.toml stability`). The
+five costliest benches, in run time summed over their runs (each run's first to last file in
+build/signoff/rudbias, a fault's runs counted with their bench): atestmc 1,443 s (30 mismatch samples,
+eight operating points each), startup 1,246 s (twelve runs: four ramps at three corners), ripple 965 s
+(three corners), atest 849 s (three corners, and three more for the mux_enable_swap fault) and stability
+531 s; all benches 6,412 s against 11,828 s in the run of 33cdb04 (95.9 minutes). The costs and cuts are
+in docs/ci-cost.md. On the nominal sample the operating-point forms of atestmc and pair read as their
+transient forms within 0.001 % (`make forms` on the tree of c3bb89b; limits 1 and 2 %).
 The sign-off is `signoff`, a tool that the project needs and does not hold; only its last line SIGNOFF
 PASS is a sign-off. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and caps wcs), ff_hot (3.6 V,
 105 C, bcs). "Worst" is the worst output at that corner. Source: **ext** = the whole circuit with the
-core and the output mirror array as their C-only extractions (start-up, filters, mux and decoder stay
-schematic); **sch** = the same row on the all-schematic circuit (estimated wire loads), from
+core, the output mirror array and the decoupling block as their C-only extractions (start-up,
+filters, mux and decoder stay schematic); **sch** = the same row on the all-schematic circuit (estimated wire loads), from
 `signoff run signoff/rudbias.toml` on commit 842a871, for comparison; that circuit still had the first
 cut's start-up block and mux (before review D1 to D4), so its start-up figures are of that block.
 
@@ -55,25 +58,25 @@ cut's start-up block and mux (before review D1 to D4), so its start-up figures a
 |---|---|---|---|---|---|---|
 | DC line regulation, 3.0 to 3.6 V (%/V) | at most 1 | ext | 0.0177 | 0.0311 | 0.0118 | linereg |
 | | | sch | 0.018 | 0.028 | 0.013 | |
-| supply rejection at 1 MHz (dB) | at most -26 | ext | -34.6 | -33.9 | -35.2 | psrr (two-pass, .ac) |
+| supply rejection at 1 MHz (dB) | at most -26 | ext | -34.3 | -33.7 | -35.0 | psrr (.op from the working-state seeds, .ac) |
 | | | sch | -42.0 | -40.0 | -41.7 | |
 | sink compliance, 1.5 to 3.0 V against 2.0 V (%) | at most 1 | ext | 0.038 | 0.030 | 0.046 | compliance |
 | | | sch | 0.038 | 0.030 | 0.046 | |
-| 2:1 pair ratio error, mean -/+ 3 sigma, 30 samples (%) | within 2 | ext | -0.66 to +0.68 | | | pair (tt only) |
+| 2:1 pair ratio error, mean -/+ 3 sigma, 30 samples (%) | within 2 | ext | -0.66 to +0.68 | | | pair (tt only; one .op) |
 | | | sch | -0.78 to +0.80 | | | |
 | ATEST x 10 against the branch, every SEL code (%) | within 1 | ext | 0.0010 | 0.0013 | 0.0038 | atest |
 | | | sch | 0.0002 | 0.0000 | 0.0038 | |
-| ATEST x 10, every code, worst of 30 mismatch samples (%) | within 1 | ext | 0.67 | | | atestmc (project's row; a 50 ns step guide over the start-up release) |
+| ATEST x 10, every code, worst of 30 mismatch samples (%) | within 1 | ext | 0.67 | | | atestmc (project's row; one .op a SEL code) |
 | | | sch | 0.73 | | | |
 | test entry, other outputs against pre-test (%) | within 0.2 | ext | 0.003 | 0.004 | 0.001 | atest |
-| start-up, 20 us after 3.0 V, 1 us / 100 us ramps (%) | within 1 | ext | 0.159 / 0.002 | 0.635 / 0.000 | 0.021 / 0.034 | startup |
+| start-up, 20 us after 3.0 V, 1 us / 100 us ramps (%) | within 1 | ext | 0.066 / 0.006 | 0.346 / 0.001 | 0.082 / 0.041 | startup |
 | | | sch | 0.022 / 0.000 | 0.063 / 0.000 | 0.001 / 0.004 | |
-| start-up on a 10 us ramp (%) | within 1 | ext | 0.023 | 0.144 | 0.001 | startup (project's row, review D3) |
+| start-up on a 10 us ramp (%) | within 1 | ext | 0.063 | 0.059 | 0.048 | startup (project's row, review D3) |
 | start-up on a 10 ms ramp (%) | within 1 | ext | 0.003 | 0.000 | 0.006 | startup (project's row) |
-| settle opens after 3.0 V, 1 us ramp (us) | at most 16 | ext | 10.38 | 11.97 | 9.30 | startup (project's rows, review D1) |
+| settle opens after 3.0 V, 1 us ramp (us) | at most 16 | ext | 12.38 | 14.26 | 11.11 | startup (project's rows, review D1) |
 | least start-up detector ratio, copy to load | at least 3 | ext | 5.30 | 6.35 | 4.39 | startup (project's row, review D1) |
-| start-up overshoot, worst of 1 us, 100 us, 10 ms ramps (%) | at most 25 | ext | 0.3 | 10.7 | 0.1 | startup (project's row, review D2) |
-| ATEST forced during the ramp: outputs 20 us after 3.0 V (%) | within 1 | ext | 0.053 | 0.677 | 0.030 | atest_powerup (project's row, review D4) |
+| start-up overshoot, worst of 1 us, 100 us, 10 ms ramps (%) | at most 25 | ext | 0.2 | 8.7 | 0.1 | startup (project's row, review D2) |
+| ATEST forced during the ramp: outputs 20 us after 3.0 V (%) | within 1 | ext | 0.102 | 0.374 | 0.128 | atest_powerup (project's row, review D4) |
 | quiescent current, test mode off (uA) | at most 160 | ext | 98.7 | | | iq (tt only) |
 | | | sch | 98.6 | | | |
 | output noise of a 50 uA sink at 1 MHz (stretch, pA/rtHz) | at most 10 | ext | 1.84 | 1.49 | 2.27 | noise (estimate from .noise) |
@@ -84,22 +87,23 @@ cut's start-up block and mux (before review D1 to D4), so its start-up figures a
 | | | sch | 0.0002 | 0.0005 | 0.0026 | |
 | output ripple, peak-to-peak, aggressor on (reported, %) | none | ext | 2.9 | 2.4 | 2.8 | ripple (reltol 1e-3, an upper bound; at 1e-4: 2.2 at tt, 2.7 at ff_hot, two-core CI run of e9278d3) |
 | | | sch | 0.84 | 0.69 | 0.96 | |
-| loop phase margin, every regulated cascode (deg) | at least 60 | ext | 77.6 | 77.2 | 77.7 | stability (two-pass, .ac) |
+| loop phase margin, every regulated cascode (deg) | at least 60 | ext | 77.6 | 77.2 | 77.7 | stability (.op, .ac; the masters opened in place) |
 | least M2 saturation margin (review R3, goal, mV) | at least 50 | ext | 218 | 185 | 289 | stability |
 | core's own line regulation (%/V) | at most 1 | ext (core alone) | 0.0140 | 0.0266 | 0.0073 | core_linereg (signoff/rudbias_core.toml) |
 | array's own sink compliance, nb fed by 10 uA (%) | at most 1 | ext (array alone) | 0.039 | 0.025 | 0.065 | mirrors_compliance (signoff/rudbias_mirrors.toml) |
-| model agreement: model against transistors, rejection at 1 MHz, worst output (dB) | at most 3 | model / ext | 0.64 | 0.17 | 0.16 | model (block runs and the whole circuit) |
-| the model's own worst rejection at 1 MHz (dB) | at most -26 | model | -34.7 | -34.0 | -35.4 | model (project's row) |
+| model agreement: model against transistors, rejection at 1 MHz, worst output (dB) | at most 3 | model / ext | 0.45 | 0.15 | 0.15 | model (block runs and the whole circuit) |
+| the model's own worst rejection at 1 MHz (dB) | at most -26 | model | -34.4 | -33.7 | -35.2 | model (project's row) |
 | | | model / sch | 0.07 (-38.0) | (stopped) | 0.16 (-39.1) | `signoff sim ... model --schematic` at ebb283d (docs/failures.md) |
 | decoder: self-checking bench failures; enables not 0 in the reset test | 0; 0 | RTL and its transistor netlist's cells | 0; 0 | | | logic (Icarus, no corners; 608 vectors each) |
 | decoder after the stock flow: setup slack, hold slack (ns); route violations | at least 0; at least 0; 0 | routed, slow and fast Liberty, 5 % derate | 6.13; 0.24; 0 | | | flow (no corners) |
 
-The stability bench opens each loop on its own copies of the cells (schematic devices, no wiring
-capacitance), so its ext figures equal the schematic's. ATEST's pad current with the force applied
+The stability bench opens master_n and master_p in place, with their extracted wiring (85.5 and 87.0
+deg at worst, design review F2), and the feeder, outputs and replicas on copies of the cells (schematic
+devices, no wiring capacitance), so those figures equal the schematic's. ATEST's pad current with the force applied
 during the ramp peaks at 9.7 / 18.3 / 10.5 uA (tt / ss_cold / ff_hot) and is below 0.03 nA 20 us after
 3.0 V (atest_powerup). The extracted array costs the source outputs 6 to 7 dB of rejection against the
 schematic, and their ripple under the aggressor reads about three times the schematic's; every row still
-holds, the rejection by 7.9 dB. The rejection gained about 1 dB at each corner with the fourth start-up
+holds, the rejection by 7.7 dB. The rejection gained about 1 dB at each corner with the fourth start-up
 block (-33.6 / -33.1 / -34.3 dB before, CI run of affe46d); its copies of master_p's M1 hang gate
 capacitance from pb to their channels at VDD, which would pull pb towards VDD, but no run has separated
 that from the rest of the change. The loss is on the source gate lines, not on the outputs' wiring: the
@@ -121,9 +125,11 @@ crossings of the specification's ranges (outside CI) are in docs/crossings.md.
 |---|---|---|---|---|
 | rudbias_core | `layout/rudbias_core.tcl` | 110.8 x 69.3 um | DRC clean, LVS match, C-only extraction (371 fF of wiring) | core line regulation 0.014 / 0.027 / 0.0073 %/V (tt / ss_cold / ff_hot), extracted |
 | rudbias_mirrors | `layout/rudbias_mirrors.tcl` | 372.4 x 490.8 um | DRC clean, LVS match, C-only extraction | sink compliance with nb fed by 10 uA: 0.039 / 0.025 / 0.065 %, extracted |
+| rudbias_decap | `layout/rudbias_decap.tcl` | 331.8 x 84.1 um | DRC clean, LVS match, C-only extraction | peak impedance behind the bonds 1.61 / 1.62 / 1.64 sqrt(L/C), extracted |
 
 Figures from `signoff run signoff/rudbias_core.toml` and `signoff run signoff/rudbias_mirrors.toml` in the
-CI run named under Results (affe46d), extracted. The project's own rule script (`make rules`, layout/rules.py) reads
+CI run of affe46d, and from `signoff run signoff/rudbias_decap.toml` in the CI run named under Results,
+extracted. The project's own rule script (`make rules`, layout/rules.py) reads
 LU.b 8.23 um (core) and 14.47 um (array) against 20 um, and a least wide-line space margin of +1.28 um and
 +1.02 um. The core: M1 and four M2 units as Dn M2 M2 M1 M2 M2 Dn, the PMOS mirror units interdigitated
 between dummies, the rppd as six 10.8 um strips between dummy strips. The array: 70 NMOS and 109 PMOS unit
@@ -135,6 +141,7 @@ supply rejection (docs/failures.md).
 
 ![core](docs/layout_rudbias_core.png)
 ![mirror array](docs/layout_rudbias_mirrors.png)
+![decoupling](docs/layout_rudbias_decap.png)
 
 ## Set-up
 
@@ -150,8 +157,8 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
       make typical
 
 - The tests, as CI runs them (unit tests, both layouts built and measured by the project's rule script,
-  `signoff run` whole on signoff/rudbias_core.toml, signoff/rudbias_mirrors.toml and
-  signoff/rudbias.toml, the pending list):
+  `signoff run` whole on signoff/rudbias_core.toml, signoff/rudbias_mirrors.toml,
+  signoff/rudbias_decap.toml and signoff/rudbias.toml, the pending list):
 
       make test
 
@@ -168,20 +175,25 @@ at the production test's conditions (crossings/tester.toml: 27 C, tt and the fou
 benches behind the limits' guard band; `make startup-ramps` runs the start-up bench on 10 us, 1 ms and
 10 ms ramps at every corner; `make crossings` runs the shortest benches at the crossings of the specification's ranges
 (crossings/crossings.toml; figures in docs/crossings.md); `make extracted` runs the binding rows through
-extracted/extracted.toml. None of these is part of CI.
+extracted/extracted.toml; `make seeds` types benches/lib/seeds.inc, the working state that the
+operating-point benches start from, from short transients of the nominal circuit at tt; `make forms` runs
+atestmc and pair in their operating-point and transient forms on the nominal sample. None of these is part
+of CI.
 
 ## Layout of the repository
 
 - `ip/`: one hand-written SPICE subcircuit a block; `ip/rudbias.sp` only wires them.
-- `layout/`: the drawn blocks' Magic Tcl scripts (`rudbias_core.tcl`, `rudbias_mirrors.tcl`), the
+- `layout/`: the drawn blocks' Magic Tcl scripts (`rudbias_core.tcl`, `rudbias_mirrors.tcl`,
+  `rudbias_decap.tcl`), the
   EXTBlock step for the rppd (`extblock.py`), the project's rule script (`rules.py`: LU.b and the
   wide-line spacing) and the PNG plotter (`plot.py`).
 - `benches/`: plain ngspice decks, one per bench of the sign-off (`linereg`, `psrr`, `compliance`, `pair`,
   `atest`, `atestmc`, `atest_powerup`, `startup`, `iq`, `noise`, `ripple`, `stability`, and the drawn
   blocks' `core_linereg`, `mirrors_compliance`); `benches/lib/` the harness (package, loads, aggressor,
   tester, power-up order); `benches/blocks/` the block benches; `benches/post/figures.py` turns each deck's
-  measurements into its figures; `benches/twopass.py` runs the small-signal benches from the transient's
-  end state.
+  measurements into its figures; `benches/seeds.py` types `benches/lib/seeds.inc` (`make seeds`), from
+  which atestmc, pair, psrr, noise and the model's sweep take their operating points; `benches/twopass.py`
+  runs the stability bench in two passes, `benches/inplace.py` opens its masters in place.
 - `model/`: the model of errors and noise (`rudbias_model.py`, one function a relation; `params.py` reads
   and checks a run's parameters; `report.py` writes docs/model.md and the rejection plot);
   `benches/model_bench.py` is its sign-off bench (block runs in `benches/model_blocks/`, then the whole
@@ -191,9 +203,9 @@ extracted/extracted.toml. None of these is part of CI.
 - `flow/`: the decoder's flow over the stock OpenROAD flow (`run.sh`, `config.mk`, `constraint.sdc` and
   the kit's track and grid settings), the readers of its reports (`report.py`) and the script that types
   ip/rudbias_dec.sp from its synthesised netlist (`dec_netlist.py`).
-- `signoff/`: the configurations (`rudbias.toml`, kind models, the whole circuit; `rudbias_core.toml` and
-  `rudbias_mirrors.toml`, kind analog, the drawn blocks), the locked limits (`rudbias.limits.toml`) and
-  the pending list. `crossings/` and `extracted/` hold configurations outside CI.
+- `signoff/`: the configurations (`rudbias.toml`, kind models, the whole circuit; `rudbias_core.toml`,
+  `rudbias_mirrors.toml` and `rudbias_decap.toml`, kind analog, the drawn blocks), the locked limits (`rudbias.limits.toml`) and
+  the pending list. `crossings/`, `extracted/` and `forms/` hold configurations outside CI.
 - `docs/`: the datasheet (`datasheet.md`), the model's record (`model.md`), the project's review table
   (`design-review.md`), design failures met (`failures.md`), the crossings (`crossings.md`), the plots
   and their script (`plots/curves.py`).

@@ -6,6 +6,24 @@ figures that those bench changes moved. Design review E5 asks for a two-core CI 
 named in the README: the first section gives it and the cuts made after the estimate; the sections after
 it are the estimate at commit acbe492 (its 'Not done' is of that estimate).
 
+## Operating points in place of start-up transients (design review F7)
+
+- Run: `.ci/run` on a clean clone of commit c7d6e5f, `env HOME= CI=true taskset -c 0,1 /usr/bin/time -v
+  bash .ci/run`: 3,231 s (53.8 minutes) wall, 6,174 s user and 64 s system CPU time, SIGNOFF PASS on the
+  whole circuit and on the decoupling block; for its first 35 minutes the crossings and stability runs of
+  docs/crossings.md ran on the machine's other six cores.
+- Run time summed over each bench's runs (first to last file of each run folder, a fault's runs with
+  their bench): atestmc 1,443 s, startup 1,246 s, ripple 965 s, atest 849 s, stability 531 s, model
+  428 s, compliance 251 s, pair 197 s, atest_powerup 160 s, linereg 137 s, flow 81 s, noise 61 s, iq
+  36 s, psrr 28 s; 6,412 s in all, against 11,828 s in the run of 33cdb04.
+- What changed: atestmc takes one .op a SEL code (47 s a sample, was about 150 s) and pair one .op (6 s,
+  was 38 s), psrr, noise and the model's whole-circuit sweep one run each, ripple a transient of the
+  aggressor alone, all from benches/lib/seeds.inc (`make seeds`); stability's first pass is an .op from
+  the seeds (173 to 181 s a corner, was 208 to 365 s). The startup, atest, atest_powerup, compliance,
+  linereg and iq benches still start the IP by a supply ramp.
+- The run before, of 2a06e33 (47.6 minutes), ended SIGNOFF FAIL: the ripple bench's start-up transient
+  stopped at tt (docs/failures.md); c7d6e5f starts that bench in the working state.
+
 ## After the cuts: the two-core run
 
 - Latest run: `.ci/run` on a clean clone of commit 33cdb04 (0ec0651 with comments and documents changed),

@@ -21,7 +21,34 @@ psrr, stability and atest there, and startup on the 1 us ramp. VDDD is 1.08 V at
 | sf_m40_3v0 | sf | 3.0 V | -40 C | typ |
 | fs_105_3v6 | fs | 3.6 V | 105 C | typ |
 
-## With h2's longer hold (design review F6; the committed design)
+## Benches from the working-state seeds (design review F7; the committed design)
+
+Run: `make crossings` on commit c7d6e5f (linereg, psrr, stability and atest; it stopped on the stability
+failures below, and its startup step, on the 1 us ramp, was run by hand with the same command), the split decoupling block and h2's longer hold in place; core and output mirror array extracted
+(C only). psrr now starts from the seeds' operating point; it converged by Newton at every crossing.
+stability's first operating point fell back to the transient op at ff_105_3v0, tt_105_3v0 and
+ss_m40_3v0_bcs and the bench refused those runs; with nodesets on its bench copies (commit 553aed4) the
+three read as below (`signoff sim crossings/crossings.toml stability --corner ...`). The startup figures
+with the split decoupling block: start-up error 0.471 % at ff_m40_3v6_wcs and 0.537 % at ff_105_3v6_wcs
+(over the review's aim of 0.5 %), overshoot 4.39 % at worst (ss_m40_3v0; 4.42 % below), settle opening
+14.30 us after 3.0 V at worst (tt_105_3v0); every other figure within a few thousandths of the section
+below.
+
+| corner | line reg. %/V | rejection dB | atest % | master_n / master_p / worst phase margin, deg |
+|---|---|---|---|---|
+| ss_m40_3v0 | 0.0229 | -34.17 | 0.0011 | 85.51 / 87.24 / 77.00 |
+| ss_m40_3v6 | 0.0229 | -32.79 | 0.0007 | 85.51 / 87.23 / 76.95 |
+| ff_105_3v0 | 0.0174 | -36.25 | 0.0013 | 85.73 / 87.13 / 78.08 (553aed4) |
+| ff_m40_3v6_bcs | 0.0344 | -32.62 | 0.0039 | 85.11 / 87.14 / 76.79 |
+| ff_m40_3v6_wcs | 0.0715 | -31.97 | 0.0073 | 85.36 / 87.35 / 77.27 |
+| tt_m40_3v6 | 0.0315 | -32.62 | 0.0021 | 85.37 / 87.24 / 76.98 |
+| tt_105_3v0 | 0.0108 | -36.45 | 0.0012 | 85.83 / 87.13 / 78.00 (553aed4) |
+| ss_m40_3v0_bcs | 0.0175 | -34.31 | 0.0005 | 85.39 / 87.14 / 76.76 (553aed4) |
+| ff_105_3v6_wcs | 0.0257 | -34.43 | 0.0103 | 85.91 / 87.22 / 78.37 |
+| sf_m40_3v0 | 0.0325 | -34.17 | 0.0011 | 85.44 / 87.22 / 77.01 |
+| fs_105_3v6 | 0.0116 | -34.88 | 0.0025 | 85.78 / 87.15 / 77.99 |
+
+## With h2's longer hold (design review F6)
 
 Run: `signoff sim crossings/crossings.toml startup --corner <the eleven> --at ramp=1e-6 -j 2 --out
 build/xall` on the circuit of commit 68f6abc (XCH2 1.0 pF in place of 0.43 pF; the other benches were

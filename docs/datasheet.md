@@ -7,12 +7,12 @@ C-only extractions from the drawn layout (start-up block, filters, mux and decod
 at the same corner; **block** = a block bench on schematics (benches/blocks/, plain ngspice at tt unless
 its run says otherwise).
 Runs:
-- RUN_CI: `.ci/run` on a clean clone of commit 0ec0651 held to two cores (`taskset -c 0,1`), 6,099 s (101.7 minutes) of
-  wall time (the same command on 33cdb04, which changes only comments and documents, gave every figure
-  again to the digits printed here in 5,757 s, 95.9 minutes); it ended SIGNOFF OPEN on the two drawn
-  blocks (their tool rows) and SIGNOFF PASS on the whole
-  circuit, every row met and all three faults caught (README, Results); every ext figure below is from it
-  unless its row names another run;
+- RUN_CI: `.ci/run` on a clean clone of commit c7d6e5f held to two cores (`taskset -c 0,1`), 3,231 s
+  (53.8 minutes) of wall time; it ended SIGNOFF OPEN on the core and the array (their tool rows), SIGNOFF
+  PASS on the decoupling block and on the whole circuit, every row met and all three faults caught
+  (README, Results); the mismatch rows, rejection, noise, ripple and the model's sweep from operating
+  points started in the working state (design review F7); every ext figure below is from it unless its
+  row names another run;
 - RUN_RIPPLE: the ripple bench at reltol 1e-4 at tt and ff_hot, in a two-core `.ci/run` of commit e9278d3
   (the same circuit; that run stopped later in the ripple bench at ss_cold, docs/failures.md), for the
   peak-to-peak ripple, which RUN_CI's reltol 1e-3 overstates;
@@ -29,7 +29,8 @@ Runs:
 - RUN_SPREAD: `taskset -c 3,4 make core-spread` at commit 1c30a0d (the block benches core_temp and
   core_mc on the schematic core, plain ngspice, at tt and the same four pairs at 3.3 V: the reference's
   temperature coefficient from 24 to 30 C, and 30 fixed-seed mismatch samples at 27 C).
-RUN_CI, RUN_CURVES and RUN_TESTER hold the committed circuit; RUN_RIPPLE holds the fourth start-up block
+RUN_CI holds the committed circuit; RUN_CURVES and RUN_TESTER hold it before the split decoupling block
+and h2's longer hold (design review F1, F6), whose DC state is the same; RUN_RIPPLE holds the fourth start-up block
 before its release was slew-limited (the same circuit once started); RUN_MC, RUN_SWEEPS and RUN_SPREAD
 are of the earlier circuit (the first cut's start-up
 block, no decoupling), whose core, filters and array are the same.
@@ -114,19 +115,19 @@ figure it stands beside the transistors', not in place of them.
 | 2:1 pair yield within 2 % | 1000 model samples, each corner | 100 | 100 | 100 | % | | model, RUN_SWEEPS | |
 | DC line regulation, worst output | VDD 3.0 to 3.6 V | 0.0118 (ff_hot) | 0.0177 | 0.0311 (ss_cold) | %/V | at most 1 | ext, RUN_CI (linereg) | no |
 | | model (small signal at 1 Hz) | 0.0126 (tt) | 0.0126 | 0.0322 (ff_hot) | %/V | | model, RUN_SWEEPS | |
-| supply rejection at 1 MHz, worst output | 20 log10((dI/I)/(dV/V)) from .ac | -35.3 (ff_hot) | -34.6 | -33.9 (ss_cold) | dB | at most -26 | ext, RUN_CI (psrr) | no |
+| supply rejection at 1 MHz, worst output | 20 log10((dI/I)/(dV/V)) from .ac | -35.0 (ff_hot) | -34.3 | -33.7 (ss_cold) | dB | at most -26 | ext, RUN_CI (psrr) | no |
 | | model | -34.5 (ff_hot) | -33.7 | -33.1 (ss_cold) | dB | within 3 dB of the transistors | model, RUN_SWEEPS; agreement 0.15 to 0.35 dB | |
 | sink compliance | each sink from 1.5 to 3.0 V against its 2.0 V value | 0.030 (ss_cold) | 0.038 | 0.046 (ff_hot) | % | at most 1 | ext, RUN_CI (compliance) | no |
 | output noise of a 50 uA sink at 1 MHz | .noise about the operating point (an estimate) | 1.49 (ss_cold) | 1.84 | 2.27 (ff_hot) | pA/rtHz | at most 10 (stretch) | ext, RUN_CI (noise) | no |
 | | model | 1.49 (ss_cold) | 1.83 | 2.26 (ff_hot) | pA/rtHz | | model, RUN_SWEEPS | |
 | output ripple, peak to peak | modem's inverter bank at 100 MHz on the shared VSS bond | 2.4 (ss_cold) | 2.2 | 2.7 (ff_hot) | % | reported | ext, RUN_RIPPLE (tt, ff_hot at reltol 1e-4); ss_cold from RUN_CI at reltol 1e-3, an upper bound | no |
-| start-up: every output against its final value 20 us after VDD passes 3.0 V | 1 us ramp | 0.021 (ff_hot) | 0.159 | 0.635 (ss_cold) | % | within 1 | ext, RUN_CI (startup) | no |
-| | 10 us, 100 us, 10 ms ramps | | | 0.144 (ss_cold, 10 us) | % | within 1 | ext, RUN_CI (startup) | no |
-| start-up: time until every output stays within 1 % | 1 us ramp, after VDD passes 3.0 V | 15.3 (ff_hot) | 17.0 | 18.1 (ss_cold) | us | 20 | ext, RUN_CI (startup, time_to_1pct_us) | no |
-| start-up overshoot, worst output | peak against final value, 1 us, 100 us and 10 ms ramps | 0.14 (ff_hot) | 0.25 | 10.7 (ss_cold, 1 us) | % | at most 25 (design review D2) | ext, RUN_CI (startup); 10.8 % at ss_cold on the 10 us ramp (`signoff sim ... startup --at ramp=1e-5` on a clone of 7cae39a carrying 0ec0651's start-up block) | no |
-| filter bypass (settle) opens | after VDD passes 3.0 V, 1 us ramp | 9.30 (ff_hot) | 10.38 | 11.97 (ss_cold) | us | at most 16 | ext, RUN_CI (startup) | no |
+| start-up: every output against its final value 20 us after VDD passes 3.0 V | 1 us ramp | 0.066 (tt) | 0.066 | 0.346 (ss_cold) | % | within 1 | ext, RUN_CI (startup) | no |
+| | 10 us, 100 us, 10 ms ramps | | | 0.063 (tt, 10 us) | % | within 1 | ext, RUN_CI (startup) | no |
+| start-up: time until every output stays within 1 % | 1 us ramp, after VDD passes 3.0 V | 15.4 (ff_hot) | 16.8 | 17.2 (ss_cold) | us | 20 | ext, RUN_CI (startup, time_to_1pct_us) | no |
+| start-up overshoot, worst output | peak against final value, 1 us, 100 us and 10 ms ramps | 0.12 (ff_hot) | 0.18 | 8.7 (ss_cold, 1 us) | % | at most 25 (design review D2) | ext, RUN_CI (startup); 8.9 % at ss_cold on the 10 us ramp (`signoff sim signoff/rudbias.toml startup --corner tt,ss_cold,ff_hot --at ramp=1e-6,1e-5,1e-4,1e-2` on 68f6abc, h2's longer hold, one decoupling device a supply) | no |
+| filter bypass (settle) opens | after VDD passes 3.0 V, 1 us ramp | 11.11 (ff_hot) | 12.38 | 14.26 (ss_cold) | us | at most 16 | ext, RUN_CI (startup) | no |
 | quiescent current | test mode off, outputs excluded | | 98.7 | | uA | at most 160 at tt | ext, RUN_CI (iq) | yes (IDD) |
-| loop phase margin, every regulated cascode | with its load | 77.2 (ss_cold) | 77.6 | 77.7 (ff_hot) | deg | at least 60 | schematic copies of the cells, RUN_CI (stability) | no |
+| loop phase margin, every regulated cascode | with its load | 77.2 (ss_cold) | 77.6 | 77.7 (ff_hot) | deg | at least 60 | masters in place (85.5 deg and more), the rest on schematic copies of the cells, RUN_CI (stability) | no |
 | ATEST x 10 against the selected output | every SEL code, nominal devices | 0.0010 (tt) | 0.0010 | 0.0038 (ff_hot) | % | within 1 | ext, RUN_CI (atest) | it is the test |
 | | every code, worst of 30 mismatch samples, tt | | | 0.67 | % | within 1 | ext, RUN_CI (atestmc) | |
 | | replica against its branch: sigma, worst code | 0.194 (ff_hot) | 0.258 | 0.317 (ss_cold) | % | | model, RUN_SWEEPS | |

@@ -2,7 +2,7 @@
 
 The findings of the plan's review (R1 to R5, in "rudbias: design review of the plan") and the cases of
 the second review of the plan (C1, C2), of the third (D1 to D4, on start-up at the crossings) and of the
-review of the landed design (E1 to E5), each with the bench that tests it and the figure it printed.
+review of the landed design (E1 to E5) and of its second round (F1, F2, F6, F7), each with the bench that tests it and the figure it printed.
 The figures of R1 to R5, C1 and C2 are from the schematic (transistors, estimated wire loads), with the
 extracted array's and the model's figures added where a row names them; those of D1 to D4 and E1 to E5
 from the whole circuit with the core and the output mirror array drawn and extracted (C only), unless a
@@ -27,7 +27,11 @@ runs named `signoff sim` are single benches run while designing.
 | E2 | the model agrees with the transistors by construction: its rejection and line regulation solve the extracted array's measured port admittances with the filter's R and C, so a wiring slip moves model and transistors together and no path is named; its cascode output conductance misses the measured one by 170x at tt and 500x at ff_hot | open, for the next work: rejection and line regulation as a sum of named paths (the filtered line's coupling to the wrong rail, the master's ripple through the filter, the core's supply sensitivity, the output's own conductance and capacitance), with the coupling capacitances read from the netlist that the bench simulates; the Y-matrix solution kept only as a cross-check | model (row model_agreement with the path model alone, every corner; a table of each output's path shares at 1 MHz in docs/model.md; hand-solved pytest cases per path) | today model_agreement reads 0.35 dB (the Y-matrix model, CI run of affe46d); not yet run with a path model |
 | E3 | the drawn array loses 7 to 9 dB of rejection on the source gate lines: the extraction puts 10.7 fF from pbf and 15.2 fF from pb to VSS, and the filter's bypass adds an NMOS junction (about 4 fF) from pbf to VSS; pbf then sits about 0.8 mV/V off VDD, which the sources' gm/I (about 8 /V) turn into about -33.5 dB | open, for the next work: pb and pbf only over the VDD-tied n-well or under a VDD shield, nb and nbf over VSS; each bypass of the line's own device type; a larger cmim where the area allows | psrr on the extracted array at every corner and at the crossings, with each gate line's extracted capacitance to each rail printed beside it (a run to be named in the README) | extracted array -33.6 / -33.1 / -34.3 dB at tt / ss_cold / ff_hot against -42.0 / -40.0 / -41.7 dB on the schematic (CI run of a37865c); -31.6 dB at ff -40 C 3.6 V bcs (`make crossings` at a37865c); the capacitances from the array's extraction in a `signoff run` of d2cc07e. The output pins' own 3 to 9 fF are worth about -49 dB |
 | E4 | the filters and the wiring between blocks are neither drawn nor estimated: nb, nbf, pb, pbf, settle and the replicas carry no wire load between the blocks, and the filters' cmim, rhigh and leads are ideal | open, for the next work: both filters drawn beside the array over their own rails; the wires between blocks estimated from a floorplan (per-micron capacitance to each rail beside each) until the whole IP is drawn | the filters' own configuration (DRC, LVS, one row on each block alone) and psrr with the filters' layout keys | not yet run: every whole-circuit figure in this table is on the drawn core and array with ideal filters and no wire load between blocks |
-| E5 | the sign-off might not fit CI's two hours on a two-core machine: a clean clone held to two cores was still in the whole-circuit configuration after 71 minutes; the cost table put `make test` at 16,990 CPU s, 142 minutes on two cores | most of the time was the package, not settling: each bond's 1 nH on its 0.3 pF pad rang at every switching edge and the solver followed it in 10 ps steps (3,000 of the atest bench's 3,933 time points). Fixed by damped on-die decoupling of VDD and VDDD (ip/rudbias_decap.sp), the KLU solver in the transient-only benches, the start-up bench on its own 50-segment ramp without the 2 ns guide, and the ripple bench at reltol 1e-3; no row, corner, crossing or sample dropped (docs/ci-cost.md) | `.ci/run` on a clean clone under `taskset -c 0,1` and `/usr/bin/time -v`, named in the README under Results | 5,757 s (95.9 minutes) wall, 11,331 s user CPU (the two-core CI run of 33cdb04, no other runs on the machine; met); 6,099 s (101.7 minutes) wall, 12,008 s user CPU (the CI run of 0ec0651, other runs on the other cores: the atestmc bench's 30 samples took about 5,000 s of run time against 3,700 s in the run of 7cae39a); 5,182 s and 10,112 s in the run of 3565efa; single runs, old against new: atest at ss_cold 445 to 106 CPU s, an atestmc sample 204 to 128 s, a start-up run at tt on the 1 us ramp 100 to 65 s, the ripple bench at tt about 600 to 260 s (docs/ci-cost.md, 'After the cuts') |
+| E5 | the sign-off might not fit CI's two hours on a two-core machine: a clean clone held to two cores was still in the whole-circuit configuration after 71 minutes; the cost table put `make test` at 16,990 CPU s, 142 minutes on two cores | most of the time was the package, not settling: each bond's 1 nH on its 0.3 pF pad rang at every switching edge and the solver followed it in 10 ps steps (3,000 of the atest bench's 3,933 time points). Fixed by damped on-die decoupling of VDD and VDDD (ip/rudbias_decap.sp), the KLU solver in the transient-only benches, the start-up bench on its own 50-segment ramp without the 2 ns guide, and the ripple bench at reltol 1e-3; no row, corner, crossing or sample dropped (docs/ci-cost.md) | `.ci/run` on a clean clone under `taskset -c 0,1` and `/usr/bin/time -v`, named in the README under Results | 5,757 s (95.9 minutes) wall, 11,331 s user CPU (the two-core CI run of 33cdb04, no other runs on the machine; met); 6,099 s (101.7 minutes) wall, 12,008 s user CPU (the CI run of 0ec0651, other runs on the other cores: the atestmc bench's 30 samples took about 5,000 s of run time against 3,700 s in the run of 7cae39a); 5,182 s and 10,112 s in the run of 3565efa; single runs, old against new: atest at ss_cold 445 to 106 CPU s, an atestmc sample 204 to 128 s, a start-up run at tt on the 1 us ramp 100 to 65 s, the ripple bench at tt about 600 to 260 s (docs/ci-cost.md, 'After the cuts'); 53.8 minutes on a clean clone of c7d6e5f, with the operating-point benches of F7 |
+| F1 | the decoupling block could not be drawn: one cap_cmim of 115 um x 115 um on VDD and one of 81 um x 81 um on VDDD, against MIM.g's 75 um x 75 um | three units of 66.4 um on VDD and two of 57.3 um on VDDD (same areas), each group behind its rsil (5.8 and 11.5 ohm at 1 GHz against sqrt(L/C) 7.1 and 10 ohm); drawn in layout/rudbias_decap.tcl; every whole-circuit row simulates its extraction | decap (row decap_peak_impedance of signoff/rudbias_decap.toml, with its DRC and LVS); `make rules` | peak impedance behind the bonds 1.607 / 1.618 / 1.636 sqrt(L/C) at tt / ss_cold / ff_hot against at most 2 (extracted), DRC and LVS clean; every cmim of the IP is within MIM.g (the filters' 75 um x 75 um the largest); two-core CI run of c7d6e5f (README, Results) |
+| F2 | the masters' loops were opened on unloaded bench copies | master_n and master_p opened in place: benches/inplace.py moves the M3 gates of Xmn and Xmp onto xmn_s and xmp_s in a copy of the run's netlist (schematic or flat extraction), probes between X and XS; the feeder stays on its copy (opened in place, pb - M4 - G2 - X - M1 - pb is a positive loop, of gain 5 at ff_hot) | stability (row loop_stability: pm_master_n_deg and pm_master_p_deg in worst_pm_deg) | pm_master_n_deg 85.67 / 85.63 / 85.52, pm_master_p_deg 87.20 / 87.34 / 87.02, worst_pm_deg 77.61 / 77.23 / 77.69 at tt / ss_cold / ff_hot (extracted array; `signoff sim ... stability` on the tree of 61fc752, again in the CI run of c7d6e5f); at the eleven crossings 85.1 to 85.9 and 87.1 to 87.4 deg (docs/crossings.md) |
+| F6 | the start-up error had a fifth of its margin left at ff -40 C 3.6 V wcs: 0.805 % at 20 us against 1 % | h2's hold 0.43 to 1.0 pF (XCH2 26u): nb and pb settle with the bypass closed, settle falls 1.2 to 2.8 us later | startup (rows startup, startup_settle_time at every corner; `make crossings` at the eleven crossings) | 0.471 % at ff -40 C 3.6 V wcs; 0.537 % at ff 105 C 3.6 V wcs, over the aim of 0.5 % (four attempts in docs/failures.md; the sources' cascode gates still slew there); settle opens at most 14.30 us after 3.0 V (limit 16); crossings of 68f6abc (docs/crossings.md) |
+| F7 | the mismatch rows were most of the sign-off's cost: atestmc's 30 samples each an 80 us transient (4,514 s), pair's 30 a 45 us one (1,140 s) | one .op a SEL code (atestmc) and one with test mode off (pair), started by benches/lib/seeds.inc, the working state of each mode typed by benches/seeds.py (`make seeds`); a transient-op fallback fails the run; psrr, noise and the model's sweep the same, stability's pass 1 an .op from the seeds | atestmc, pair (rows atest_ratio_mismatch, pair_ratio); `make forms` (each in its transient form, nominal sample) | nominal sample, op against transient form: atestmc worst 0.0002 against 0.0010 %, pair 0.0001 % in both (limit 1 and 2 %); samples 1 and 2 read the transient's currents to 0.003 %; two-core `.ci/run` on a clean clone of c7d6e5f 53.8 minutes (was 95.9), SIGNOFF PASS, atestmc 1,443 s and pair 197 s of run time (were 4,514 and 1,140 s) |
 
 ## Notes on the figures
 
