@@ -134,7 +134,7 @@ forms: layout
 # The crossings of the specification's ranges (crossings/crossings.toml adds their corners to the whole
 # configuration), outside CI: the shortest benches, start-up on the 1 us ramp; figures in
 # build/crossings/*/spec/table.md and values.csv, recorded in docs/crossings.md.
-CROSSINGS := ss_m40_3v0,ss_m40_3v6,ff_105_3v0,ff_m40_3v6_bcs,ff_m40_3v6_wcs,tt_m40_3v6,tt_105_3v0,ss_m40_3v0_bcs,ff_105_3v6_wcs,sf_m40_3v0,fs_105_3v6
+CROSSINGS := ss_m40_3v0,ss_m40_3v6,ff_105_3v0,ff_m40_3v6_bcs,ff_m40_3v6_wcs,tt_m40_3v6,tt_105_3v0,ss_m40_3v0_bcs,ff_105_3v6_wcs,sf_m40_3v0,fs_105_3v6,ss_105_3v0_wcs,ss_105_3v6_wcs
 crossings: layout
 	signoff sim crossings/crossings.toml linereg psrr stability atest --corner $(CROSSINGS) -j $(CORES) --out build/crossings/benches
 	signoff sim crossings/crossings.toml startup --corner $(CROSSINGS) --at ramp=1e-6 -j $(CORES) --out build/crossings/startup

@@ -107,10 +107,12 @@ let t20 = tcross + 20u
 let tend = tramp + 150u
 let tfin = tend - 10u
 let tstep = tend / 20000
-* largest step: 100 ns, or a 2000th of a slow ramp (the supply moves 1.7 mV a step on the 10 ms ramp).
-* With 1 us, a step across the 1 us ramp at tt jumped to where Newton failed ('timestep too small' at
-* 0.16 to 0.31 us, no node outside the rails in a 2 ns-step rerun); 100 ns completes every ramp.
-let tmaxv = tramp / 2000
+* largest step: 100 ns, or a 4000th of a slow ramp (the supply moves 0.8 mV a step on the 10 ms ramp;
+* at a 2000th the 10 ms ramp at tt stopped with 'timestep too small' at 3.03 ms, VDD 1.0 V, as the
+* detectors let h go). With 1 us, a step across the 1 us ramp at tt jumped to where Newton failed
+* ('timestep too small' at 0.16 to 0.31 us, no node outside the rails in a 2 ns-step rerun); 100 ns
+* completes every ramp.
+let tmaxv = tramp / 4000
 if tmaxv < 100n
   let tmaxv = 100n
 end

@@ -13,10 +13,9 @@
 *   settle    output, high from power-up until sense, msn and msp all read current, the floor has faded
 *             and master_p's copy lies inside the window (pb near its final level), plus a hold
 *   settle_b  its complement (also holds the mux's channels deselected)
-* Sequence: detectors read current -> h rises from VSS (~0.5 V/us) -> pb's floor fades (h from about 1 V
-* to VDD - |VT|) -> h2 rises once h is past hb's threshold (about 1 V: as the floor begins to fade) and
-* pb lies inside the window -> nb's ceiling fades (h2's first 0.2 to 0.4 V) -> settle falls (h2 past XI1's
-* threshold).
+* Sequence: detectors read current -> h rises from VSS (~0.5 V/us) -> h2 rises once h is past hb's
+* threshold (about 0.8 V) and pb lies inside the window -> nb's ceiling fades (h2's first 0.2 to 0.4 V)
+* -> pb's floor fades (h from about 1.8 V to VDD - |VT|) -> settle falls (h2 past XI1's threshold).
 * Each input current is compared with an rhigh load of about 8 Mohm (a threshold of 0.14 to 0.32 uA over
 * the corners), so "no current" is read with the core, a cascode or a master off, independent of node
 * voltages, and each detector input has a path to its rail at every supply on the ramp (design review
@@ -28,7 +27,9 @@
 * through the input's own 8 Mohm load and about 50 fF (0.4 us), and through a 0.45/8 um switch that
 * changes the load by a quarter only: a flip spans about a microsecond, ten of the fast ramps' 100 ns
 * steps; on the 10 ms ramp the copies cross their thresholds with VDD below 1 V.
-* The holds are currents of about 0.4 uA into cap_cmim of about 0.9 pF (h) and 1.0 pF (h2).
+* The holds are currents of about 0.4 uA into cap_cmim of about 0.9 pF (h) and 1.0 pF (h2); h's comes
+* from two sources whose drifts oppose: a PMOS gated by VSS (in triode: strongest cold and at 3.6 V) and
+* a copy of the core's current on kick (Iref rises with temperature).
 * Static current after start-up: the copies' own currents through the resistor loads (about 0.4 uA each
 * at 3.3 V) and the window's XWP into XWN (1 to 1.5 uA); every other node sits at a rail, so no other
 * current flows. Each hysteresis node (hs, hn, hp) lies between two resistors, and w, c and cn have a path
@@ -76,10 +77,12 @@ XPBP  pb    mspn VSS  VSS sg13_hv_nmos w=0.45u l=8u   ; switch and limit in one:
 * level until master_p's cascode conducts, then the two share it (pb above its final level, outputs below
 * their final value) and it fades as h rises, so pb comes down to its final level from above.
 XCLP  c     pb   VDD  VDD sg13_hv_pmos w=25u l=12u    ; 10 PMOS units as master_p's M1: 10 uA at pb's final level
-XCLS  pb    h    c    VDD sg13_hv_pmos w=2u l=2u      ; the floor's switch; gate h: fades the floor as h rises
-*                                                       from about 1 V to VDD - |VT| (some 3 us at 0.5 V/us: a
-*                                                       10 uA change spread over microseconds, no step). Once
-*                                                       off, XCLP sits in triode with c at VDD: no current.
+XCLS  pb    h    c    VDD sg13_hv_pmos w=6u l=2u      ; the floor's switch; gate h: the floor fades (90 to 10 %)
+*                                                       as h rises from 1.78 to 2.49 V at tt, 1.55 to 2.11 V at
+*                                                       ss_cold (over a microsecond or more: a 10 uA change
+*                                                       spread out, no step); wide, so that the fade starts late
+*                                                       in h's ramp (from 1.45 V at tt with 2u). Once off, XCLP
+*                                                       sits in triode with c at VDD: no current.
 * --- master_n ceiling, the same for nb: until master_n's cascode conducts (its M2's gate slews up at its
 * M4's 0.067 uA a unit into 80 fF a unit once pb lets M4 conduct), Iref charges nb and, through the closed
 * bypass, nbf above their level, and the sinks' cascodes come on with them: 147 % on the sinks at tt and
@@ -119,22 +122,23 @@ XIW2P wr    wb   VDD  VDD sg13_hv_pmos w=0.45u l=2u   ; wr: high while master_p'
 XIW2N wr    wb   VSS  VSS sg13_hv_nmos w=0.45u l=2u    ; its NMOS half, minimum width: drives XHD4's gate only
 * --- floor line h: held at VSS while any detector reads no current, then charged by ~0.4 uA. It gates
 * only the floor's switch, so the floor fades on a fixed slope (no loop through pb): by the time h passes
-* about 1 V master_p's cascode has had the detectors' time plus about 2 us to come on.
-XHC   h     VSS  VDD  VDD sg13_hv_pmos w=0.45u l=100u ; ~0.4 uA, W/L 0.45/100 gated by VSS
+* about 1.8 V master_p's cascode has had the detectors' time plus some 3 us to come on. The slope is
+* bounded both ways: a faster one lets pb sag at ss -40 C 3.0 V before master_p's cascode conducts (the
+* sources overshoot), a slower one holds the ceiling and the release too long at ss 105 C 3.0 V and
+* ff -40 C 3.6 V for 1 % at 20 us (XHC alone, 0.24 V/us at the first: 1.31 %).
+XHC   h     VSS  VDD  VDD sg13_hv_pmos w=0.45u l=125u ; ~0.3 uA at tt, gated by VSS
+XHK   h     kick VDD  VDD sg13_hv_pmos w=0.4u l=17u   ; ~0.1 uA at tt: 1/40 of a core PMOS (10u/10u, 5 uA)
 XCH   h     VSS  cap_cmim w=24u l=24u                 ; ~0.86 pF: h rises at about 0.5 V/us at tt
 XHD1  h     nok  VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while the core's copy reads no current
 XHD2  h     msn  VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while master_n's copy reads no current
 XHD3  h     mspn VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while master_p's copy reads no current
-* --- hold h2: counted from the start of the floor's fade (h past the hb inverter's threshold, about 1 V),
+* --- hold h2: counted from h passing the hb inverter's threshold (about 0.8 V, before the floor's fade),
 * and held back while pb lies below the window, so the bypass opens only with master_p regulating (review D2): it
 * carries the feeder's current alone and pb sits at its level, which pbf then keeps
 XHBP  hb    h    VDD  VDD sg13_hv_pmos w=0.45u l=10u  ; hb = NOT(h); L=10u: low crowbar while h ramps
-XHBN  hb    h    VSS  VSS sg13_hv_nmos w=1.8u l=10u    ; 4 x XHBP's W: hb flips at h = 1.05 V (1.35 V with equal W;
-*                                                       tt, 3.3 V), so h2 and the ceiling's fade start about 0.6 us
-*                                                       sooner and the sources' M4 (gated by nb) reach full current
-*                                                       sooner: 20 us error at ff -40 C 3.6 V wcs 1.006 -> 0.886 %
-*                                                       with this change alone, 0.805 % with the slew-limited
-*                                                       settle drivers below (`make crossings`, 0ec0651). L=10u
+XHBN  hb    h    VSS  VSS sg13_hv_nmos w=3.6u l=5u     ; 16 x XHBP's W/L: hb flips at h = 0.77 to 0.88 V, so h2 and
+*                                                       the ceiling's fade start early: the sources' M4 (gated
+*                                                       by nb) slew at full current only once the ceiling lets go
 XHC2  h2    VSS  VDD  VDD sg13_hv_pmos w=0.45u l=100u ; ~0.4 uA as XHC
 XCH2  h2    VSS  cap_cmim w=26u l=26u                 ; ~1.0 pF: some 2 us from the ceiling's fade to settle's fall,
 *                                                       so nb and pb are near their level while the bypass is
