@@ -14,38 +14,45 @@ core, the output mirror array and the decoupling block are drawn (short Magic Tc
 common centroid with dummies), pass DRC and LVS, and every row of the whole circuit simulates their C-only
 extractions. A Python model of errors and noise (model/), fed by block runs at each corner, predicts
 the rejection against frequency, line regulation, ratio yield and noise, and agrees with the whole
-circuit's rejection at 1 MHz within 0.45 dB (bench model, model against the extracted core and array,
+circuit's rejection at 1 MHz within 0.74 dB (bench model, model against the extracted core and array,
 the CI run named under Results). The decoder is SystemVerilog (rtl/), checked by a
 self-checking Icarus bench and a reset test, and taken through the kit's stock OpenROAD flow (flow/); its
 transistor netlist is typed from the flow's synthesised netlist. The datasheet, with the tester's
-procedure and limits, is docs/datasheet.md. The start-up overshoot (design review D2) is met by the
-fourth start-up block: 8.7 % at worst in CI (ss_cold, 1 us ramp; 8.9 % on the 10 us ramp, which CI does
-not hold as an overshoot row, docs/datasheet.md) and 4.4 % at worst at the eleven crossings, where the
-start-up error 20 us after 3.0 V is 0.54 % at worst (ff 105 C 3.6 V wcs; over the second review's aim of
-0.5 %, design review F6; docs/crossings.md). Its release is slew-limited (settle and settle_b move in 0.2
-to 0.3 us), so the whole-circuit transients cross it. The mismatch rows, the rejection, noise and ripple
+procedure and limits, is docs/datasheet.md. The start-up block's holds charge from
+two sources whose drifts oppose (a PMOS gated by VSS, strongest cold and at 3.6 V, and a copy of the
+core's current, which rises with temperature), so its release keeps time from -40 to 105 C: 20 us after
+3.0 V every output is within 0.53 % of its final value at the CI corners and the thirteen crossings
+(ff -40 C 3.6 V wcs; over the second review's aim of 0.5 %, design review F6), 0.45 % at slow MOS,
+105 C, 3.0 V, wcs passives, a case that CI holds (rows startup_ss_hot and startup_ss_hot_3v6). The
+start-up overshoot (design review D2) is 10.2 % at worst in CI (ss_cold, 1 us ramp; 10.4 % on the 10 us
+ramp, which CI does not hold as an overshoot row) and 10.4 % at worst at the crossings on the 1 us ramp
+(10.8 % on the 10 us ramp at ss -40 C 3.0 V bcs; docs/crossings.md). Its release is slew-limited
+(settle and settle_b move in 0.2 to 0.3 us), so the whole-circuit transients cross it. The mismatch rows, the rejection, noise and ripple
 benches take their operating points from the working state (benches/lib/seeds.inc, `make seeds`), not
 from a start-up transient; the startup bench holds start-up. What misses stands in `signoff/pending`: four rows that the sign-off command can't hold (LU.b and
 the wide-line space of the drawn blocks, measured by the project's own rule script).
 
 ## Results
 
-Figures from one run: `.ci/run` on a clean clone of commit c7d6e5f, held to two cores (`env HOME=
-CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`): 3,231 s (53.8 minutes) of wall time, 6,174 s of
-user and 64 s of system CPU time, under the budget of 60 minutes (design review F7) and CI's two hours;
-for its first 35 minutes the crossings and stability runs of docs/crossings.md shared the machine's other
-six cores. It ended SIGNOFF OPEN on the core and the array (their tool rows), SIGNOFF PASS on the
-decoupling block and SIGNOFF PASS on the whole circuit: all 26 rows met and all three faults caught.
-Commit 553aed4 (nodesets on the stability bench's copies, for the crossings) and the documents after it
-were not run through `.ci/run`; on 553aed4 the stability bench reads the run's figures at the three
-corners (77.61 / 77.23 / 77.69 deg, `signoff sim crossings/crossings.toml stability`). The
-five costliest benches, in run time summed over their runs (each run's first to last file in
-build/signoff/rudbias, a fault's runs counted with their bench): atestmc 1,443 s (30 mismatch samples,
-eight operating points each), startup 1,246 s (twelve runs: four ramps at three corners), ripple 965 s
-(three corners), atest 849 s (three corners, and three more for the mux_enable_swap fault) and stability
-531 s; all benches 6,412 s against 11,828 s in the run of 33cdb04 (95.9 minutes). The costs and cuts are
-in docs/ci-cost.md. On the nominal sample the operating-point forms of atestmc and pair read as their
-transient forms within 0.001 % (`make forms` on the tree of c3bb89b; limits 1 and 2 %).
+Figures from one run: `.ci/run` on a clean clone of commit eeefa17, held to two cores (`env HOME=
+CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`): 5,687 s (94.8 minutes) of wall time, 10,824 s of
+user and 95 s of system CPU time, under CI's two hours but over the budget of 60 minutes (design review
+F7): for its first 45 minutes the crossings' new corners and the datasheet's curves ran on the
+machine's other six cores, and every bench took 1.5 to 1.9 times its time in the run of c7d6e5f (53.8
+minutes, 6,174 s of user time, the same benches less two start-up runs). It ended SIGNOFF OPEN on the
+core and the array (their tool rows), SIGNOFF PASS on the decoupling block and SIGNOFF PASS on the whole
+circuit: all 28 rows met and all three faults caught. The five costliest benches, in run time summed
+over their runs (each run's first to last file in build/signoff/rudbias, a fault's runs counted with
+their bench): startup 2,526 s (fourteen runs: four ramps at three corners and the slow MOS at 105 C at
+3.0 and 3.6 V), atestmc 2,434 s (30 mismatch samples, eight operating points each), atest 1,862 s
+(three corners, and three more for the mux_enable_swap fault), ripple 1,671 s and model 862 s; all
+benches 11,520 s. The costs and cuts are in docs/ci-cost.md. On the nominal sample the operating-point
+forms of atestmc and pair read as their transient forms within 0.001 % (`make forms` on the tree of
+c3bb89b; limits 1 and 2 %). The mismatch rows (pair, atestmc) read other figures than in the run of
+c7d6e5f because the start-up block's added device takes its own draw from the fixed-seed sequence, so the
+array's devices draw other values: the same deck and seeds read -0.175 and +0.030 % (pair, its first two
+samples) on the start-up block of c7d6e5f and -0.135 and +0.405 % on that of eeefa17 (`signoff sim
+signoff/rudbias.toml pair --corner tt --samples 2`).
 The sign-off is `signoff`, a tool that the project needs and does not hold; only its last line SIGNOFF
 PASS is a sign-off. Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and caps wcs), ff_hot (3.6 V,
 105 C, bcs). "Worst" is the worst output at that corner. Source: **ext** = the whole circuit with the
@@ -58,25 +65,26 @@ cut's start-up block and mux (before review D1 to D4), so its start-up figures a
 |---|---|---|---|---|---|---|
 | DC line regulation, 3.0 to 3.6 V (%/V) | at most 1 | ext | 0.0177 | 0.0311 | 0.0118 | linereg |
 | | | sch | 0.018 | 0.028 | 0.013 | |
-| supply rejection at 1 MHz (dB) | at most -26 | ext | -34.3 | -33.7 | -35.0 | psrr (.op from the working-state seeds, .ac) |
+| supply rejection at 1 MHz (dB) | at most -26 | ext | -34.9 | -34.3 | -35.5 | psrr (.op from the working-state seeds, .ac) |
 | | | sch | -42.0 | -40.0 | -41.7 | |
 | sink compliance, 1.5 to 3.0 V against 2.0 V (%) | at most 1 | ext | 0.038 | 0.030 | 0.046 | compliance |
 | | | sch | 0.038 | 0.030 | 0.046 | |
-| 2:1 pair ratio error, mean -/+ 3 sigma, 30 samples (%) | within 2 | ext | -0.66 to +0.68 | | | pair (tt only; one .op) |
+| 2:1 pair ratio error, mean -/+ 3 sigma, 30 samples (%) | within 2 | ext | -0.76 to +0.78 | | | pair (tt only; one .op) |
 | | | sch | -0.78 to +0.80 | | | |
 | ATEST x 10 against the branch, every SEL code (%) | within 1 | ext | 0.0010 | 0.0013 | 0.0038 | atest |
 | | | sch | 0.0002 | 0.0000 | 0.0038 | |
-| ATEST x 10, every code, worst of 30 mismatch samples (%) | within 1 | ext | 0.67 | | | atestmc (project's row; one .op a SEL code) |
+| ATEST x 10, every code, worst of 30 mismatch samples (%) | within 1 | ext | 0.62 | | | atestmc (project's row; one .op a SEL code) |
 | | | sch | 0.73 | | | |
 | test entry, other outputs against pre-test (%) | within 0.2 | ext | 0.003 | 0.004 | 0.001 | atest |
-| start-up, 20 us after 3.0 V, 1 us / 100 us ramps (%) | within 1 | ext | 0.066 / 0.006 | 0.346 / 0.001 | 0.082 / 0.041 | startup |
+| start-up, 20 us after 3.0 V, 1 us / 100 us ramps (%) | within 1 | ext | 0.072 / 0.006 | 0.261 / 0.001 | 0.073 / 0.039 | startup |
 | | | sch | 0.022 / 0.000 | 0.063 / 0.000 | 0.001 / 0.004 | |
-| start-up on a 10 us ramp (%) | within 1 | ext | 0.063 | 0.059 | 0.048 | startup (project's row, review D3) |
+| start-up, 1 us ramp, slow MOS and wcs passives at 105 C: 3.0 V / 3.6 V (%) | within 1 | ext | | 0.445 / 0.326 | | startup (rows startup_ss_hot, startup_ss_hot_3v6: ss_cold's corner at 105 C) |
+| start-up on a 10 us ramp (%) | within 1 | ext | 0.056 | 0.057 | 0.040 | startup (project's row, review D3) |
 | start-up on a 10 ms ramp (%) | within 1 | ext | 0.003 | 0.000 | 0.006 | startup (project's row) |
-| settle opens after 3.0 V, 1 us ramp (us) | at most 16 | ext | 12.38 | 14.26 | 11.11 | startup (project's rows, review D1) |
+| settle opens after 3.0 V, 1 us ramp (us) | at most 16 | ext | 11.70 | 13.61 | 10.32 | startup (project's rows, review D1) |
 | least start-up detector ratio, copy to load | at least 3 | ext | 5.30 | 6.35 | 4.39 | startup (project's row, review D1) |
-| start-up overshoot, worst of 1 us, 100 us, 10 ms ramps (%) | at most 25 | ext | 0.2 | 8.7 | 0.1 | startup (project's row, review D2) |
-| ATEST forced during the ramp: outputs 20 us after 3.0 V (%) | within 1 | ext | 0.102 | 0.374 | 0.128 | atest_powerup (project's row, review D4) |
+| start-up overshoot, worst of 1 us, 100 us, 10 ms ramps (%) | at most 25 | ext | 0.6 | 10.2 | 0.2 | startup (project's row, review D2) |
+| ATEST forced during the ramp: outputs 20 us after 3.0 V (%) | within 1 | ext | 0.109 | 0.326 | 0.106 | atest_powerup (project's row, review D4) |
 | quiescent current, test mode off (uA) | at most 160 | ext | 98.7 | | | iq (tt only) |
 | | | sch | 98.6 | | | |
 | output noise of a 50 uA sink at 1 MHz (stretch, pA/rtHz) | at most 10 | ext | 1.84 | 1.49 | 2.27 | noise (estimate from .noise) |
@@ -91,8 +99,8 @@ cut's start-up block and mux (before review D1 to D4), so its start-up figures a
 | least M2 saturation margin (review R3, goal, mV) | at least 50 | ext | 218 | 185 | 289 | stability |
 | core's own line regulation (%/V) | at most 1 | ext (core alone) | 0.0140 | 0.0266 | 0.0073 | core_linereg (signoff/rudbias_core.toml) |
 | array's own sink compliance, nb fed by 10 uA (%) | at most 1 | ext (array alone) | 0.039 | 0.025 | 0.065 | mirrors_compliance (signoff/rudbias_mirrors.toml) |
-| model agreement: model against transistors, rejection at 1 MHz, worst output (dB) | at most 3 | model / ext | 0.45 | 0.15 | 0.15 | model (block runs and the whole circuit) |
-| the model's own worst rejection at 1 MHz (dB) | at most -26 | model | -34.4 | -33.7 | -35.2 | model (project's row) |
+| model agreement: model against transistors, rejection at 1 MHz, worst output (dB) | at most 3 | model / ext | 0.74 | 0.22 | 0.19 | model (block runs and the whole circuit) |
+| the model's own worst rejection at 1 MHz (dB) | at most -26 | model | -35.0 | -34.3 | -35.6 | model (project's row) |
 | | | model / sch | 0.07 (-38.0) | (stopped) | 0.16 (-39.1) | `signoff sim ... model --schematic` at ebb283d (docs/failures.md) |
 | decoder: self-checking bench failures; enables not 0 in the reset test | 0; 0 | RTL and its transistor netlist's cells | 0; 0 | | | logic (Icarus, no corners; 608 vectors each) |
 | decoder after the stock flow: setup slack, hold slack (ns); route violations | at least 0; at least 0; 0 | routed, slow and fast Liberty, 5 % derate | 6.13; 0.24; 0 | | | flow (no corners) |
@@ -100,13 +108,14 @@ cut's start-up block and mux (before review D1 to D4), so its start-up figures a
 The stability bench opens master_n and master_p in place, with their extracted wiring (85.5 and 87.0
 deg at worst, design review F2), and the feeder, outputs and replicas on copies of the cells (schematic
 devices, no wiring capacitance), so those figures equal the schematic's. ATEST's pad current with the force applied
-during the ramp peaks at 9.7 / 18.3 / 10.5 uA (tt / ss_cold / ff_hot) and is below 0.03 nA 20 us after
+during the ramp peaks at 9.7 / 13.9 / 10.5 uA (tt / ss_cold / ff_hot) and is below 0.03 nA 20 us after
 3.0 V (atest_powerup). The extracted array costs the source outputs 6 to 7 dB of rejection against the
 schematic, and their ripple under the aggressor reads about three times the schematic's; every row still
-holds, the rejection by 7.7 dB. The rejection gained about 1 dB at each corner with the fourth start-up
-block (-33.6 / -33.1 / -34.3 dB before, CI run of affe46d); its copies of master_p's M1 hang gate
-capacitance from pb to their channels at VDD, which would pull pb towards VDD, but no run has separated
-that from the rest of the change. The loss is on the source gate lines, not on the outputs' wiring: the
+holds, the rejection by 8.3 dB. The rejection gained about 1 dB at each corner with the fourth start-up
+block (-33.6 / -33.1 / -34.3 dB before, CI run of affe46d), and 0.5 to 0.6 dB more with eeefa17 (-34.3 /
+-33.7 / -35.0 dB in the run of c7d6e5f); the block's copies of master_p's M1 and the floor's switch
+(wider in eeefa17) hang capacitance from pb to nodes at VDD, which would pull pb towards VDD, but no run
+has separated that from the rest of either change. The loss is on the source gate lines, not on the outputs' wiring: the
 array's extraction (the C-only netlist of the profiling run of d2cc07e, build/signoff/rudbias/netlists)
 puts 10.7 fF from pbf and 15.2 fF from pb to VSS, and the filter's bypass adds an NMOS junction of about
 4 fF from pbf to VSS. pbf must follow VDD: about 15 fF to VSS against some 18.5 pF of line and cmim

@@ -6,6 +6,20 @@ figures that those bench changes moved. Design review E5 asks for a two-core CI 
 named in the README: the first section gives it and the cuts made after the estimate; the sections after
 it are the estimate at commit acbe492 (its 'Not done' is of that estimate).
 
+## Start-up at slow MOS and 105 C (two more start-up runs)
+
+- Run: `.ci/run` on a clean clone of commit eeefa17, same command: 5,687 s (94.8 minutes) wall, 10,824 s
+  user and 95 s system CPU time, SIGNOFF PASS on the whole circuit (28 rows, three faults) and on the
+  decoupling block. For its first 45 minutes the datasheet's curves (`make curves`, three cores) and the
+  crossings' two new corners (three cores) ran on the machine's other six cores, and every bench took
+  1.5 to 1.9 times its run time in the run of c7d6e5f below: the run does not measure the budget.
+- Run time summed over each bench's runs: startup 2,526 s (fourteen runs), atestmc 2,434 s, atest
+  1,862 s, ripple 1,671 s, model 862 s, stability 791 s, compliance 335 s, atest_powerup 271 s, pair
+  244 s, linereg 204 s, flow 120 s, noise 88 s, iq 66 s, psrr 37 s; 11,520 s in all.
+- What the change adds: the rows startup_ss_hot and startup_ss_hot_3v6 (two 1 us ramps at ss_cold's
+  corner at 105 C, 98 s and 118 s of run time here), and the 10 ms ramp's largest step halved
+  (ss_cold 384 s against 323 s, outside CI, with nothing else running).
+
 ## Operating points in place of start-up transients (design review F7)
 
 - Run: `.ci/run` on a clean clone of commit c7d6e5f, `env HOME= CI=true taskset -c 0,1 /usr/bin/time -v

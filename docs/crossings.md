@@ -20,8 +20,61 @@ psrr, stability and atest there, and startup on the 1 us ramp. VDDD is 1.08 V at
 | ff_105_3v6_wcs | ff | 3.6 V | 105 C | wcs |
 | sf_m40_3v0 | sf | 3.0 V | -40 C | typ |
 | fs_105_3v6 | fs | 3.6 V | 105 C | typ |
+| ss_105_3v0_wcs | ss | 3.0 V | 105 C | wcs |
+| ss_105_3v6_wcs | ss | 3.6 V | 105 C | wcs |
 
-## Benches from the working-state seeds (design review F7; the committed design)
+## Start-up with the hold of opposed drifts (the committed design)
+
+Run: `signoff sim crossings/crossings.toml startup --corner <the CI corners and the thirteen crossings>
+--at ramp=1e-6 -j 8`, then the same at ramp=1e-5,1e-4,1e-2 at tt, ss_cold and ff_hot and at
+ramp=1e-5,1e-4 at ss_m40_3v0, ss_m40_3v0_bcs, ss_105_3v0_wcs and ss_105_3v6_wcs, on the circuit of
+commit eeefa17 (h charged by XHC beside XHK, a copy of the core's current; hb's threshold 0.8 V; the
+floor's switch 6u/2u), in a working copy whose startup deck also saved h, h2, nb, pb and the cells' M2
+gates; the 1 us to 100 us runs with the deck's earlier largest step, a 2000th of the ramp, which is
+100 ns on each of them as on the committed deck. Core and output mirror array extracted (C only);
+start-up, filters, mux, decoder and decoupling schematic. Every run completed and every row was met.
+
+| corner | start-up error % | overshoot % | time to 1 %, us | settle opens after 3.0 V, us | least detector ratio |
+|---|---|---|---|---|---|
+| tt | 0.072 | 0.08 | 16.3 | 11.70 | 5.30 |
+| ss_cold | 0.261 | 10.19 | 16.6 | 13.61 | 6.35 |
+| ff_hot | 0.073 | 0.08 | 14.7 | 10.32 | 4.39 |
+| ss_m40_3v0 | 0.061 | 10.39 | 14.8 | 12.26 | 5.93 |
+| ss_m40_3v6 | 0.041 | 0.04 | 15.1 | 11.34 | 4.94 |
+| ff_105_3v0 | 0.047 | 0.07 | 16.5 | 12.27 | 5.88 |
+| ff_m40_3v6_bcs | 0.031 | 0.04 | 14.7 | 9.82 | 4.08 |
+| ff_m40_3v6_wcs | 0.526 | 0.01 | 18.7 | 11.88 | 4.93 |
+| tt_m40_3v6 | 0.042 | 0.03 | 16.1 | 11.02 | 4.77 |
+| tt_105_3v0 | 0.035 | 0.07 | 16.6 | 12.89 | 6.10 |
+| ss_m40_3v0_bcs | 0.060 | 9.95 | 13.1 | 11.00 | 5.28 |
+| ff_105_3v6_wcs | 0.352 | 0.08 | 18.7 | 12.46 | 5.19 |
+| sf_m40_3v0 | 0.031 | 0.04 | 14.9 | 11.68 | 5.83 |
+| fs_105_3v6 | 0.087 | 0.09 | 16.5 | 11.80 | 4.97 |
+| ss_105_3v0_wcs | 0.445 | 0.08 | 18.7 | 15.00 | 6.71 |
+| ss_105_3v6_wcs | 0.326 | 0.08 | 18.6 | 13.45 | 5.58 |
+
+The slower ramps (error at 20 us %, overshoot %, settle opens after 3.0 V in us; negative where it opens
+before 3.0 V):
+
+| corner | 10 us | 100 us | 10 ms |
+|---|---|---|---|
+| tt | 0.056, 0.08, 8.29 | 0.006, 0.63, -26.2 | 0.003, 0.01, -5967 |
+| ss_cold | 0.057, 10.36, 10.17 | 0.001, 1.23, -30.0 | 0.000, 0.01, -6355 |
+| ff_hot | 0.040, 0.09, 6.88 | 0.039, 0.23, -25.5 | 0.006, 0.01, -5525 |
+| ss_m40_3v0 | 0.047, 10.78, 8.72 | 0.001, 1.14, -31.3 | |
+| ss_m40_3v0_bcs | 0.024, 10.82, 7.32 | 0.000, 1.09, -32.5 | |
+| ss_105_3v0_wcs | 0.064, 0.08, 11.48 | 0.002, 0.36, -24.8 | |
+| ss_105_3v6_wcs | 0.084, 0.09, 10.62 | 0.058, 0.16, -17.0 | |
+
+The 10 ms runs are of the committed deck's largest step, a 4000th of the ramp (with a 2000th the run at
+tt stopped at 3.03 ms; docs/failures.md). Against the section below (the circuit of 68f6abc, whose
+start-up block was the committed one until eeefa17): error 0.526 % at worst, at ff_m40_3v6_wcs (was
+0.537 % at ff_105_3v6_wcs; the review's 0.5 % aim is still missed, by less); 0.445 % at ss_105_3v0_wcs,
+which read 1.31 % before (not in that section: the corner was added here); overshoot 10.4 % at worst on
+the 1 us ramp (was 4.42 %), where the floor on pb fades at ss -40 C 3.0 V; settle 15.0 us at worst
+(ss_105_3v0_wcs; was 16.6 us there, 14.30 us at worst over the eleven).
+
+## Benches from the working-state seeds (design review F7)
 
 Run: `make crossings` on commit c7d6e5f (linereg, psrr, stability and atest; it stopped on the stability
 failures below, and its startup step, on the 1 us ramp, was run by hand with the same command), the split decoupling block and h2's longer hold in place; core and output mirror array extracted
@@ -32,7 +85,9 @@ three read as below (`signoff sim crossings/crossings.toml stability --corner ..
 with the split decoupling block: start-up error 0.471 % at ff_m40_3v6_wcs and 0.537 % at ff_105_3v6_wcs
 (over the review's aim of 0.5 %), overshoot 4.39 % at worst (ss_m40_3v0; 4.42 % below), settle opening
 14.30 us after 3.0 V at worst (tt_105_3v0); every other figure within a few thousandths of the section
-below.
+below. The two slow-hot crossings, added later, ran on commit eeefa17 (`signoff sim
+crossings/crossings.toml linereg psrr stability atest --corner ss_105_3v0_wcs,ss_105_3v6_wcs`), whose
+start-up block differs but sits in the same working state (every node of its holds at a rail).
 
 | corner | line reg. %/V | rejection dB | atest % | master_n / master_p / worst phase margin, deg |
 |---|---|---|---|---|
@@ -47,6 +102,8 @@ below.
 | ff_105_3v6_wcs | 0.0257 | -34.43 | 0.0103 | 85.91 / 87.22 / 78.37 |
 | sf_m40_3v0 | 0.0325 | -34.17 | 0.0011 | 85.44 / 87.22 / 77.01 |
 | fs_105_3v6 | 0.0116 | -34.88 | 0.0025 | 85.78 / 87.15 / 77.99 |
+| ss_105_3v0_wcs | 0.0108 | -36.63 | 0.0014 | 86.12 / 87.23 / 78.23 (eeefa17) |
+| ss_105_3v6_wcs | 0.0108 | -35.24 | 0.0018 | 86.12 / 87.21 / 78.18 (eeefa17) |
 
 ## With h2's longer hold (design review F6)
 

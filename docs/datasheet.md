@@ -7,8 +7,8 @@ C-only extractions from the drawn layout (start-up block, filters, mux and decod
 at the same corner; **block** = a block bench on schematics (benches/blocks/, plain ngspice at tt unless
 its run says otherwise).
 Runs:
-- RUN_CI: `.ci/run` on a clean clone of commit c7d6e5f held to two cores (`taskset -c 0,1`), 3,231 s
-  (53.8 minutes) of wall time; it ended SIGNOFF OPEN on the core and the array (their tool rows), SIGNOFF
+- RUN_CI: `.ci/run` on a clean clone of commit eeefa17 held to two cores (`taskset -c 0,1`), 5,687 s
+  (94.8 minutes) of wall time, six other cores busy for its first 45 minutes (README, Results); it ended SIGNOFF OPEN on the core and the array (their tool rows), SIGNOFF
   PASS on the decoupling block and on the whole circuit, every row met and all three faults caught
   (README, Results); the mismatch rows, rejection, noise, ripple and the model's sweep from operating
   points started in the working state (design review F7); every ext figure below is from it unless its
@@ -19,8 +19,9 @@ Runs:
 - RUN_MC: `signoff sim signoff/rudbias.toml atestmc --corner tt` at commit 422ed94, the atestmc
   deck with its largest step cut to 50 ns (30 fixed-seed mismatch samples, the core and array extracted);
 - RUN_SWEEPS: `make sweeps` at commit e244362 (the model bench at the three corners; docs/model.md);
-- RUN_CURVES: `taskset -c 5,6,7 make curves` on a clean clone of commit 0ec0651 (the start-up and
-  compliance benches at the three corners);
+- RUN_CURVES: `taskset -c 5,6,7 make curves CURVES_PNG=build/png` on a clean clone of commit eeefa17
+  (the start-up and compliance benches at the three corners; the PNGs copied into docs/), beside RUN_CI
+  on two other cores;
 - RUN_TESTER: `taskset -c 5,6,7 make tester-limits CORES=3` on a clean clone of commit 0ec0651 (its checker passed against this datasheet's tables, taken from
   the run at e9278d3), into
   build/tester: the atest bench (`signoff sim crossings/tester.toml atest`) at 27 C, VDDD 1.2 V, at tt
@@ -29,8 +30,8 @@ Runs:
 - RUN_SPREAD: `taskset -c 3,4 make core-spread` at commit 1c30a0d (the block benches core_temp and
   core_mc on the schematic core, plain ngspice, at tt and the same four pairs at 3.3 V: the reference's
   temperature coefficient from 24 to 30 C, and 30 fixed-seed mismatch samples at 27 C).
-RUN_CI holds the committed circuit; RUN_CURVES and RUN_TESTER hold it before the split decoupling block
-and h2's longer hold (design review F1, F6), whose DC state is the same; RUN_RIPPLE holds the fourth start-up block
+RUN_CI and RUN_CURVES hold the committed circuit; RUN_TESTER holds it before the split decoupling block
+and the later start-up holds (design review F1, F6, and the slow-hot case), whose DC state is the same; RUN_RIPPLE holds the fourth start-up block
 before its release was slew-limited (the same circuit once started); RUN_MC, RUN_SWEEPS and RUN_SPREAD
 are of the earlier circuit (the first cut's start-up
 block, no decoupling), whose core, filters and array are the same.
@@ -48,8 +49,10 @@ others rest on simulation only.
 - Supply rejection of every output at least 33 dB at 1 MHz, untrimmed (.ac; ext, RUN_CI), from a
   gate-line filter (rhigh and cap_cmim) referred to each mirror family's own rail; with the modem's
   logic switching beside it every output holds its ratio to 0.02 % (ripple bench; ext, RUN_CI).
-- Starts on supply ramps from 1 us to 10 ms (the four ramps the benches run; ext, RUN_CI); a filter
-  bypass speeds start-up and opens by itself.
+- Starts on supply ramps from 1 us to 10 ms (the four ramps the benches run; ext, RUN_CI), every output
+  within 0.53 % of its final value 20 us after VDD passes 3.0 V at the three corners and thirteen
+  crossings, slow MOS at 105 C included (docs/crossings.md); a filter bypass speeds start-up and opens by
+  itself, timed by holds whose current keeps pace from -40 to 105 C.
 - Test mode: a one-tenth replica of each output, always on, steered by a break-before-make mux to the
   ATEST pad, where a production tester forces 1.5 V and reads the current. Entering test mode moves no
   output by more than 0.005 % (ext, RUN_CI).
@@ -110,26 +113,27 @@ figure it stands beside the transistors', not in place of them.
 | ISRC20_0..1 output current | each | 15.23 (ss_cold) | 19.98 | 28.31 (ff_hot) | uA | untrimmed | ext, RUN_CI | yes, through ATEST |
 | absolute current against nominal | mean of the 50 uA sinks, aggressor on | -23.8 (ss_cold) | +0.12 | +41.5 (ff_hot) | % | within 5 at tt | ext, RUN_CI (ripple) | yes, at 27 C (limits below) |
 | each output against its designed multiple of the 50 uA sinks' mean | aggressor on | | 0.0069 | 0.0130 (ff_hot) | % | within 3 | ext, RUN_CI (ripple) | ratios, through ATEST |
-| 2:1 pair ratio error, ISNK100 / (2 ISRC50) | mean -/+ 3 sigma, 30 mismatch samples, tt | -0.76 | | +0.83 | % | within 2 | ext, RUN_CI (pair) | ratio of codes 4 and 5 |
+| 2:1 pair ratio error, ISNK100 / (2 ISRC50) | mean -/+ 3 sigma, 30 mismatch samples, tt | -0.76 | | +0.78 | % | within 2 | ext, RUN_CI (pair) | ratio of codes 4 and 5 |
 | 2:1 pair sigma | 1000 model samples | 0.162 (ff_hot) | 0.212 | 0.261 (ss_cold) | % | | model, RUN_SWEEPS | |
 | 2:1 pair yield within 2 % | 1000 model samples, each corner | 100 | 100 | 100 | % | | model, RUN_SWEEPS | |
 | DC line regulation, worst output | VDD 3.0 to 3.6 V | 0.0118 (ff_hot) | 0.0177 | 0.0311 (ss_cold) | %/V | at most 1 | ext, RUN_CI (linereg) | no |
 | | model (small signal at 1 Hz) | 0.0126 (tt) | 0.0126 | 0.0322 (ff_hot) | %/V | | model, RUN_SWEEPS | |
-| supply rejection at 1 MHz, worst output | 20 log10((dI/I)/(dV/V)) from .ac | -35.0 (ff_hot) | -34.3 | -33.7 (ss_cold) | dB | at most -26 | ext, RUN_CI (psrr) | no |
+| supply rejection at 1 MHz, worst output | 20 log10((dI/I)/(dV/V)) from .ac | -35.5 (ff_hot) | -34.9 | -34.3 (ss_cold) | dB | at most -26 | ext, RUN_CI (psrr) | no |
 | | model | -34.5 (ff_hot) | -33.7 | -33.1 (ss_cold) | dB | within 3 dB of the transistors | model, RUN_SWEEPS; agreement 0.15 to 0.35 dB | |
 | sink compliance | each sink from 1.5 to 3.0 V against its 2.0 V value | 0.030 (ss_cold) | 0.038 | 0.046 (ff_hot) | % | at most 1 | ext, RUN_CI (compliance) | no |
 | output noise of a 50 uA sink at 1 MHz | .noise about the operating point (an estimate) | 1.49 (ss_cold) | 1.84 | 2.27 (ff_hot) | pA/rtHz | at most 10 (stretch) | ext, RUN_CI (noise) | no |
 | | model | 1.49 (ss_cold) | 1.83 | 2.26 (ff_hot) | pA/rtHz | | model, RUN_SWEEPS | |
 | output ripple, peak to peak | modem's inverter bank at 100 MHz on the shared VSS bond | 2.4 (ss_cold) | 2.2 | 2.7 (ff_hot) | % | reported | ext, RUN_RIPPLE (tt, ff_hot at reltol 1e-4); ss_cold from RUN_CI at reltol 1e-3, an upper bound | no |
-| start-up: every output against its final value 20 us after VDD passes 3.0 V | 1 us ramp | 0.066 (tt) | 0.066 | 0.346 (ss_cold) | % | within 1 | ext, RUN_CI (startup) | no |
-| | 10 us, 100 us, 10 ms ramps | | | 0.063 (tt, 10 us) | % | within 1 | ext, RUN_CI (startup) | no |
-| start-up: time until every output stays within 1 % | 1 us ramp, after VDD passes 3.0 V | 15.4 (ff_hot) | 16.8 | 17.2 (ss_cold) | us | 20 | ext, RUN_CI (startup, time_to_1pct_us) | no |
-| start-up overshoot, worst output | peak against final value, 1 us, 100 us and 10 ms ramps | 0.12 (ff_hot) | 0.18 | 8.7 (ss_cold, 1 us) | % | at most 25 (design review D2) | ext, RUN_CI (startup); 8.9 % at ss_cold on the 10 us ramp (`signoff sim signoff/rudbias.toml startup --corner tt,ss_cold,ff_hot --at ramp=1e-6,1e-5,1e-4,1e-2` on 68f6abc, h2's longer hold, one decoupling device a supply) | no |
-| filter bypass (settle) opens | after VDD passes 3.0 V, 1 us ramp | 11.11 (ff_hot) | 12.38 | 14.26 (ss_cold) | us | at most 16 | ext, RUN_CI (startup) | no |
+| start-up: every output against its final value 20 us after VDD passes 3.0 V | 1 us ramp | 0.072 (tt) | 0.072 | 0.261 (ss_cold) | % | within 1 | ext, RUN_CI (startup) | no |
+| | 1 us ramp, slow MOS and wcs passives at 105 C, 3.0 and 3.6 V | 0.326 (3.6 V) | | 0.445 (3.0 V) | % | within 1 | ext, RUN_CI (startup, rows startup_ss_hot, startup_ss_hot_3v6) | no |
+| | 10 us, 100 us, 10 ms ramps | | | 0.057 (ss_cold, 10 us) | % | within 1 | ext, RUN_CI (startup) | no |
+| start-up: time until every output stays within 1 % | 1 us ramp, after VDD passes 3.0 V | 14.7 (ff_hot) | 16.3 | 16.6 (ss_cold) | us | 20 | ext, RUN_CI (startup, time_to_1pct_us) | no |
+| start-up overshoot, worst output | peak against final value, 1 us, 100 us and 10 ms ramps | 0.23 (ff_hot, 100 us) | 0.63 (100 us) | 10.2 (ss_cold, 1 us) | % | at most 25 (design review D2) | ext, RUN_CI (startup); 10.4 % at ss_cold on the 10 us ramp; at the crossings 10.4 % on the 1 us and 10.8 % on the 10 us ramp at worst (docs/crossings.md, eeefa17) | no |
+| filter bypass (settle) opens | after VDD passes 3.0 V, 1 us ramp | 10.32 (ff_hot) | 11.70 | 13.61 (ss_cold) | us | at most 16 | ext, RUN_CI (startup) | no |
 | quiescent current | test mode off, outputs excluded | | 98.7 | | uA | at most 160 at tt | ext, RUN_CI (iq) | yes (IDD) |
 | loop phase margin, every regulated cascode | with its load | 77.2 (ss_cold) | 77.6 | 77.7 (ff_hot) | deg | at least 60 | masters in place (85.5 deg and more), the rest on schematic copies of the cells, RUN_CI (stability) | no |
 | ATEST x 10 against the selected output | every SEL code, nominal devices | 0.0010 (tt) | 0.0010 | 0.0038 (ff_hot) | % | within 1 | ext, RUN_CI (atest) | it is the test |
-| | every code, worst of 30 mismatch samples, tt | | | 0.67 | % | within 1 | ext, RUN_CI (atestmc) | |
+| | every code, worst of 30 mismatch samples, tt | | | 0.62 | % | within 1 | ext, RUN_CI (atestmc) | |
 | | replica against its branch: sigma, worst code | 0.194 (ff_hot) | 0.258 | 0.317 (ss_cold) | % | | model, RUN_SWEEPS | |
 | | yield with every code within 1 %, 1000 model samples | 99.5 (ss_cold) | 99.9 | 100 (ff_hot) | % | | model, RUN_SWEEPS | |
 | other outputs on entering test mode | against their values before | 0.001 (ff_hot) | 0.003 | 0.004 (ss_cold) | % | within 0.2 | ext, RUN_CI (atest) | no |
@@ -198,7 +202,7 @@ Sink compliance, each sink from 1.5 to 3.0 V (plateaus of the compliance bench):
 
 ![compliance](compliance.png)
 
-Start-up on the 1 us ramp (the sources' overshoot at ss_cold, 10.7 %, is where the fourth start-up
+Start-up on the 1 us ramp (the sources' overshoot at ss_cold, 10.2 %, is where the fourth start-up
 block's floor on pb fades; design review D2 allows 25 %; settle's dashed trace rises a few per cent
 above VDD just before its slew-limited fall) and on the 10 ms ramp:
 
@@ -217,11 +221,11 @@ The tester reads each output's one-tenth replica through ATEST. Nothing of the f
 **Power-up order** (the benches' order; design review D4):
 1. VDD up (3.0 to 3.6 V). The IP starts itself; every output is within 1 % of its final value 20 us after
    VDD passes 3.0 V on ramps from 1 us to 10 ms (ext, RUN_CI, rows startup, startup_10us_ramp,
-   startup_slow_ramp). Wait at least 50 us after VDD reaches 3.0 V.
+   startup_slow_ramp, and at slow MOS, 105 C, rows startup_ss_hot and startup_ss_hot_3v6). Wait at least 50 us after VDD reaches 3.0 V.
 2. VDDD up (1.08 to 1.32 V), TEST_EN low. With VDDD off every enable is low and the mux deselects by
    itself (73 ns after VDDD falls, block, tt).
 3. The force on ATEST: 1.5 V through the tester's source. A force applied while VDD is still ramping is
-   tolerated (every output within 0.138 % of its final value 20 us after 3.0 V, pad current peak 18.4 uA
+   tolerated (every output within 0.326 % of its final value 20 us after 3.0 V, pad current peak 13.9 uA
    at ss_cold; ext, RUN_CI, row atest_powerup), but it is not the order to use.
 
 **With VDD off**, ATEST must be left open or held below 0.3 V. With VDD and VDDD at 0 V every ATEST
@@ -241,7 +245,7 @@ if the tester can't hold its force off, its current clamp must be at most 1 uA.
    (block, tt).
 
 ATEST carries ten times less than the selected output: ten times the reading equals the output within
-0.004 % at every corner (ext, RUN_CI, row atest_ratio) and within 0.67 % over 30 mismatch samples at tt
+0.004 % at every corner (ext, RUN_CI, row atest_ratio) and within 0.62 % over 30 mismatch samples at tt
 (ext, RUN_CI, row atest_ratio_mismatch), the tester's 50 ohm, 20 pF and the switch drop included.
 
 **Limits per code** at the test's conditions: the die at 27 +/- 3 C on the test floor (the handler's set
@@ -257,7 +261,7 @@ band of 4.1 % of the reading and rounded outward to 0.01 uA. The guard band, its
   quadrature; plus 0.56 %, by which the mean of those 30 samples sits below the nominal reference at every
   pair (the kit's mismatch sections). The replica's sigma agrees with the atestmc bench's 30 mismatch
   samples at tt (ext, RUN_MC): their worst replica error, 0.75 %, is 2.9 times the model's 0.258 % at tt
-  (RUN_CI's samples, with the later start-up block, read 0.67 %: 2.6 times).
+  (RUN_CI's samples, with the later start-up block and so other draws, read 0.62 %: 2.4 times).
   The pair bench's sigma is not used: it holds a ratio of two outputs, not a reading. The atestmc bench's
   own readings were not rerun for this table (a whole-circuit run of 30 samples).
 - temperature, 0.79 %: +/-3 C at 0.264 %/C, the largest coefficient of tt and the four pairs between 24

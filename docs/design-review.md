@@ -2,7 +2,7 @@
 
 The findings of the plan's review (R1 to R5, in "rudbias: design review of the plan") and the cases of
 the second review of the plan (C1, C2), of the third (D1 to D4, on start-up at the crossings) and of the
-review of the landed design (E1 to E5) and of its second round (F1, F2, F6, F7), each with the bench that tests it and the figure it printed.
+review of the landed design (E1 to E5) and of its second round (F1, F2, F6, F7), and one case found after them (slow, hot), each with the bench that tests it and the figure it printed.
 The figures of R1 to R5, C1 and C2 are from the schematic (transistors, estimated wire loads), with the
 extracted array's and the model's figures added where a row names them; those of D1 to D4 and E1 to E5
 from the whole circuit with the core and the output mirror array drawn and extracted (C only), unless a
@@ -32,6 +32,7 @@ runs named `signoff sim` are single benches run while designing.
 | F2 | the masters' loops were opened on unloaded bench copies | master_n and master_p opened in place: benches/inplace.py moves the M3 gates of Xmn and Xmp onto xmn_s and xmp_s in a copy of the run's netlist (schematic or flat extraction), probes between X and XS; the feeder stays on its copy (opened in place, pb - M4 - G2 - X - M1 - pb is a positive loop, of gain 5 at ff_hot) | stability (row loop_stability: pm_master_n_deg and pm_master_p_deg in worst_pm_deg) | pm_master_n_deg 85.67 / 85.63 / 85.52, pm_master_p_deg 87.20 / 87.34 / 87.02, worst_pm_deg 77.61 / 77.23 / 77.69 at tt / ss_cold / ff_hot (extracted array; `signoff sim ... stability` on the tree of 61fc752, again in the CI run of c7d6e5f); at the eleven crossings 85.1 to 85.9 and 87.1 to 87.4 deg (docs/crossings.md) |
 | F6 | the start-up error had a fifth of its margin left at ff -40 C 3.6 V wcs: 0.805 % at 20 us against 1 % | h2's hold 0.43 to 1.0 pF (XCH2 26u): nb and pb settle with the bypass closed, settle falls 1.2 to 2.8 us later | startup (rows startup, startup_settle_time at every corner; `make crossings` at the eleven crossings) | 0.471 % at ff -40 C 3.6 V wcs; 0.537 % at ff 105 C 3.6 V wcs, over the aim of 0.5 % (four attempts in docs/failures.md; the sources' cascode gates still slew there); settle opens at most 14.30 us after 3.0 V (limit 16); crossings of 68f6abc (docs/crossings.md) |
 | F7 | the mismatch rows were most of the sign-off's cost: atestmc's 30 samples each an 80 us transient (4,514 s), pair's 30 a 45 us one (1,140 s) | one .op a SEL code (atestmc) and one with test mode off (pair), started by benches/lib/seeds.inc, the working state of each mode typed by benches/seeds.py (`make seeds`); a transient-op fallback fails the run; psrr, noise and the model's sweep the same, stability's pass 1 an .op from the seeds | atestmc, pair (rows atest_ratio_mismatch, pair_ratio); `make forms` (each in its transient form, nominal sample) | nominal sample, op against transient form: atestmc worst 0.0002 against 0.0010 %, pair 0.0001 % in both (limit 1 and 2 %); samples 1 and 2 read the transient's currents to 0.003 %; two-core `.ci/run` on a clean clone of c7d6e5f 53.8 minutes (was 95.9), SIGNOFF PASS, atestmc 1,443 s and pair 197 s of run time (were 4,514 and 1,140 s) |
+| slow, hot | start-up 1.31 % at 20 us, ss 105 C 3.0 V wcs: holds at half speed | h charged by an Iref copy too; hb threshold 0.8 V; floor switch 6u | rows startup_ss_hot, startup_ss_hot_3v6 | 0.445 / 0.326 %, CI run |
 
 ## Notes on the figures
 

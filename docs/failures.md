@@ -584,3 +584,40 @@ Each entry: what failed, its cause, its fix, and the run that showed it.
   less their drop). The six runs read 85.4 to 85.7 deg for master_n and 76.8 to 78.1 deg at worst; tt,
   ss_cold and ff_hot as before (77.61, 77.23, 77.69 deg). Run with six at once, two pass-2 decks (about
   4.5 GB each) were killed by the kernel for memory and run again two at a time.
+
+## Start-up missed 1 % at 20 us at slow MOS, 105 C, 3.0 V, wcs (mended)
+- Failed: the startup bench on the 1 us ramp at ss, 105 C, 3.0 V with res, cap and hbt wcs (VDDD 1.08 V):
+  1.31 % (sources 1.31 % low, sinks 0.49 %), every output inside 1 % only 20.4 us after 3.0 V, settle
+  open at 16.6 us; 0.64 % at 3.6 V (`signoff sim signoff/rudbias.toml startup --corner ss_cold --at
+  temp=105 --at vdd=3.0,3.6`, on 5556df9). CI held slow MOS only cold, and the crossings had no slow-MOS
+  corner at 105 C; the same corner with typical passives read 0.32 %.
+- Cause (the run's deck rerun in plain ngspice with h, h2, nb, pb, nbf, pbf and the cells' M2 gates
+  saved): h and h2 were charged by PMOS devices gated by VSS, in triode, whose current follows mobility
+  and VDD - VT: 0.24 V/us on h (tt 0.44). The ceiling held nb 0.19 V low until about 11 us, so the
+  sources' M2 gates (M4 on nb) slewed late, and settle opened at 16.6 us with pb 32 mV above its level;
+  the filter's 1.4 us left the sources 1.3 % low at 20 us.
+- Attempts (scratch copies of the startup deck, 1 us ramp unless named; error at 20 us, overshoot):
+  1. A copy of the core's current on kick (Iref rises with temperature) beside a VSS-gated device of
+     half the current, on both holds: 0.35 % at the failing case; 0.60 % at ff -40 C 3.6 V wcs (was
+     0.47 %).
+  2. The copy added to h at full strength: 0.22 % at worst everywhere, but the sources overshot 50.8 %
+     at ss_cold: the floor faded before master_p's cascode conducted.
+  3. The copy on h2 alone: 1.04 % at the failing case.
+  4. A mix whose current is flat from -40 to 105 C at ss, 3.0 V, on both holds: 0.75 to 1.01 % at
+     ff -40 C 3.6 V wcs, where the sources need the ceiling to let go early.
+  5. An rhigh of 13 Mohm from VDD in place of the copy: its body capacitance slowed h (1.14 to 1.68 %).
+  6. The copy on both holds (0.6 of XHC beside it), hb's threshold at 0.8 V, h2's hold 1.2 pF: 0.29 % and
+     0.40 %, overshoot 16.6 % at ss -40 C 3.0 V bcs; the floor's switch 4u/2u: 10.4 % and 0.46 %. On the
+     100 us ramp at ss_cold the sinks then overshot 33 %: the copy keeps h2's current at VDD 1.8 V, where
+     master_n cannot regulate yet, and the ceiling let go.
+- Fix: the copy on h only (XHK 0.4/17 beside XHC 0.45/125), hb's threshold at 0.8 V (XHBN 3.6u/5u), the
+  floor's switch 6u/2u (the fade starts later in h's ramp), h2 unchanged. Rows startup_ss_hot and
+  startup_ss_hot_3v6 hold the case in CI.
+- The startup bench's 10 ms ramp at tt then stopped with 'timestep too small' at 3.03 ms (VDD 1.0 V, as
+  the detectors let h go); the same with XHK 0.4/16 or XHBN 3.4u/5u, so a step, not the circuit: the
+  largest step is now a 4000th of a slow ramp (was a 2000th), and every 10 ms run completes.
+- Figures (the committed circuit; runs named in the crossings document): 0.445 / 0.326 % at ss 105 C
+  3.0 / 3.6 V wcs; 0.526 % at worst over the CI corners and thirteen crossings (ff -40 C 3.6 V wcs, over
+  the review's 0.5 % aim; was 0.537 % at ff 105 C 3.6 V wcs); overshoot on the 1 us ramp 10.4 % at worst
+  (ss -40 C 3.0 V; was 4.42 %) and 10.2 % at ss_cold (was 8.7 %), 10.8 % on the 10 us ramp (ss -40 C
+  3.0 V bcs); settle 15.0 us at worst (ss 105 C 3.0 V), 13.6 us at the CI corners.
