@@ -81,8 +81,8 @@ XCLS  pb    h    c    VDD sg13_hv_pmos w=6u l=2u      ; the floor's switch; gate
 *                                                       as h rises from 1.78 to 2.49 V at tt, 1.55 to 2.11 V at
 *                                                       ss_cold (over a microsecond or more: a 10 uA change
 *                                                       spread out, no step); wide, so that the fade starts late
-*                                                       in h's ramp (from 1.45 V at tt with 2u). Once off, XCLP
-*                                                       sits in triode with c at VDD: no current.
+*                                                       in h's ramp. Once off, XCLP sits in triode with c at
+*                                                       VDD: no current.
 * --- master_n ceiling, the same for nb: until master_n's cascode conducts (its M2's gate slews up at its
 * M4's 0.067 uA a unit into 80 fF a unit once pb lets M4 conduct), Iref charges nb and, through the closed
 * bypass, nbf above their level, and the sinks' cascodes come on with them: 147 % on the sinks at tt and
@@ -122,13 +122,12 @@ XIW2P wr    wb   VDD  VDD sg13_hv_pmos w=0.45u l=2u   ; wr: high while master_p'
 XIW2N wr    wb   VSS  VSS sg13_hv_nmos w=0.45u l=2u    ; its NMOS half, minimum width: drives XHD4's gate only
 * --- floor line h: held at VSS while any detector reads no current, then charged by ~0.4 uA. It gates
 * only the floor's switch, so the floor fades on a fixed slope (no loop through pb): by the time h passes
-* about 1.8 V master_p's cascode has had the detectors' time plus some 3 us to come on. The slope is
-* bounded both ways: a faster one lets pb sag at ss -40 C 3.0 V before master_p's cascode conducts (the
-* sources overshoot), a slower one holds the ceiling and the release too long at ss 105 C 3.0 V and
-* ff -40 C 3.6 V for 1 % at 20 us (XHC alone, 0.24 V/us at the first: 1.31 %).
+* about 1.8 V master_p's cascode has had time to come on. The slope is bounded both ways: a faster one
+* lets pb sag at ss -40 C 3.0 V before master_p's cascode conducts (the sources overshoot), a slower one
+* holds the ceiling and the release too long at ss 105 C 3.0 V and ff -40 C 3.6 V for 1 % at 20 us.
 XHC   h     VSS  VDD  VDD sg13_hv_pmos w=0.45u l=125u ; ~0.3 uA at tt, gated by VSS
 XHK   h     kick VDD  VDD sg13_hv_pmos w=0.4u l=17u   ; ~0.1 uA at tt: 1/40 of a core PMOS (10u/10u, 5 uA)
-XCH   h     VSS  cap_cmim w=24u l=24u                 ; ~0.86 pF: h rises at about 0.5 V/us at tt
+XCH   h     VSS  cap_cmim w=24u l=24u                 ; ~0.86 pF: 0.47 V/us at tt, 0.32 to 0.73 over the crossings
 XHD1  h     nok  VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while the core's copy reads no current
 XHD2  h     msn  VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while master_n's copy reads no current
 XHD3  h     mspn VSS  VSS sg13_hv_nmos w=0.45u l=2u   ; reset while master_p's copy reads no current
@@ -139,7 +138,9 @@ XHBP  hb    h    VDD  VDD sg13_hv_pmos w=0.45u l=10u  ; hb = NOT(h); L=10u: low 
 XHBN  hb    h    VSS  VSS sg13_hv_nmos w=3.6u l=5u     ; 16 x XHBP's W/L: hb flips at h = 0.77 to 0.88 V, so h2 and
 *                                                       the ceiling's fade start early: the sources' M4 (gated
 *                                                       by nb) slew at full current only once the ceiling lets go
-XHC2  h2    VSS  VDD  VDD sg13_hv_pmos w=0.45u l=100u ; ~0.4 uA as XHC
+XHC2  h2    VSS  VDD  VDD sg13_hv_pmos w=0.45u l=100u ; ~0.4 uA, gated by VSS alone: a copy of Iref here
+*                                                       keeps its current at VDD 1.8 V on the 100 us ramp, and
+*                                                       the ceiling lets go before master_n can regulate
 XCH2  h2    VSS  cap_cmim w=26u l=26u                 ; ~1.0 pF: some 2 us from the ceiling's fade to settle's fall,
 *                                                       so nb and pb are near their level while the bypass is
 *                                                       closed (review F6); settle opens 1 to 3 us later
